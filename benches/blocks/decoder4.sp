@@ -1,0 +1,2 @@
+* decoder4 block bench (placeholder)
+.end

@@ -1,0 +1,2 @@
+* gc2t block bench (placeholder)
+.end

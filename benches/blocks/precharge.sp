@@ -1,0 +1,2 @@
+* precharge block bench (placeholder)
+.end

@@ -1,0 +1,2 @@
+* read_level block bench (placeholder)
+.end

@@ -1,0 +1,2 @@
+* ref_ladder block bench (placeholder)
+.end

@@ -1,0 +1,2 @@
+* ref_sample block bench (placeholder)
+.end

@@ -1,0 +1,2 @@
+* rwl_driver block bench (placeholder)
+.end

@@ -1,0 +1,2 @@
+* sense_amp block bench (placeholder)
+.end

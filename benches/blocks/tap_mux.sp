@@ -1,0 +1,2 @@
+* tap_mux block bench (placeholder)
+.end

@@ -1,0 +1,2 @@
+* wbl_driver block bench (placeholder)
+.end

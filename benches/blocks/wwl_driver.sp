@@ -1,0 +1,2 @@
+* wwl_driver block bench (placeholder)
+.end

@@ -1,0 +1,122 @@
+"""Pin stimulus for the macro benches."""
+import pathlib
+import re
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+ROWS = 16
+COLUMNS = 16
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+INPUT_PINS = (["WE"] + [f"WA{i}" for i in range(4)] + [f"D{i}" for i in range(COLUMNS)] + ["RE"]
+              + [f"RA{i}" for i in range(4)] + ["PRE", "SAE"] + [f"TAP{i}" for i in range(4)])
+MACRO_PINS = (["VDD", "VSS"] + INPUT_PINS[:21] + INPUT_PINS[21:] + [f"Q{i}" for i in range(COLUMNS)])
+
+
+def read_timing(path=BENCHES / "timing.spice"):
+    """Return the .param values of the timing include, in seconds, ohms or farads."""
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)\s*$", line)
+        if not match:
+            continue
+        name, number, unit = match.groups()
+        scale = SUFFIX.get(unit[:1].lower(), 1.0) if unit else 1.0
+        values[name] = float(number) * scale
+    for needed in ("t_cycle", "t_edge", "t_pre_re", "t_re_sae", "t_latch", "t_re_pre", "t_su", "t_we",
+                   "t_hold", "k_pin"):
+        if needed not in values:
+            raise SystemExit(f"timing include has no {needed}")
+    return values
+
+
+class Sequence:
+    """Macro pin levels over time, built cycle by cycle."""
+
+    def __init__(self, timing, settle=None):
+        self.timing = timing
+        self.edges = {pin: [(0.0, 0)] for pin in INPUT_PINS}
+        self.set_level("PRE", 0.0, 1)
+        k_pin = int(timing["k_pin"])
+        for bit in range(4):
+            self.set_level(f"TAP{bit}", 0.0, (k_pin >> bit) & 1)
+        self.now = settle if settle is not None else timing["t_cycle"]
+        self.reads = []
+        self.writes = []
+        self.data = 0
+
+    def set_level(self, pin, time, level):
+        history = self.edges[pin]
+        if time == 0.0:
+            history[0] = (0.0, level)
+        elif history[-1][1] != level:
+            history.append((time, level))
+
+    def set_bus(self, prefix, width, time, value):
+        for bit in range(width):
+            self.set_level(f"{prefix}{bit}", time, (value >> bit) & 1)
+
+    def write(self, row, data, pulse=None):
+        t = self.timing
+        start = self.now
+        pulse = t["t_we"] if pulse is None else pulse
+        self.set_bus("WA", 4, start, row)
+        self.set_bus("D", COLUMNS, start, data)
+        self.data = data
+        self.set_level("WE", start + t["t_su"], 1)
+        self.set_level("WE", start + t["t_su"] + pulse, 0)
+        self.writes.append((start, row, data))
+        self.now = start + max(t["t_cycle"], t["t_su"] + pulse + t["t_hold"] + t["t_edge"])
+
+    def read(self, row, expect=None):
+        t = self.timing
+        start = self.now
+        self.set_bus("RA", 4, start, row)
+        pre_fall = start + 0.5e-9
+        re_rise = pre_fall + t["t_pre_re"]
+        sae_rise = re_rise + t["t_re_sae"]
+        re_fall = sae_rise + t["t_latch"]
+        self.set_level("PRE", pre_fall, 0)
+        self.set_level("RE", re_rise, 1)
+        self.set_level("SAE", sae_rise, 1)
+        self.set_level("RE", re_fall, 0)
+        self.set_level("PRE", re_fall + t["t_re_pre"], 1)
+        end = start + t["t_cycle"]
+        self.set_level("SAE", end - 1.5e-9, 0)
+        self.reads.append({"start": start, "row": row, "expect": expect, "re_rise": re_rise,
+                           "sae_rise": sae_rise, "sample": end - 0.5e-9})
+        self.now = end
+
+    def set_data(self, data):
+        """Drive D to a value between operations, with setup before the next one."""
+        self.set_bus("D", COLUMNS, self.now, data)
+        self.data = data
+        self.now += self.timing["t_cycle"]
+
+    def idle(self, duration):
+        self.now += duration
+
+    def sources(self):
+        """SPICE lines: one PWL source and pin impedance for each input pin."""
+        edge = self.timing["t_edge"]
+        lines = []
+        for pin in INPUT_PINS:
+            points = []
+            for time, level in self.edges[pin]:
+                value = "{vdd}" if level else "0"
+                if time == 0.0:
+                    points.append(f"0 {value}")
+                    continue
+                previous = "0" if value != "0" else "{vdd}"
+                points.append(f"{time:.4e} {previous} {time + edge:.4e} {value}")
+            lines.append(f"Vpin_{pin.lower()} drive_{pin.lower()} 0 PWL({' '.join(points)})")
+            lines.append(f"Rpin_{pin.lower()} drive_{pin.lower()} {pin.lower()} {{r_pin}}")
+        return lines
+
+
+def macro_instance(name="Xdut"):
+    nets = ["vdd", "0"] + [pin.lower() for pin in MACRO_PINS[2:]]
+    return f"{name} {' '.join(nets)} kiskadee"
+
+
+def q_loads():
+    return [f"Cq{c} q{c} 0 {{c_q}}" for c in range(COLUMNS)]
