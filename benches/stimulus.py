@@ -9,7 +9,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 INPUT_PINS = (["WE"] + [f"WA{i}" for i in range(4)] + [f"D{i}" for i in range(COLUMNS)] + ["RE"]
               + [f"RA{i}" for i in range(4)] + ["PRE", "SAE"] + [f"TAP{i}" for i in range(4)])
-MACRO_PINS = (["VDD", "VSS"] + INPUT_PINS[:21] + INPUT_PINS[21:] + [f"Q{i}" for i in range(COLUMNS)])
+MACRO_PINS = ["VDD", "VSS"] + INPUT_PINS + [f"Q{i}" for i in range(COLUMNS)]
 
 
 def read_timing(path=BENCHES / "timing.spice"):
@@ -67,7 +67,8 @@ class Sequence:
         self.writes.append((start, row, data))
         self.now = start + max(t["t_cycle"], t["t_su"] + pulse + t["t_hold"] + t["t_edge"])
 
-    def read(self, row, expect=None):
+    def read(self, row, expect=None, select=True):
+        """One read cycle; with select False only PRE and SAE move (a strobe of the bare inputs)."""
         t = self.timing
         start = self.now
         self.set_bus("RA", 4, start, row)
@@ -76,9 +77,10 @@ class Sequence:
         sae_rise = re_rise + t["t_re_sae"]
         re_fall = sae_rise + t["t_latch"]
         self.set_level("PRE", pre_fall, 0)
-        self.set_level("RE", re_rise, 1)
+        if select:
+            self.set_level("RE", re_rise, 1)
+            self.set_level("RE", re_fall, 0)
         self.set_level("SAE", sae_rise, 1)
-        self.set_level("RE", re_fall, 0)
         self.set_level("PRE", re_fall + t["t_re_pre"], 1)
         end = start + t["t_cycle"]
         self.set_level("SAE", end - 1.5e-9, 0)

@@ -1,4 +1,16 @@
-* precharge (stub, replaced by the first cut)
+* Read bitline precharge
 .subckt precharge PRE RBL VDD VSS
-Rstub VDD VSS 1e12
+
+* local complement of PRE
+XMIP preb PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN preb PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bitline pull-up
+* Sized at twice the smallest dummy; restores in about 1 ns at ss_cold.
+XMPRE RBL preb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* charge-injection dummy
+* Half the pull-up's width, source and drain on RBL, gated by PRE, so it takes back the channel
+* charge that the pull-up dumps on RBL as it turns off.
+XMDUM RBL PRE RBL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
