@@ -71,11 +71,13 @@ def write_5ns(timing):
     lines = header("write: a 5 ns write pulse stores both data over the old ones", sequence)
     far = "xdut.xarray.xcol15"
     lines += ["", "* simulation", ".options klu",
-              q_saves() + f" v({far}.xcell0.sn) v({far}.xcell15.sn) v(xdut.wwl_end0)",
+              q_saves() + f" v({far}.xcell0.sn) v({far}.xcell15.sn) v(xdut.xarray.wwl_end0)",
               f".tran 0.5n {sequence.now:.4e}"]
-    written = sequence.writes[2][0] + timing["t_su"] + 5e-9 + 1e-9
-    lines += [f".meas tran v0_far find v({far}.xcell15.sn) at={written:.4e}",
-              f".meas tran v1_far find v({far}.xcell0.sn) at={written:.4e}"]
+    # the far column stores a 0 in row 0 and a 1 in row 15; take each 1 ns after its write ends
+    zero_done, one_done = (start + timing["t_su"] + 5e-9 + 1e-9 for start, _, _ in sequence.writes[2:4])
+    lines += ["", "* storage levels at the far end of the write wordline",
+              f".meas tran v0_far find v({far}.xcell0.sn) at={zero_done:.4e}",
+              f".meas tran v1_far find v({far}.xcell15.sn) at={one_done:.4e}"]
     lines += sample_lines(sequence) + [".end"]
     return lines
 
@@ -130,7 +132,7 @@ def read_energy(timing):
 
 def margin(timing):
     """Column margin: RBL(0) with every row at 0, RBL(1) with every row at 1, and the offset in situ."""
-    sequence = Sequence(timing)
+    sequence = Sequence(timing, settle=1e-9)
     sequence.read(0, None, select=False)
     offset_end = sequence.now
     sequence.write(0, 0)
@@ -175,24 +177,27 @@ def margin(timing):
               f"meas tran cref1 find v({column}.cref) at={one['sae_rise']:.4e}",
               f"meas tran q_zero find v(q{COLUMNS - 1}) at={zero['sample']:.4e}",
               f"meas tran q_one find v(q{COLUMNS - 1}) at={one['sample']:.4e}",
+              "* each tran opens a new plot, so the search keeps its bounds in shell variables",
               "let half_supply = v(vdd)[0] / 2",
-              "let low = -0.15",
-              "let high = 0.15",
+              "set half_supply = \"$&half_supply\"",
+              "set low = -0.15",
+              "set high = 0.15",
               "alterparam force = 1",
               "repeat 9",
-              "  let middle = (low + high) / 2",
-              "  alterparam vx = $&middle",
+              "  let middle = ($low + $high) / 2",
+              "  set middle = \"$&middle\"",
+              "  alterparam vx = $middle",
               "  reset",
               f"  tran 0.1n {offset_end:.4e}",
               f"  meas tran q_strobe find v(q{COLUMNS - 1}) at={strobe['sample']:.4e}",
-              "  echo \"offset_step: vx = $&middle q = $&q_strobe\"",
-              "  if q_strobe > half_supply",
-              "    let low = middle",
+              "  echo \"offset_step: vx = $middle q = $&q_strobe\"",
+              "  if q_strobe > $half_supply",
+              "    set low = $middle",
               "  else",
-              "    let high = middle",
+              "    set high = $middle",
               "  end",
               "end",
-              "let offset = (low + high) / 2",
+              "let offset = ($low + $high) / 2",
               "echo \"offset_v = $&offset\"",
               "quit", ".endc", ".end"]
     return lines

@@ -8,7 +8,7 @@
 
 * read: PRE falls, RE rises, SAE fires, RE falls, PRE rises
 .param t_pre_re = 0.5n
-.param t_re_sae = 2n
+.param t_re_sae = 3n
 .param t_latch = 1.5n
 .param t_re_pre = 1n
 
@@ -18,7 +18,7 @@
 .param t_hold = 1n
 
 * reference tap for normal reads
-.param k_pin = 12
+.param k_pin = 13
 
 * load on each Q
 .param c_q = 10f

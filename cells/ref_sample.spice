@@ -12,13 +12,14 @@ XMTN VREF PRE CREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 XMTP VREF preb CREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * charge-injection dummies
-* Half the width of each switch half, source and drain on CREF, gated the other way, so they take
-* back the channel charge that the switch dumps on CREF as PRE falls.
+* About half the width of each switch half, source and drain on CREF, gated the other way, so they
+* take back the channel charge that the switch dumps on CREF as PRE falls. The PMOS dummy is a little
+* wider to leave CREF the same 4 mV step that the precharge leaves on RBL at tap 12.
 XMDN CREF preb CREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDP CREF PRE CREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * reference hold capacitor
-* Sized so that MIM, switch and sense input together match C_RBL (about 27 fF with gc2t's
-* read devices, 16.5 fF of wire and coupling, the precharge drain and the same sense input).
+* Sized so that MIM, switch, dummies and sense input together match C_RBL (about 29 fF with gc2t's
+* read devices, 16.5 fF of wire and coupling, the precharge and the same sense input).
 XCREF CREF VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 .ends

@@ -7,7 +7,7 @@
 XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* Long and wide for offset: W L = 1.25 um2 keeps the pair's Vt spread near 3.5 mV a device.
+* Long and wide for offset: W L = 1.25 um2 keeps the pair's Vt spread near 3.7 mV a device.
 XMINR xr RBL tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMINC xc CREF tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
