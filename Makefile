@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kiskadee.toml
 GENERATED := cells/column.spice cells/array.spice cells/kiskadee.spice cells/ref_ladder.spice \
-	benches/array_rw.sp benches/write.sp benches/read_access.sp benches/read_energy.sp benches/margin.sp
+	benches/array_rw.sp benches/write.sp benches/pin_timing.sp benches/read_access.sp benches/read_energy.sp benches/margin.sp
 
 .PHONY: all netlists check-generated unit checkerboard ci signoff pending lock clean
 

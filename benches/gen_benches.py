@@ -2,7 +2,7 @@
 """Macro bench generator: types out the whole-macro decks from benches/timing.spice."""
 import pathlib
 
-from stimulus import COLUMNS, ROWS, Sequence, macro_instance, q_loads, read_timing
+from stimulus import COLUMNS, ROWS, Sequence, at, macro_instance, q_loads, read_timing
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 CHECKERBOARD = 0x5555
@@ -37,7 +37,7 @@ def sample_lines(sequence):
             continue
         for column in range(COLUMNS):
             bit = (read["expect"] >> column) & 1
-            lines.append(f".meas tran rd{index}_c{column}_want{bit} find v(q{column}) at={read['sample']:.4e}")
+            lines.append(f".meas tran rd{index}_c{column}_want{bit} find v(q{column}) at={at(read['sample'])}")
     return lines
 
 
@@ -54,7 +54,7 @@ def array_rw(timing):
             sequence.read(row, checkerboard(row, inverse))
     lines = header("array_rw: checkerboard and its inverse through the whole macro", sequence)
     lines += ["", "* simulation", ".options klu", q_saves(),
-              f".tran 0.5n {sequence.now:.4e}"]
+              f".tran 0.5n {at(sequence.now)}"]
     lines += sample_lines(sequence) + [".end"]
     return lines
 
@@ -72,12 +72,27 @@ def write_5ns(timing):
     far = "xdut.xarray.xcol15"
     lines += ["", "* simulation", ".options klu",
               q_saves() + f" v({far}.xcell0.sn) v({far}.xcell15.sn) v(xdut.xarray.wwl_end0)",
-              f".tran 0.5n {sequence.now:.4e}"]
+              f".tran 0.5n {at(sequence.now)}"]
     # the far column stores a 0 in row 0 and a 1 in row 15; take each 1 ns after its write ends
     zero_done, one_done = (start + timing["t_su"] + 5e-9 + 1e-9 for start, _, _ in sequence.writes[2:4])
     lines += ["", "* storage levels at the far end of the write wordline",
-              f".meas tran v0_far find v({far}.xcell0.sn) at={zero_done:.4e}",
-              f".meas tran v1_far find v({far}.xcell15.sn) at={one_done:.4e}"]
+              f".meas tran v0_far find v({far}.xcell0.sn) at={at(zero_done)}",
+              f".meas tran v1_far find v({far}.xcell15.sn) at={at(one_done)}"]
+    lines += sample_lines(sequence) + [".end"]
+    return lines
+
+
+def pin_timing(timing):
+    """Writes whose next address and data arrive at the hold limit, then every row read back."""
+    sequence = Sequence(timing)
+    rows = [0, 15, 1, 14, 2, 13, 3, 12]
+    for index, row in enumerate(rows):
+        sequence.write(row, checkerboard(index), tight=True)
+    sequence.idle(timing["t_cycle"])
+    for index, row in enumerate(rows):
+        sequence.read(row, checkerboard(index))
+    lines = header("pin_timing: address and data change at the write hold limit", sequence)
+    lines += ["", "* simulation", ".options klu", q_saves(), f".tran 0.5n {at(sequence.now)}"]
     lines += sample_lines(sequence) + [".end"]
     return lines
 
@@ -97,15 +112,15 @@ def read_access(timing):
     lines += sample_lines(sequence)
     idle = sequence.reads[0]["start"]
     lines += ["", "* access from RWL at (VDD + V_RL)/2 to Q at VDD/2; Q toggles in every column",
-              ".control", f"tran 0.5n {sequence.now:.4e}",
-              f"meas tran vrl_idle find v(xdut.vrl) at={idle:.4e}",
+              ".control", f"tran 0.5n {at(sequence.now)}",
+              f"meas tran vrl_idle find v(xdut.vrl) at={at(idle)}",
               "let rwl_mid = (v(vdd)[0] + vrl_idle) / 2", "let q_mid = v(vdd)[0] / 2"]
     for index in (1, 2):
         read = sequence.reads[index]
         rwl = f"v(xdut.rwl{read['row']})"
         for column in range(COLUMNS):
             lines.append(f"meas tran acc{index}_c{column} trig {rwl} val=$&rwl_mid fall=1 "
-                         f"td={read['start']:.4e} targ v(q{column}) val=$&q_mid cross=1 td={read['start']:.4e}")
+                         f"td={at(read['start'])} targ v(q{column}) val=$&q_mid cross=1 td={at(read['start'])}")
     lines += ["quit", ".endc", ".end"]
     return lines
 
@@ -118,14 +133,14 @@ def read_energy(timing):
     read = sequence.reads[0]
     lines = header("read_energy: supply energy of one read cycle with all 256 bits at 1", sequence)
     lines += ["", "* simulation", ".options klu",
-              q_saves() + " i(vdd) v(xdut.vrl) v(xdut.xarray.rwl_end0)", f".tran 0.5n {sequence.now:.4e}"]
+              q_saves() + " i(vdd) v(xdut.vrl) v(xdut.xarray.rwl_end0)", f".tran 0.5n {at(sequence.now)}"]
     lines += sample_lines(sequence)
     lines += ["", "* supply charge over the read cycle",
-              f".meas tran q_vdd integ i(vdd) from={read['start']:.4e} to={sequence.now:.4e}",
+              f".meas tran q_vdd integ i(vdd) from={at(read['start'])} to={at(sequence.now)}",
               ".meas tran energy_pj param='-q_vdd * vdd * 1e12'",
               "", "* far-end RWL above the idle read level at the strobe",
-              f".meas tran vrl_idle find v(xdut.vrl) at={read['start']:.4e}",
-              f".meas tran rwl_far find v(xdut.xarray.rwl_end0) at={read['sae_rise']:.4e}",
+              f".meas tran vrl_idle find v(xdut.vrl) at={at(read['start'])}",
+              f".meas tran rwl_far find v(xdut.xarray.rwl_end0) at={at(read['sae_rise'])}",
               ".meas tran rwl_rise_mv param='(rwl_far - vrl_idle) * 1000'", ".end"]
     return lines
 
@@ -170,13 +185,13 @@ def margin(timing):
               "", "* simulation", ".options klu",
               f".save v(vdd) v(q{COLUMNS - 1}) v({column}.rbl) v({column}.cref) v(vrl)",
               ".control",
-              f"tran 0.5n {sequence.now:.4e}",
-              f"meas tran rbl0 find v({column}.rbl) at={zero['sae_rise']:.4e}",
-              f"meas tran rbl1 find v({column}.rbl) at={one['sae_rise']:.4e}",
-              f"meas tran cref0 find v({column}.cref) at={zero['sae_rise']:.4e}",
-              f"meas tran cref1 find v({column}.cref) at={one['sae_rise']:.4e}",
-              f"meas tran q_zero find v(q{COLUMNS - 1}) at={zero['sample']:.4e}",
-              f"meas tran q_one find v(q{COLUMNS - 1}) at={one['sample']:.4e}",
+              f"tran 0.5n {at(sequence.now)}",
+              f"meas tran rbl0 find v({column}.rbl) at={at(zero['sae_rise'])}",
+              f"meas tran rbl1 find v({column}.rbl) at={at(one['sae_rise'])}",
+              f"meas tran cref0 find v({column}.cref) at={at(zero['sae_rise'])}",
+              f"meas tran cref1 find v({column}.cref) at={at(one['sae_rise'])}",
+              f"meas tran q_zero find v(q{COLUMNS - 1}) at={at(zero['sample'])}",
+              f"meas tran q_one find v(q{COLUMNS - 1}) at={at(one['sample'])}",
               "* each tran opens a new plot, so the search keeps its bounds in shell variables",
               "let half_supply = v(vdd)[0] / 2",
               "set half_supply = \"$&half_supply\"",
@@ -188,8 +203,8 @@ def margin(timing):
               "  set middle = \"$&middle\"",
               "  alterparam vx = $middle",
               "  reset",
-              f"  tran 0.1n {offset_end:.4e}",
-              f"  meas tran q_strobe find v(q{COLUMNS - 1}) at={strobe['sample']:.4e}",
+              f"  tran 0.1n {at(offset_end)}",
+              f"  meas tran q_strobe find v(q{COLUMNS - 1}) at={at(strobe['sample'])}",
               "  echo \"offset_step: vx = $middle q = $&q_strobe\"",
               "  if q_strobe > $half_supply",
               "    set low = $middle",
@@ -205,7 +220,7 @@ def margin(timing):
 
 def main():
     timing = read_timing()
-    for name, build in (("array_rw", array_rw), ("write", write_5ns), ("read_access", read_access),
+    for name, build in (("array_rw", array_rw), ("write", write_5ns), ("pin_timing", pin_timing), ("read_access", read_access),
                         ("read_energy", read_energy), ("margin", margin)):
         path = BENCHES / f"{name}.sp"
         path.write_text("\n".join(build(timing)) + "\n")

@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from stimulus import COLUMNS, ROWS, Sequence, macro_instance, q_loads, read_timing  # noqa: E402
+from stimulus import COLUMNS, ROWS, Sequence, at, macro_instance, q_loads, read_timing  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PATTERN = 0x5555
@@ -69,10 +69,10 @@ def deck(sequence, pauses):
     step = 1e-6
     lines += [".options klu abstol=1e-14 chgtol=1e-18",
               ".save " + " ".join(f"v(q{c})" for c in range(COLUMNS)),
-              f".tran 50p {sequence.now:.4e} 0 {step:.3e}"]
+              f".tran 50p {at(sequence.now)} 0 {step:.3e}"]
     for read in sequence.reads:
         for column in range(COLUMNS):
-            lines.append(f".meas tran row{read['row']}_c{column} find v(q{column}) at={read['sample']:.4e}")
+            lines.append(f".meas tran row{read['row']}_c{column} find v(q{column}) at={at(read['sample'])}")
     return "\n".join(lines + [".end"]) + "\n"
 
 

@@ -12,6 +12,11 @@ INPUT_PINS = (["WE"] + [f"WA{i}" for i in range(4)] + [f"D{i}" for i in range(CO
 MACRO_PINS = ["VDD", "VSS"] + INPUT_PINS + [f"Q{i}" for i in range(COLUMNS)]
 
 
+def at(seconds):
+    """A time for a deck, in ns to the tenth of a picosecond at any length of run."""
+    return f"{seconds * 1e9:.4f}n"
+
+
 def read_timing(path=BENCHES / "timing.spice"):
     """Return the .param values of the timing include, in seconds, ohms or farads."""
     values = {}
@@ -55,7 +60,8 @@ class Sequence:
         for bit in range(width):
             self.set_level(f"{prefix}{bit}", time, (value >> bit) & 1)
 
-    def write(self, row, data, pulse=None):
+    def write(self, row, data, pulse=None, tight=False):
+        """One write cycle; tight ends it at the hold limit, so the next D and WA arrive then."""
         t = self.timing
         start = self.now
         pulse = t["t_we"] if pulse is None else pulse
@@ -65,7 +71,8 @@ class Sequence:
         self.set_level("WE", start + t["t_su"], 1)
         self.set_level("WE", start + t["t_su"] + pulse, 0)
         self.writes.append((start, row, data))
-        self.now = start + max(t["t_cycle"], t["t_su"] + pulse + t["t_hold"] + t["t_edge"])
+        held = start + t["t_su"] + pulse + t["t_edge"] + t["t_hold"]
+        self.now = held if tight else max(start + t["t_cycle"], held)
 
     def read(self, row, expect=None, select=True):
         """One read cycle; with select False only PRE and SAE move (a strobe of the bare inputs)."""
@@ -109,7 +116,7 @@ class Sequence:
                     points.append(f"0 {value}")
                     continue
                 previous = "0" if value != "0" else "{vdd}"
-                points.append(f"{time:.4e} {previous} {time + edge:.4e} {value}")
+                points.append(f"{at(time)} {previous} {at(time + edge)} {value}")
             lines.append(f"Vpin_{pin.lower()} drive_{pin.lower()} 0 PWL({' '.join(points)})")
             lines.append(f"Rpin_{pin.lower()} drive_{pin.lower()} {pin.lower()} {{r_pin}}")
         return lines
