@@ -149,7 +149,8 @@ def margin(timing):
     """Column margin: RBL(0) with every row at 0, RBL(1) with every row at 1, and the offset in situ."""
     sequence = Sequence(timing, settle=1e-9)
     sequence.read(0, None, select=False)
-    offset_end = sequence.now
+    # the search stops 2 ns after the strobe, past the sense amplifier's 1.5 ns
+    strobe_done = sequence.reads[0]["sae_rise"] + 2e-9
     sequence.write(0, 0)
     sequence.read(0, 0)
     sequence.write(0, ALL)
@@ -179,9 +180,8 @@ def margin(timing):
               + " ".join(f"q{c}" for c in range(COLUMNS)) + " vdd 0 array"]
     lines += q_loads()
     lines += ["", "* offset search: VREF forced to VDD - vx over the first cycle, where RBL rests at VDD",
-              ".param force = 0 vx = 0",
-              "vforce forced 0 {vdd - vx}",
-              "rforce forced vref {force > 0.5 ? 10 : 1e12}",
+              "vforce forced 0 {vdd}",
+              "rforce forced vref 1e12",
               "", "* simulation", ".options klu",
               f".save v(vdd) v(q{COLUMNS - 1}) v({column}.rbl) v({column}.cref) v(vrl)",
               ".control",
@@ -192,19 +192,22 @@ def margin(timing):
               f"meas tran cref1 find v({column}.cref) at={at(one['sae_rise'])}",
               f"meas tran q_zero find v(q{COLUMNS - 1}) at={at(zero['sample'])}",
               f"meas tran q_one find v(q{COLUMNS - 1}) at={at(one['sample'])}",
-              "* each tran opens a new plot, so the search keeps its bounds in shell variables",
+              "* each tran opens a new plot, so the search keeps its values in shell variables;",
+              "* alter changes the forcing source without reloading the circuit or its mismatch",
               "let half_supply = v(vdd)[0] / 2",
               "set half_supply = \"$&half_supply\"",
+              "let supply = v(vdd)[0]",
+              "set supply = \"$&supply\"",
               "set low = -0.15",
               "set high = 0.15",
-              "alterparam force = 1",
+              "alter rforce = 10",
               "repeat 9",
               "  let middle = ($low + $high) / 2",
               "  set middle = \"$&middle\"",
-              "  alterparam vx = $middle",
-              "  reset",
-              f"  tran 0.1n {at(offset_end)}",
-              f"  meas tran q_strobe find v(q{COLUMNS - 1}) at={at(strobe['sample'])}",
+              "  let forced = $supply - $middle",
+              "  alter vforce = $&forced",
+              f"  tran 0.5n {at(strobe_done + 0.5e-9)}",
+              f"  meas tran q_strobe find v(q{COLUMNS - 1}) at={at(strobe_done)}",
               "  echo \"offset_step: vx = $middle q = $&q_strobe\"",
               "  if q_strobe > $half_supply",
               "    set low = $middle",

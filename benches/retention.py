@@ -16,7 +16,7 @@ from stimulus import COLUMNS, ROWS, Sequence, at, macro_instance, q_loads, read_
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PATTERN = 0x5555
 OPPOSITE = PATTERN ^ ((1 << COLUMNS) - 1)
-COARSE_FIRST, COARSE_LAST = 1e-6, 10e-3
+COARSE_FIRST, COARSE_LAST = 1e-6, 5e-3
 FINE_RATIO = 1.05
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 VALID_LOW, VALID_HIGH = 0.2, 0.8
