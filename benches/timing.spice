@@ -8,7 +8,7 @@
 
 * read: PRE falls, RE rises, SAE fires, RE falls, PRE rises
 .param t_pre_re = 0.5n
-.param t_re_sae = 3n
+.param t_re_sae = 4n
 .param t_latch = 1.5n
 .param t_re_pre = 1n
 

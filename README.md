@@ -63,7 +63,7 @@ Every time is at the pins and lives in `benches/timing.spice`, which every bench
 |---|---|---|
 | t_cycle | 10 ns | read or write cycle used by the benches |
 | t_pre_re | 0.5 ns | PRE falling to RE rising, at least |
-| t_RE_SAE | 3 ns | RE rising to SAE rising |
+| t_RE_SAE | 4 ns | RE rising to SAE rising |
 | t_latch | 1.5 ns | SAE rising to RE falling; RE falls then to end the charge-back current |
 | t_re_pre | 1 ns | RE falling to PRE rising, at least (the RE-to-RWL delay at ss_cold is 0.33 ns) |
 | t_su | 1 ns | D and WA setup before WE rises |
