@@ -1,7 +1,7 @@
 # Kiskadee-hold
 
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/kiskadee.toml
 GENERATED := cells/column.spice cells/array.spice cells/kiskadee.spice cells/ref_ladder.spice \
 	benches/array_rw.sp benches/write.sp benches/pin_timing.sp benches/read_access.sp benches/read_energy.sp benches/margin.sp
