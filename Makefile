@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/kiskadee.toml
-GENERATED := cells/column.spice cells/array.spice cells/kiskadee.spice cells/ref_ladder.spice \
+GENERATED := cells/column.spice cells/array.spice cells/kiskadee.spice cells/ref_ladder.spice cells/tap_mux.spice \
 	benches/array_rw.sp benches/write.sp benches/pin_timing.sp benches/read_access.sp benches/read_energy.sp benches/margin.sp
 
 .PHONY: all netlists check-generated unit checkerboard ci signoff pending lock clean
@@ -14,6 +14,7 @@ all: netlists
 netlists:
 	$(PYTHON) cells/gen_levels.py
 	$(PYTHON) cells/gen_ref_ladder.py
+	$(PYTHON) cells/gen_tap_mux.py
 	$(PYTHON) benches/gen_benches.py
 
 # the committed netlists must be what the generators write

@@ -60,9 +60,19 @@ XOG VSS VG VRL VRL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.5
 XOH VSS VG VRL VRL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * decouple the rail
+* About 6 pF, placed over the row drivers and decoders. The rail takes the charge of sixteen
+* discharging bitlines within a nanosecond; with 2 pF its rise starved the 1 reads at ss_cold.
 XCD1 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCD2 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCD3 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCD4 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCD5 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCD6 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCD7 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCD8 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCD9 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCD10 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCD11 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCD12 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends

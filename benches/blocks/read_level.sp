@@ -38,7 +38,7 @@ vdl vdl 0 {vdd}
 * pins: write row a with ones, row b with zeros, then read a, then read b
 .param ta = 15n
 .param tb = 25n
-.param t_rd = 3.5n
+.param t_rd = {t_re_sae + t_latch}
 vwa wa_pin 0 pwl(0 0 1n 0 {1n+t_edge} {vdd} {1n+t_we} {vdd} {1n+t_we+t_edge} 0)
 vwb wb_pin 0 pwl(0 0 8n 0 {8n+t_edge} {vdd} {8n+t_we} {vdd} {8n+t_we+t_edge} 0)
 vd d_pin 0 pwl(0 {vdd} 7n {vdd} {7n+t_edge} 0)

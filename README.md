@@ -98,7 +98,7 @@ the generated netlists and benches, `make unit` runs the tests of the measuremen
 
 | folder | contents |
 |---|---|
-| `cells/` | one hand-written subcircuit a block; `column`, `array` and `kiskadee` are typed out by `cells/gen_levels.py`, and `ref_ladder` by `cells/gen_ref_ladder.py` |
+| `cells/` | one subcircuit a block; `column`, `array` and `kiskadee` are typed out by `cells/gen_levels.py`, `ref_ladder` by `cells/gen_ref_ladder.py` and `tap_mux` by `cells/gen_tap_mux.py` |
 | `benches/` | plain ngspice decks; the whole-macro decks are typed out by `benches/gen_benches.py` from `benches/timing.spice`; `benches/retention.py` is a command bench; `benches/post/` holds the measurement scripts; `benches/blocks/` holds the block benches |
 | `signoff/` | `kiskadee.toml`, the sign-off configuration, its locked limits, and `pending`, the open items |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |

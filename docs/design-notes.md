@@ -23,7 +23,23 @@ A read device twice as wide (1.2 um) did not help in the margin bench (RBL(1) 1.
 1.430 V at ss_cold), because the rail then rose further.
 Fix: the strobe moved to t_RE_SAE = 3 ns and normal reads to K_PIN = 13. The margin bench at
 nominal devices then gives half-margins of 158 and 124 mV at ss_cold and at least 135 mV elsewhere.
-The rail's rise is still open (see Read level below).
+The rail's rise was the larger part: see the next note.
+
+### The read-level rail starved the 1 reads at ss_cold
+
+Cause: even with the 4 ns strobe, one of 30 mismatch samples at ss_cold left only 58 mV of 1-side
+half-margin. Sixteen bitlines discharge into the read-level rail within about a nanosecond, and on a
+2 pF decap the rail rose far enough to cut the selected read devices' small overdrive.
+Fix: the decap grew to 6 pF (twelve 16 um MIM plates, placed over the row drivers and decoders). The
+worst 1-side half-margin at ss_cold rose to 221 mV, and the far-end RWL's data dependence at ff_hot
+fell from 178 to 38 mV (the block bench with a 5.5 ns RE pulse), still above the plan's 30 mV.
+The attempts are recorded in `docs/attempts/half_margin_one.md`.
+
+### Read-level bench read the wordline after it had closed
+
+Cause: `benches/blocks/read_level.sp` held RE for a fixed 3.5 ns but sampled RWL at t_RE_SAE, so when
+the strobe moved to 4 ns it sampled an idle wordline and printed -105 mV of data dependence.
+Fix: the bench's RE pulse is t_RE_SAE + t_latch, as at the pins.
 
 ### Retention reads collapsed into one instant
 
@@ -88,10 +104,10 @@ Cause: with 16 ones at ff_hot the 16 precharged read bitlines discharge into the
 can respond, so the far-end RWL stands 196 mV above the idle V_RL at the strobe (179 mV more than
 with 16 zeros). The budget is 30 mV.
 
-Fix: none in the first cut. A trial with 8 pF of MIM (four 32 x 32 um plates, more than the
-array's area) gave 67 mV with ones and 25 mV of data dependence at ff_hot. The on margin at
-ff_hot is 501 mV, so a stored 1 still reads; the effect on the read margin must be taken from
-the column benches. The miss stays listed.
+Fix: first none. A trial with 8 pF of MIM (four 32 x 32 um plates, more than the array's area)
+gave 67 mV with ones and 25 mV of data dependence at ff_hot. The margin bench later showed that the
+rise starved the 1 reads at ss_cold, and the decap became 6 pF (see Macro integration). The rise
+still misses 30 mV, and the row stays listed.
 
 ### Static current at the hot corners
 
