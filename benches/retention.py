@@ -11,6 +11,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "post"))
+from logs import read_measures  # noqa: E402
 from stimulus import COLUMNS, ROWS, Sequence, at, macro_instance, q_loads, read_timing  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -78,23 +80,13 @@ def deck(sequence, pauses):
 
 def row_results(log_text, vdd):
     """Return the rows whose sixteen bits all read back as written."""
-    values = {}
-    for line in log_text.splitlines():
-        parts = line.split("=")
-        if len(parts) >= 2 and parts[0].strip().startswith("row"):
-            name = parts[0].strip()
-            try:
-                values[name] = float(parts[1].split()[0])
-            except (ValueError, IndexError):
-                fail(f"unreadable measure: {line.strip()}")
+    names = [f"row{row}_c{column}" for row in range(ROWS) for column in range(COLUMNS)]
+    values = read_measures(log_text, names, "retention")
     passed = []
     for row in range(ROWS):
         good = True
         for column in range(COLUMNS):
-            name = f"row{row}_c{column}"
-            if name not in values:
-                fail(f"measure {name} missing from the simulation log")
-            level = values[name] / vdd
+            level = values[f"row{row}_c{column}"] / vdd
             want = (PATTERN >> column) & 1
             if VALID_LOW < level < VALID_HIGH or (level >= VALID_HIGH) != bool(want):
                 good = False

@@ -4,10 +4,10 @@
 The offset vx is RBL - CREF at which the sense amplifier's decision turns, so a read gives 1
 when RBL - CREF < vx.
 """
-import os
-import pathlib
 import re
 import sys
+
+from logs import fail as stop, read_measures, run_inputs
 
 SEARCH_LIMIT = 0.15
 STEPS = 9
@@ -15,21 +15,11 @@ NEEDED = ("rbl0", "rbl1", "cref0", "cref1", "q_zero", "q_one", "offset_v")
 
 
 def fail(message):
-    print(f"margin: {message}", file=sys.stderr)
-    sys.exit(1)
+    stop("margin", message)
 
 
 def read_values(log_text):
-    values = {}
-    for name, text in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", log_text, re.MULTILINE):
-        if name.lower() in NEEDED:
-            try:
-                values[name.lower()] = float(text)
-            except ValueError:
-                fail(f"{name} has no number: {text}")
-    missing = [name for name in NEEDED if name not in values]
-    if missing:
-        fail(f"missing from the log: {', '.join(missing)}")
+    values = read_measures(log_text, NEEDED, "margin")
     steps = len(re.findall(r"^offset_step:", log_text, re.MULTILINE))
     if steps != STEPS:
         fail(f"the offset search took {steps} steps, not {STEPS}")
@@ -53,15 +43,8 @@ def margins(values, vdd):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        fail("SIGNOFF_VDD is not set to a number")
-    log = folder / "run.log"
-    if not log.is_file():
-        fail(f"{log} is missing")
-    for name, value in margins(read_values(log.read_text()), vdd).items():
+    vdd, (log,) = run_inputs("margin", ["run.log"])
+    for name, value in margins(read_values(log), vdd).items():
         print(f"{name} = {value:.6g}")
 
 
