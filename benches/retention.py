@@ -4,7 +4,6 @@
 Row r is written at its own time and read at the end, so one run tries sixteen pauses. A coarse
 ladder finds the failing pair of pauses, and a fine ladder of ratio FINE_RATIO splits it.
 """
-import math
 import os
 import pathlib
 import subprocess

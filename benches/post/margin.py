@@ -5,7 +5,6 @@ The offset vx is RBL - CREF at which the sense amplifier's decision turns, so a 
 when RBL - CREF < vx.
 """
 import re
-import sys
 
 from logs import fail as stop, read_measures, run_inputs
 
