@@ -67,19 +67,11 @@ meas tran v1 find v(xcell.sn) at=22.5n
 meas tran vrl find v(vrl) at=23n
 meas tran vtn_abs find v(gtn) at=23n
 meas tran supply find v(vdd) at=23n
-let vtn = vtn_abs - vrl
-let window_mv = (supply - v0) * 1000
-let off_margin_mv = ((vtn - 0.15) - (v0 - vrl)) * 1000
-let on_margin_mv = ((v1 - vrl) - (vtn + 0.15)) * 1000
-echo "vtn = $&vtn"
-echo "window_mv = $&window_mv"
-echo "off_margin_mv = $&off_margin_mv"
-echo "on_margin_mv = $&on_margin_mv"
-
 * hold a 0 against a 1 on WBL for the leakage
 alter vsn dc = $&v0
 op
-let ioff_pa = i(vsn) * 1e12
-echo "ioff_pa = $&ioff_pa"
+let sn_current = i(vsn)
+echo "sn_current = $&sn_current"
+rusage everything
 .endc
 .end

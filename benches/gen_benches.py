@@ -121,7 +121,7 @@ def read_access(timing):
         for column in range(COLUMNS):
             lines.append(f"meas tran acc{index}_c{column} trig {rwl} val=$&rwl_mid fall=1 "
                          f"td={at(read['start'])} targ v(q{column}) val=$&q_mid cross=1 td={at(read['start'])}")
-    lines += ["quit", ".endc", ".end"]
+    lines += ["rusage everything", "quit", ".endc", ".end"]
     return lines
 
 
@@ -137,11 +137,9 @@ def read_energy(timing):
     lines += sample_lines(sequence)
     lines += ["", "* supply charge over the read cycle",
               f".meas tran q_vdd integ i(vdd) from={at(read['start'])} to={at(sequence.now)}",
-              ".meas tran energy_pj param='-q_vdd * vdd * 1e12'",
               "", "* far-end RWL above the idle read level at the strobe",
               f".meas tran vrl_idle find v(xdut.vrl) at={at(read['start'])}",
-              f".meas tran rwl_far find v(xdut.xarray.rwl_end0) at={at(read['sae_rise'])}",
-              ".meas tran rwl_rise_mv param='(rwl_far - vrl_idle) * 1000'", ".end"]
+              f".meas tran rwl_far find v(xdut.xarray.rwl_end0) at={at(read['sae_rise'])}", ".end"]
     return lines
 
 
@@ -217,7 +215,7 @@ def margin(timing):
               "end",
               "let offset = ($low + $high) / 2",
               "echo \"offset_v = $&offset\"",
-              "quit", ".endc", ".end"]
+              "rusage everything", "quit", ".endc", ".end"]
     return lines
 
 

@@ -67,8 +67,8 @@ def deck(sequence, pauses):
     lines += [f".include {ROOT / 'cells' / name}.spice" for name in ("column", "array", "kiskadee")]
     lines += ["vdd vdd 0 {vdd}"] + sequence.sources() + [macro_instance()] + q_loads()
     # leakage moves a storage node over hundreds of microseconds; the edges set their own steps
-    step = 1e-6
-    lines += [".options klu abstol=1e-14 chgtol=1e-18",
+    step = 20e-6
+    lines += [".options klu",
               ".save " + " ".join(f"v(q{c})" for c in range(COLUMNS)),
               f".tran 50p {at(sequence.now)} 0 {step:.3e}"]
     for read in sequence.reads:

@@ -55,5 +55,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vref_$code = v(vref)
   print vref_$code
 end
+rusage everything
 .endc
 .end

@@ -55,6 +55,21 @@ reloaded the whole circuit (66 s a sample).
 Fix: the bounds live in shell variables, and each step changes the forcing source with `alter`, which
 keeps the sample's mismatch draw without reloading (45 s a sample, the same offset to 0.01 mV).
 
+### Retention runs took twenty minutes a corner
+
+Cause: the retention decks ran with abstol 1e-14 and chgtol 1e-18, and the truncation error then kept the
+step near a microsecond through milliseconds of idle array: 13.5 min for the coarse pass at ff_hot and
+8 min for the fine pass, and CI ran the two hot corners one after the other.
+Fix: the kit's default tolerances with a 20 us step cap. On the same fine ladder at ff_hot both settings
+give the same last passing and first failing pauses (1556.9 and 1634.7 us), and the pass takes 2.7 min
+instead of 8.
+
+### Half-margin rows ran at tt alone
+
+Cause: a row with samples and no corners list is judged at the typical corner only, so the first CI
+run held half_margin_zero and half_margin_one at tt alone. Fix: both rows name all five corners, as
+the locked read_margin row does, and share its 150 runs.
+
 ### Write bench measured the wrong cells
 
 Cause: the first write bench took the far-column storage levels of rows 15 and 0 after the row-0 write,
