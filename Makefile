@@ -6,7 +6,7 @@ CONFIG := signoff/kiskadee.toml
 GENERATED := cells/column.spice cells/array.spice cells/kiskadee.spice cells/ref_ladder.spice cells/tap_mux.spice \
 	benches/array_rw.sp benches/write.sp benches/pin_timing.sp benches/read_access.sp benches/read_energy.sp benches/margin.sp
 
-.PHONY: all netlists check-generated unit checkerboard ci signoff pending lock clean
+.PHONY: all netlists check-generated unit checkerboard ci signoff times pending lock clean
 
 all: netlists
 
@@ -40,9 +40,16 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# wall time of every bench's runs in the last sign-off run
+times:
+	@echo "== ngspice time per bench"
+	$(PYTHON) scripts/run_times.py build/signoff/kiskadee/spec
+
 # what CI runs
 ci: check-generated unit
-	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory times || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
