@@ -79,10 +79,12 @@ macro fails a binding row, medium where a figure or test is wrong, and low where
    * - R2
      - ``read_level`` has no feedback, so its rail rises with the number of 1s read; holding 30 mV would
        cost more bias than the energy row allows.
-     - Medium
-     - None yet. Measured: the far-end RWL rises 178 mV more with 16 ones than with 16 zeros at ff_hot,
-       and 157 mV at tt with every bit at 1; at ss_cold the rise cut the 1's bitline swing, which moved
-       the strobe to 3 ns. The read energy is 4.33 pJ at tt, with read_level's share 0.1 pJ.
+     - High
+     - Partly. Measured on the first cut: the far-end RWL rose 178 mV more with 16 ones than with 16
+       zeros at ff_hot, and at ss_cold the rise starved the 1 reads (one of 30 samples kept 58 mV of
+       1-side half-margin). The decap grew from 2 to 6 pF: the data dependence is now 38 mV at ff_hot,
+       the 1-side half-margin is met, and the read energy is 4.87 pJ at tt. No feedback sink was added,
+       so no stability or start-up row applies; the 30 mV budget is still missed.
      - Row read_level_data (pending), row read_energy.
    * - R3
      - One first failing tap per column cannot report a sweep that fails on both sides of K_PIN.
