@@ -50,7 +50,7 @@ xc14 wwl3 rwl3 wbl_rest vdd vdd 0 gc2t
 xcell wwl3 rwl3 wbl vdd vdd 0 gc2t
 
 * read level
-xrl vrl vdd 0 read_level
+xrl vrl vrl vdd 0 read_level
 
 * read device threshold at 100 nA x W/L, source on the read level
 itn vdd gtn 120n

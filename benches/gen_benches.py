@@ -126,20 +126,27 @@ def read_access(timing):
 
 
 def read_energy(timing):
+    """Energy of a read of 16 ones with every bit at 1; then row 0 takes zeros and is read again."""
     sequence = Sequence(timing)
     for row in range(ROWS):
         sequence.write(row, ALL)
     sequence.read(0, ALL)
-    read = sequence.reads[0]
-    lines = header("read_energy: supply energy of one read cycle with all 256 bits at 1", sequence)
+    ones = sequence.reads[0]
+    end_of_ones = sequence.now
+    sequence.write(0, 0)
+    sequence.read(0, 0)
+    zeros = sequence.reads[1]
+    lines = header("read_energy: supply energy of one read cycle with all 256 bits at 1, and the read "
+                   "level's rise with ones and with zeros", sequence)
     lines += ["", "* simulation", ".options klu",
               q_saves() + " i(vdd) v(xdut.vrl) v(xdut.xarray.rwl_end0)", f".tran 0.5n {at(sequence.now)}"]
     lines += sample_lines(sequence)
-    lines += ["", "* supply charge over the read cycle",
-              f".meas tran q_vdd integ i(vdd) from={at(read['start'])} to={at(sequence.now)}",
-              "", "* far-end RWL above the idle read level at the strobe",
-              f".meas tran vrl_idle find v(xdut.vrl) at={at(read['start'])}",
-              f".meas tran rwl_far find v(xdut.xarray.rwl_end0) at={at(read['sae_rise'])}", ".end"]
+    lines += ["", "* supply charge over the read cycle of ones",
+              f".meas tran q_vdd integ i(vdd) from={at(ones['start'])} to={at(end_of_ones)}",
+              "", "* far-end RWL at the strobe, reading 16 ones (the other rows at 1) and 16 zeros",
+              f".meas tran vrl_idle find v(xdut.vrl) at={at(ones['start'])}",
+              f".meas tran rwl_far find v(xdut.xarray.rwl_end0) at={at(ones['sae_rise'])}",
+              f".meas tran rwl_far0 find v(xdut.xarray.rwl_end0) at={at(zeros['sae_rise'])}", ".end"]
     return lines
 
 
@@ -165,7 +172,7 @@ def margin(timing):
     lines += ["", "* write and read drivers, read level"]
     lines += [f"Xwwl{r} we wwl{r} vdd 0 wwl_driver" for r in range(ROWS)]
     lines += [f"Xrwl{r} {'re' if r == 0 else '0'} rwl{r} vrl vdd 0 rwl_driver" for r in range(ROWS)]
-    lines += ["Xread_level vrl vdd 0 read_level"]
+    lines += ["Xread_level vrl vrl vdd 0 read_level"]
     lines += [f"Xwbl{c} d{c} wbl{c} vdd 0 wbl_driver" for c in range(COLUMNS)]
     taps = " ".join(f"t{k}" for k in range(16))
     selects = " ".join(f"tsel{k}" for k in range(16))

@@ -22,3 +22,7 @@
 
 * load on each Q
 .param c_q = 10f
+
+* power-up: supply at its level to the first read; the read level's start-up (row read_level_start)
+* and VREF's settling from power-up both fit within it
+.param t_pu = 2.5u

@@ -91,7 +91,7 @@ def kiskadee():
     lines += ["", "* read row select, drivers and read level",
               f"Xdecode_read RE {names('RA', 4)} {names('RSEL')} VDD VSS decoder4"]
     lines += [f"Xrwl{r} RSEL{r} RWL{r} VRL VDD VSS rwl_driver" for r in range(ROWS)]
-    lines += ["Xread_level VRL VDD VSS read_level"]
+    lines += ["Xread_level VRL VRL VDD VSS read_level"]
     lines += ["", "* write bitline drivers"]
     lines += [f"Xwbl{c} D{c} WBL{c} VDD VSS wbl_driver" for c in range(COLUMNS)]
     lines += ["", "* margin reference",

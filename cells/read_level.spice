@@ -1,8 +1,10 @@
 * Tracked read level
-.subckt read_level VRL VDD VSS
+* VRL is the rail that the selected row's driver returns to; VFB senses it where the rows tap it.
+.subckt read_level VRL VFB VDD VSS
 
 * split VDD and the written-0 replica level
 * VM sits halfway between VDD and V0, so VM - Vtn centres V_RL between the 0-off and 1-on limits.
+* The replica's current, (VDD - V0) / 4R, also biases the amplifier below.
 XRT1 VDD RT VSS sky130_fd_pr__res_high_po w=0.35 l=117
 XRT2 RT VM VSS sky130_fd_pr__res_high_po w=0.35 l=117
 XRB1 VM RB VSS sky130_fd_pr__res_high_po w=0.35 l=117
@@ -16,63 +18,76 @@ XWR3 VD VSS VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=
 XWR4 VD VSS VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWR5 VD VSS VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* mirror the replica current
+* mirror the replica current: two thirds of it to the reference branch, four thirds to the bias
 XMD1 VD VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD2 VD VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD3 VD VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS1 VG VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 VG VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1 VB VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 VB VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3 PB VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4 PB VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS5 PB VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS6 PB VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* subtract Vtn, then shift down to the sink gate
-* XN1 is the read device's replica at 100 nA per square, source near V_RL, body at VSS.
-* XP1 is a low-Vt PMOS in its own n-well; at the cold corners VG bottoms out near VSS, which
-* only lowers the branch current, because the loop XN1 XP1 XO XN2 still sets VRL = VB.
+* subtract Vtn: the target level
+* XN1 is the read device's replica at 100 nA per square, source at VB, body at VSS.
 XN1A VDD VM VB VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XN1B VDD VM VB VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XP1 VG VG VB VB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output pair, eight times the branch above
-XN2A VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2B VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2C VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2D VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2E VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2F VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2G VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2H VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2I VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2J VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2K VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2L VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2M VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2N VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2O VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN2P VDD VM VRL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* bias: the tail takes eight times PB's current and the rail's pull-up twice it
+XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPT1 T PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPT2 T PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPT3 T PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPT4 T PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPT5 T PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPT6 T PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPT7 T PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPT8 T PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pull-up gives the sink a resting current, so the loop has gain while no row reads.
+XPS1 VRL PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPS2 VRL PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* error amplifier: compare the sensed rail with VB
+* Low-Vt PMOS inputs keep the tail in saturation with the inputs near 0.6 V at 1.62 V.
+* L = 0.5 for gain and matching; the mirror's L = 0.25 keeps the D2 pole above the loop's
+* unity gain (a 0.5 um mirror cost 10 to 15 degrees of phase margin).
+XPA Y VB T T sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPF D2 VFB T T sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XND D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNM Y D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink the read current
-XOA VSS VG VRL VRL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOB VSS VG VRL VRL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOC VSS VG VRL VRL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOD VSS VG VRL VRL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOE VSS VG VRL VRL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOF VSS VG VRL VRL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOG VSS VG VRL VRL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOH VSS VG VRL VRL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Rests at the pull-up's current in weak inversion; Y can rise to about 1 V, where it takes milliamps.
+* Short and 6 um wide, so its gate adds little to Y.
+XM2 VRL Y VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 * decouple the rail
-* About 6 pF, placed over the row drivers and decoders. The rail takes the charge of sixteen
-* discharging bitlines within a nanosecond; with 2 pF its rise starved the 1 reads at ss_cold.
+* About 6 pF: one 0.5 pF unit direct, eleven through 2.2 kOhm each, 200 Ohm together. The
+* series resistance puts a zero near 130 MHz, below the loop's unity gain, for phase margin
+* with the rail's large capacitance as the dominant pole.
 XCD1 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCD2 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCD3 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCD4 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCD5 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCD6 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCD7 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCD8 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCD9 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCD10 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCD11 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCD12 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRE2 VRL VE2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XCD2 VE2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRE3 VRL VE3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XCD3 VE3 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRE4 VRL VE4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XCD4 VE4 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRE5 VRL VE5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XCD5 VE5 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRE6 VRL VE6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XCD6 VE6 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRE7 VRL VE7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XCD7 VE7 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRE8 VRL VE8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XCD8 VE8 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRE9 VRL VE9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XCD9 VE9 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRE10 VRL VE10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XCD10 VE10 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRE11 VRL VE11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XCD11 VE11 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRE12 VRL VE12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XCD12 VE12 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends

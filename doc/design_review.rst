@@ -80,12 +80,16 @@ macro fails a binding row, medium where a figure or test is wrong, and low where
      - ``read_level`` has no feedback, so its rail rises with the number of 1s read; holding 30 mV would
        cost more bias than the energy row allows.
      - High
-     - Partly. Measured on the first cut: the far-end RWL rose 178 mV more with 16 ones than with 16
-       zeros at ff_hot, and at ss_cold the rise starved the 1 reads (one of 30 samples kept 58 mV of
-       1-side half-margin). The decap grew from 2 to 6 pF: the data dependence is now 38 mV at ff_hot,
-       the 1-side half-margin is met, and the read energy is 4.87 pJ at tt. No feedback sink was added,
-       so no stability or start-up row applies; the 30 mV budget is still missed.
-     - Row read_level_data (pending), row read_energy.
+     - Partly. The decap first grew from 2 to 6 pF, which met the 1-side half-margin at ss_cold. Then
+       ``read_level`` became a regulator: a low-Vt PMOS pair compares the rail, sensed at a port of
+       its own, with the replica level and drives an NMOS sink, with a pull-up for a resting current and
+       200 Ohm in series with most of the decap for phase margin. Its cases were worked at the worst
+       corners: tail headroom at 1.62 V, phase margin from no load to 400 uA, power-up from 0 V. The
+       bitlines' charge no longer moves the rail, and the read costs 5.54 pJ at tt. In the whole macro
+       with every other bit at 1, unselected rows feed the falling bitlines a steady current, and the
+       far-end RWL still differs by 73 mV between ones and zeros at ff_hot and 81 mV at fs_hot.
+     - Rows read_level_data and read_level_rise (pending, on ``read_energy``), read_level_phase_margin
+       and read_level_start (on ``blk_read_level_loop``), read_energy.
    * - R3
      - One first failing tap per column cannot report a sweep that fails on both sides of K_PIN.
      - Medium

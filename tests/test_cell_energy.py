@@ -47,6 +47,14 @@ def test_energy_known_answer(tmp_path):
     got = figures(run(tmp_path, "energy", "nominal.log"))
     assert got["energy_pj"] == pytest.approx(4.5)
     assert got["rwl_rise_mv"] == pytest.approx(30.0)
+    assert got["rwl_data_mv"] == pytest.approx(20.0)
+
+
+def test_energy_data_dependence_is_a_size(tmp_path):
+    # zeros leaving the wordline higher than ones still count: 30 mV the other way
+    got = figures(run(tmp_path, "energy", "zeros_higher.log"))
+    assert got["rwl_data_mv"] == pytest.approx(30.0)
+    assert got["rwl_rise_mv"] == pytest.approx(10.0)
 
 
 def test_energy_scales_with_supply(tmp_path):

@@ -54,7 +54,7 @@ r5 rb_pin rb {r_pin}
 r6 pre_pin preb {r_pin}
 
 * device under test
-xdut vrl vdl 0 read_level
+xdut vrl vrl vdl 0 read_level
 
 * two rows of 16 cells
 xrowa wa ra vrl wwla1 wwla2 wwla3 wwla4 rwla1 rwla2 rwla3 rwla4 vdd 0 wordlines
@@ -94,7 +94,7 @@ xcol15 wwla4 rwla4 wwlb4 rwlb4 wbl preb vdd 0 bitcolumn
 .meas tran ivdd_ua param='-idle * 1e6'
 .meas tran rwl_rise1_mv param='(rwl1 - vrl) * 1000'
 .meas tran rwl_rise0_mv param='(rwl0 - vrl) * 1000'
-.meas tran vrl_data_mv param='(rwl1 - rwl0) * 1000'
+.meas tran vrl_data_mv param='abs(rwl1 - rwl0) * 1000'
 .meas tran vrl_peak1_mv param='(peak1 - vrl) * 1000'
 .meas tran vrl_peak0_mv param='(peak0 - vrl) * 1000'
 .meas tran e_cycle_pj param='-qrl * supply * 1e12'

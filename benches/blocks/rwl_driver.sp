@@ -29,7 +29,7 @@ cy15 y15 0 3f
 
 * device under test, read level and 60 Ohm, 13 fF of row wire
 xdut y5 rwl0 vrl vdd 0 rwl_driver
-xrl vrl vdd 0 read_level
+xrl vrl vrl vdd 0 read_level
 rr1 rwl0 rwl1 15
 rr2 rwl1 rwl2 15
 rr3 rwl2 rwl3 15

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Read energy from the supply's charge over one cycle, and the far-end RWL's rise at the strobe."""
+"""Read energy from the supply's charge over one cycle, and the far-end RWL at the strobe with ones and zeros."""
 from logs import read_measures, run_inputs
 
-NEEDED = ("q_vdd", "vrl_idle", "rwl_far")
+NEEDED = ("q_vdd", "vrl_idle", "rwl_far", "rwl_far0")
 
 
 def energy(values, vdd):
@@ -10,6 +10,7 @@ def energy(values, vdd):
     return {
         "energy_pj": -values["q_vdd"] * vdd * 1e12,
         "rwl_rise_mv": (values["rwl_far"] - values["vrl_idle"]) * 1000,
+        "rwl_data_mv": abs(values["rwl_far"] - values["rwl_far0"]) * 1000,
     }
 
 

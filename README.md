@@ -5,7 +5,7 @@ memory beside an accelerator's datapath, with a retention-screen test mode. Each
 pfet_01v8 write device and an nfet_01v8 read device whose source is its row's read wordline (RWL), a
 row-based virtual ground. An idle RWL sits at VDD, so unselected cells add no leakage to a read; the
 selected RWL falls to a tracked read level V_RL, set between the level a written 0 reaches and a stored 1,
-so that a weak 0 stays off. Every read compares the read bitline (RBL) against a reference sampled from a
+so that a weak 0 stays off; a regulating loop holds V_RL while sixteen bitlines discharge into it. Every read compares the read bitline (RBL) against a reference sampled from a
 16-tap res_high_po ladder, so each read is also a margin measurement at a chosen tap.
 
 The macro is hand-written SPICE and works from 1.62 to 1.98 V and from -40 to 105 C. This release is the
@@ -53,7 +53,7 @@ The macro is the subcircuit `kiskadee` in `cells/kiskadee.spice`, with its ports
 | PRE | in | PRE = 1 holds every RBL at VDD and samples VREF onto each column's C_REF |
 | SAE | in | the rising edge fires the sixteen sense amplifiers; SAE = 0 resets them, and Q holds |
 | TAP[3:0] | in | VREF = (0.50 + 0.03 k) VDD for code k; normal reads use K_PIN = 13 |
-| Q[15:0] | out | read data, valid t_SA after SAE; undefined from power-up until t_VREF has passed and a read is done |
+| Q[15:0] | out | read data, valid t_SA after SAE; undefined from power-up until t_PU has passed and a read is done |
 
 ## Timing
 
@@ -71,6 +71,7 @@ Every time is at the pins and lives in `benches/timing.spice`, which every bench
 | t_hold | 1 ns | D and WA hold after WE falls (the far-end WWL closes 0.28 ns after WE at ss_cold) |
 | K_PIN | 13 | tap for normal reads (0.89 VDD) |
 | t_VREF | 477 ns | VREF settling after a full-scale tap change at ss_cold; 176 ns for one step, 268 ns from power-up |
+| t_PU | 2.5 us | supply at its level to the first read: the read level is up within 1.8 us at the cold corners (row read_level_start), VREF within 268 ns |
 
 A read: PRE falls, RE rises t_pre_re later, SAE rises t_RE_SAE after RE, RE falls t_latch after SAE, and
 PRE rises t_re_pre after that. Q is sampled after SAE and holds while SAE is low. A write: D and WA are set

@@ -33,7 +33,10 @@ half-margin. Sixteen bitlines discharge into the read-level rail within about a 
 Fix: the decap grew to 6 pF (twelve 16 um MIM plates, placed over the row drivers and decoders). The
 worst 1-side half-margin at ss_cold rose to 221 mV, and the far-end RWL's data dependence at ff_hot
 fell from 178 to 38 mV (the block bench with a 5.5 ns RE pulse), still above the plan's 30 mV.
-The attempts are recorded in `docs/attempts/half_margin_one.md`.
+The attempts are recorded in `docs/attempts/half_margin_one.md`. The regulated sink in read_level
+(see Row path, "Open-loop sink cannot hold the rail") later brought the block bench's data dependence
+to 6 mV at ff_hot; the whole macro still misses 30 mV (see "Unselected rows at 1 feed a falling
+bitline").
 
 ### Read-level bench read the wordline after it had closed
 
@@ -98,8 +101,9 @@ VDD - V0 changes by a factor of 2.5 across the corners.
 
 Fix: read_level splits VDD and the V0 replica with two equal res_high_po halves and subtracts Vtn
 from the midpoint, so V_RL = (VDD + V0)/2 - Vtn and both margins come out near half the window
-less 0.15 V at every corner. At sf_cold the cell bench gives 75 mV off margin and 107 mV on margin
-(55 to 73 mV off margin over 3 mismatch samples).
+less 0.15 V at every corner. At sf_cold the cell bench gave 75 mV off margin and 107 mV on margin
+on the first cut (55 to 73 mV off margin over 3 mismatch samples), and gives 67 and 116 mV with the
+regulated sink, whose rail sits a few mV under the replica level.
 
 ### Sink gate at the cold corners
 
@@ -112,6 +116,9 @@ four-device loop (MR replica, low-Vt PMOS diode, low-Vt PMOS sink, MR replica fo
 V_RL equal to the branch node whatever the gate voltage. At the cold corners the currents fall,
 which only moves V_RL by a few tens of mV.
 
+Since replaced: the PMOS follower sink gave way to the regulated sink below, whose NMOS sink needs no
+gate below V_RL.
+
 ### Rail rise with 16 ones at ff_hot
 
 Cause: with 16 ones at ff_hot the 16 precharged read bitlines discharge into the row in under
@@ -121,8 +128,68 @@ with 16 zeros). The budget is 30 mV.
 
 Fix: first none. A trial with 8 pF of MIM (four 32 x 32 um plates, more than the array's area)
 gave 67 mV with ones and 25 mV of data dependence at ff_hot. The margin bench later showed that the
-rise starved the 1 reads at ss_cold, and the decap became 6 pF (see Macro integration). The rise
-still misses 30 mV, and the row stays listed.
+rise starved the 1 reads at ss_cold, and the decap became 6 pF (see Macro integration), which left
+38 mV of data dependence at ff_hot. The regulated sink below brings the block bench to 6 mV; in the
+whole macro a steady current from the unselected rows still leaves 68 mV at ff_hot.
+
+### Open-loop sink cannot hold the rail
+
+Cause: at the strobe the rail still held the charge of sixteen discharged bitlines: at ff_hot the
+1 bitlines had already fallen to the rail (the cells no longer conducted), and the rail stood 38 mV
+higher than after a row of zeros. A follower sink biased at I has a conductance of about
+I / (n kT/q), so 8 uA against 6 pF gives a time constant near 35 ns. Doubling and quadrupling
+the output pair's bias (blk_read_level, ff_hot, trial netlists) sped the recovery from the zeros'
+smaller charge more than from the ones', and the data dependence grew to 52 and 55 mV.
+
+Fix: a regulating loop. A low-Vt PMOS pair compares the sensed rail (port VFB) with the replica
+level VB and drives the gate of a 6 um NMOS sink; a pull-up of twice the bias unit gives the sink a
+resting current. At the strobe the far-end RWL now differs by 8 mV between ones and zeros at tt and
+by 6 mV at ff_hot (blk_read_level on the schematic; the other corners are in the README's table), and
+on the trial netlists the rail was back within 6 mV of its idle level before the next read.
+
+### First regulated sink rang and drifted
+
+Cause: four faults, each seen in the block bench on trial netlists. (1) With the old NMOS followers
+kept as the pull-up, every step of the rail kicked their shared gate node VM through 16 gate
+capacitances, and VM's megohm divider took hundreds of ns to recover, so the target moved; at fs_hot
+the rail drifted 15 mV over 8 ns. (2) With a 1 um mirror at the amplifier's output the systematic
+offset reached 87 mV at fs_hot, where the mirror diode sat 0.3 V above the output. (3) The loop, opened
+at the sense port, had 6 to 21 degrees of phase margin with 100 uA of load: the rail's 6 pF is the
+dominant pole and the sink's gate node the second, and the loop's unity gain rises with the load as
+the sink's transconductance grows. The rail undershot by 45 mV after a read of ones. (4) A diode of
+w = 1 mirrored into w = 4 devices gave a ratio well off four, so the tail current was not what its
+comment said.
+
+Fix: (1) a PMOS current source replaces the followers, so nothing couples into VM; (2) a 4 um mirror
+brings the diode near the output's resting level, leaving 8 mV of offset at tt and 16 mV at ff_hot
+(V_RL sits that much under VB, and the cell bench's margins are taken on the real V_RL); (3) eleven
+of the twelve decap plates each have 2.2 kOhm of res_high_po in series, a zero near 130 MHz, and the
+mirror is 0.25 um long so its pole stays above the unity gain: the phase margin is 50 to 80 degrees
+from no load to 400 uA at every corner (blk_read_level_loop, row read_level_phase_margin); (4) the
+bias diode is the same w = 4 device as the mirrors, with four thirds of the replica current.
+
+### Unselected rows at 1 feed a falling bitline
+
+Cause: the block bench's columns hold only the two rows it reads. In the whole macro with every bit at 1
+(read_energy, which now also reads row 0 again after writing it to zeros), RBL(1) at ff_hot stops near
+1.19 V about 2 ns after RE rises: the unselected cells of the column, gate at V1 and source on an idle
+wordline at VDD, turn on in reverse once RBL falls below about V1 - Vtn. Until RE falls each column then
+carries a steady current through the selected cell into the row. At the strobe the far-end wordline
+stands 68 mV above the idle level at ff_hot (34 mV on the rail, 25 mV across the driver's pull-down,
+9 mV along the wordline; trial run with those nodes printed), 91 mV at fs_hot and 39 mV at tt, and the
+read of ones costs 7.46 pJ at ff_hot against 5.54 pJ at tt.
+
+Fix: none yet. A 16 um driver pull-down and a 12 um sink brought ff_hot to 43 mV but cost the loop 6
+degrees of phase margin at sf_cold; rows read_level_rise and read_level_data stay listed, with the
+attempts in `docs/attempts/read_level_rise.md`.
+
+### Read level's power-up time
+
+Cause: the rail starts from 0 V, and only the pull-up, a few uA, charges its 6 pF; the amplifier holds
+the sink off until the rail passes VB. At the cold corners the rail takes 1.8 us after the supply is up.
+
+Fix: none in the circuit; the power-up wait t_PU is 2.5 us (benches/timing.spice) and the row
+read_level_start holds the power-up time under it at every corner.
 
 ### Static current at the hot corners
 
@@ -131,7 +198,10 @@ the resistors are at their low end; the output pair mirrors it eight times. read
 13.8 uA at tt but 27 uA at ff_hot and fs_hot, against about 15 uA.
 
 Fix: none yet. The read energy row is judged at tt, where the cycle share is 0.09 pJ (measured
-over a read of ones) and 0.25 pJ idle.
+over a read of ones) and 0.25 pJ idle. With the regulated sink read_level draws 26 uA at tt and 40 uA
+at ff_hot (blk_read_level), and a read of ones costs 5.54 pJ at tt against 6 pJ (read_energy on the
+schematic): 0.22 pJ more static energy, and the rest because the 1 bitlines now swing the full way
+down to a rail that no longer rises.
 
 ### Bench mechanics in ngspice
 

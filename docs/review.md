@@ -7,9 +7,9 @@ and fixes, are in `doc/design_review.rst`.
 
 | finding | shown by | status |
 |---|---|---|
-| F1, a stored 0 turns its read device on | bench `cell` (rows cell_window, cell_zero_off, cell_one_on, weak_zero_sf); checkerboard and margin rows | shown: the selected RWL falls to V_RL from `read_level`; off margin 75 mV and on margin 107 mV at sf_cold, window 452 mV at sf_cold |
+| F1, a stored 0 turns its read device on | bench `cell` (rows cell_window, cell_zero_off, cell_one_on, weak_zero_sf); checkerboard and margin rows | shown: the selected RWL falls to V_RL from `read_level`; off margin 67 mV and on margin 116 mV at sf_cold, window 452 mV at sf_cold |
 | F2, skew labels | corners sf_cold and fs_hot; rows weak_zero_sf (sf at -40 and 105 C, 1.62 and 1.98 V) and retention_fs_hot | shown for weak_zero_sf; retention_fs_hot as the retention bench gives it |
-| F3, charge-back is a DC current | bench `read_energy` (all 256 bits at 1), its `rwl_rise_mv`; RE falls t_latch after SAE in `benches/timing.spice` | energy shown (4.87 pJ at tt); the far-end RWL rises 106 mV at tt against the plan's 30 mV, open (R2) |
+| F3, charge-back is a DC current | bench `read_energy` (all 256 bits at 1; then row 0 at zeros), its `rwl_rise_mv` and `rwl_data_mv`; RE falls t_latch after SAE in `benches/timing.spice` | energy shown (5.54 pJ at tt); the far-end RWL stands 39 mV above the idle level at tt and 68 mV at ff_hot against the plan's 30 mV, open (R2, rows read_level_rise and read_level_data) |
 | F4, lopsided kickback | `ref_sample` in every column; margin bench takes the offset in situ on the floating nodes; `blk_sense_amp` prints `kick_mv` | shown: 4.6 to 5.8 mV of differential kick; C_REF/C_RBL leaves the 10% band at ss_cold (1.11) and ff_hot (0.90), open and listed |
 | F5, the locked margin row hides the failing side | rows half_margin_zero and half_margin_one (30 samples, every corner) | rows run in CI; figures in the README |
 | F6, VREF settling, dead zone, strobe edge | low-Vt tap gates; `blk_tap_mux` prints t_vref_step_ns and t_vref_full_ns; all timing referred to the pins | shown for the mux (every tap conducts at ss_cold; 176 ns one step, 477 ns full scale at ss_cold); the sequencer's part waits for the sequencer |
@@ -18,5 +18,5 @@ and fixes, are in `doc/design_review.rst`.
 | F9, CI did not fit | CPU time per bench in the README; margin on the array without decoders at about 45 s a sample | shown by the CI run's table |
 | F10, retention resolution | bench `retention`: staggered writes, write bitlines opposite, coarse ladder then a fine ladder of ratio 1.05; a failure outside the ladder fails the bench | bench in place; figure in the README |
 | R1, D undefined during the screen's pause | the retention bench drives every WBL opposite its data; the sequencer is not built | not built yet: the rule stands in the sequencer's pending row |
-| R2, read_level cannot hold V_RL | `blk_read_level` (row read_level_data) and `read_energy` | still open and listed: 38 mV of data dependence at ff_hot after the decap grew from 2 to 6 pF (178 mV before) |
+| R2, read_level cannot hold V_RL | `read_level` now regulates its rail (error amplifier on the sensed rail, NMOS sink); rows read_level_data and read_level_rise on `read_energy`, read_level_phase_margin and read_level_start on `blk_read_level_loop` | still open and listed: the bitlines' charge no longer moves the rail (6 mV of data dependence at ff_hot in `blk_read_level`), phase margin 49.6 degrees or more at every corner from no load to 400 uA, power-up under 2.5 us; in the whole macro the steady current of unselected rows at 1 leaves 73 mV of data dependence at ff_hot and 81 mV at fs_hot (161 mV at ff_hot before, trial run) |
 | R3, one first failing tap per column | the sequencer is not built | not built yet: the rule stands in the sequencer's pending row |
