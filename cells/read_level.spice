@@ -64,8 +64,8 @@ XM2 VRL Y VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps
 
 * decouple the rail
 * About 6 pF: one 0.5 pF unit direct, eleven through 2.2 kOhm each, 200 Ohm together. The
-* series resistance puts a zero near 130 MHz, below the loop's unity gain, for phase margin
-* with the rail's large capacitance as the dominant pole.
+* series resistance puts a zero near 150 MHz, below the unity gain that the loop reaches with a
+* row reading (110 to 280 MHz), with the rail's large capacitance as the dominant pole.
 XCD1 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRE2 VRL VE2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
 XCD2 VE2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16

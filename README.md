@@ -35,7 +35,42 @@ are not built yet (see Open items).
                        PRE, SAE ----------------^
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from one CI run, `make ci` on a clean clone of commit 41d15f0 on 2026-12-25
+(named "CI 41d15f0" below), and every one is from the schematic with estimated wire loads: no block is drawn,
+so nothing is extracted, and the model is not built. "Where" is the corner of the worst figure over the
+row's corners; rows with samples take the worst of 30 fixed-seed mismatch runs a corner.
+
+| row | limit | figure | where | from | status |
+|---|---|---|---|---|---|
+| function_typical: checkerboard and inverse, bit errors | 0 | 0 | tt | schematic, CI 41d15f0 | met |
+| checkerboard, bit errors | 0 | 0 | all five corners | schematic, CI 41d15f0 | met |
+| read_access | at most 10 ns | 4.52 ns | ss_cold | schematic, CI 41d15f0 | met on the schematic; the extracted column is not drawn (pending) |
+| read_access_stretch | at most 6 ns | 4.52 ns | ss_cold | schematic, CI 41d15f0 | met (stretch) |
+| write_5ns, wrong bits | 0 | 0 | ss_cold | schematic, CI 41d15f0 | met |
+| retention | at least 5 us | 1412 us | ff_hot | schematic, CI 41d15f0 | met |
+| retention_stretch | at least 20 us | 1412 us | ff_hot | schematic, CI 41d15f0 | met (stretch) |
+| read_margin | at least 100 mV | 359.3 mV | ss_cold, sample 20 | schematic, CI 41d15f0 | met |
+| tap_monotonic, reversals | 0 | 0 | all five corners | schematic, CI 41d15f0 | met |
+| tap_steps | at most 25 % | 0.31 % | fs_hot | schematic, CI 41d15f0 | met |
+| read_energy | at most 6 pJ | 5.54 pJ | tt | schematic, CI 41d15f0 | met |
+| retention_model and its agreement | at most 25 % | none | | model not built | pending |
+| logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack | as locked | none | | sequencer not built | pending |
+| cell_window (project) | at least 300 mV | 451.7 mV | sf_cold | schematic, CI 41d15f0 | met |
+| cell_zero_off (project) | at least 0 mV | 66.6 mV | sf_cold | schematic, CI 41d15f0 | met |
+| cell_one_on (project) | at least 0 mV | 115.8 mV | ss_cold | schematic, CI 41d15f0 | met |
+| weak_zero_sf (project) | at least 0 mV | 66.6 mV | sf_cold, -40 C, 1.62 V | schematic, CI 41d15f0 | met |
+| half_margin_zero (project) | at least 100 mV | 141.5 mV | sf_cold, sample 29 | schematic, CI 41d15f0 | met |
+| half_margin_one (project) | at least 100 mV | 215.8 mV | ss_cold, sample 20 | schematic, CI 41d15f0 | met |
+| pin_timing (project), wrong bits | 0 | 0 | ss_cold and ff_hot | schematic, CI 41d15f0 | met |
+| read_level_data (project) | at most 30 mV | 80.8 mV | fs_hot (72.8 mV at ff_hot) | schematic, CI 41d15f0 | missed, pending |
+| read_level_rise (project) | at most 30 mV | 90.6 mV | fs_hot (68.2 at ff_hot, 39.4 at tt) | schematic, CI 41d15f0 | missed, pending |
+| read_level_phase_margin (project) | at least 45 deg | 49.6 deg | sf_cold | schematic, CI 41d15f0 | met |
+| read_level_start (project) | at most 2500 ns | 1802 ns | sf_cold | schematic, CI 41d15f0 | met |
+| retention_fs_hot (project) | at least 5 us | 691 us | fs_hot | schematic, CI 41d15f0 | met |
+
+The signoff run of CI 41d15f0 ended SIGNOFF OPEN: every row above that is not met is on the pending list.
 
 ## Pins
 
@@ -65,13 +100,13 @@ Every time is at the pins and lives in `benches/timing.spice`, which every bench
 | t_pre_re | 0.5 ns | PRE falling to RE rising, at least |
 | t_RE_SAE | 4 ns | RE rising to SAE rising |
 | t_latch | 1.5 ns | SAE rising to RE falling; RE falls then to end the charge-back current |
-| t_re_pre | 1 ns | RE falling to PRE rising, at least (the RE-to-RWL delay at ss_cold is 0.33 ns) |
+| t_re_pre | 1 ns | RE falling to PRE rising, at least (at ss_cold the read wordline rises back 0.40 ns after RE falls, blk_rwl_driver on the schematic) |
 | t_su | 1 ns | D and WA setup before WE rises |
 | t_we | 5 ns | WE pulse |
-| t_hold | 1 ns | D and WA hold after WE falls (the far-end WWL closes 0.28 ns after WE at ss_cold) |
+| t_hold | 1 ns | D and WA hold after WE falls (at ss_cold the far-end WWL closes 0.36 ns after WE falls, blk_wwl_driver on the schematic; row pin_timing) |
 | K_PIN | 13 | tap for normal reads (0.89 VDD) |
-| t_VREF | 477 ns | VREF settling after a full-scale tap change at ss_cold; 176 ns for one step, 268 ns from power-up |
-| t_PU | 2.5 us | supply at its level to the first read: the read level is up within 1.8 us at the cold corners (row read_level_start), VREF within 268 ns |
+| t_VREF | 477 ns | VREF settling after a full-scale tap change at ss_cold; 176 ns for one step, 268 ns from power-up (blk_tap_mux on the schematic, with stand-in samplers for the columns) |
+| t_PU | 2.5 us | supply at its level to the first read: the read level is up within 1.8 us at sf_cold (row read_level_start, CI 41d15f0, schematic), VREF within 268 ns |
 
 A read: PRE falls, RE rises t_pre_re later, SAE rises t_RE_SAE after RE, RE falls t_latch after SAE, and
 PRE rises t_re_pre after that. Q is sampled after SAE and holds while SAE is low. A write: D and WA are set
@@ -107,8 +142,37 @@ the generated netlists and benches, `make unit` runs the tests of the measuremen
 
 ## Open items
 
-OPEN_ITEMS
+`signoff/pending` is the one list of what is open; CI prints it. At commit 41d15f0 it holds:
+
+- rows missed on the schematic: read_level_data and read_level_rise (with every other bit at 1,
+  unselected rows feed a steady current into the falling bitlines, which drops across the read-level
+  rail, the driver and the wordline; attempts in `docs/attempts/`);
+- rows with no bench yet: the five logic rows and the model's agreement;
+- parts not built yet: the Python model, the retention-screen sequencer (with the rules of the second
+  review: D driven from a programmed value during each pause with each pattern run at D all 0 and all 1,
+  and two results per column on each side of K_PIN) and its OpenROAD flow, the drawn column and its
+  analog configuration with read access on the extracted column, the four planted faults, and the
+  datasheet;
+- C_REF against C_RBL across the capacitor corners (1.11 at ss_cold, 0.90 at ff_hot, against 10 %).
 
 ## CPU time per bench
 
-CPU_TABLE
+Wall seconds of the ngspice runs of CI 41d15f0, read from "Total elapsed time" in each run's log by
+`make times` (`scripts/run_times.py`); ngspice prints no CPU time of its own. Each run is one ngspice
+thread, and signoff ran at most eight at once on this machine's eight cores with nothing else
+simulating, so a run's wall time stands for its CPU time. The spec stage took 1561 s and the whole of
+CI 28.5 minutes.
+
+| bench | runs | ngspice seconds | seconds a run |
+|---|---|---|---|
+| margin | 150 | 8932 | 59.5 |
+| array_rw | 5 | 1265 | 253.0 |
+| retention | 2 | 473 | 236.5 |
+| read_energy | 5 | 253 | 50.6 |
+| pin_timing | 2 | 112 | 56.1 |
+| read_access | 1 | 70 | 69.8 |
+| write | 1 | 30 | 30.4 |
+| blk_read_level_loop | 5 | 19 | 3.7 |
+| cell | 9 | 10 | 1.1 |
+| taps | 5 | 2 | 0.3 |
+| all | 185 | 11165 | |

@@ -163,8 +163,8 @@ comment said.
 Fix: (1) a PMOS current source replaces the followers, so nothing couples into VM; (2) a 4 um mirror
 brings the diode near the output's resting level, leaving 8 mV of offset at tt and 16 mV at ff_hot
 (V_RL sits that much under VB, and the cell bench's margins are taken on the real V_RL); (3) eleven
-of the twelve decap plates each have 2.2 kOhm of res_high_po in series, a zero near 130 MHz, and the
-mirror is 0.25 um long so its pole stays above the unity gain: the phase margin is 50 to 80 degrees
+of the twelve decap plates each have 2.2 kOhm of res_high_po in series, a zero near 150 MHz, and the
+mirror is 0.25 um long so its pole stays above the unity gain: the phase margin is at least 49.6 degrees (sf_cold, 100 uA)
 from no load to 400 uA at every corner (blk_read_level_loop, row read_level_phase_margin); (4) the
 bias diode is the same w = 4 device as the mirrors, with four thirds of the replica current.
 
