@@ -73,6 +73,13 @@ Cause: a row with samples and no corners list is judged at the typical corner on
 run held half_margin_zero and half_margin_one at tt alone. Fix: both rows name all five corners, as
 the locked read_margin row does, and share its 150 runs.
 
+### CI stopped at its tools check
+
+Cause: `.ci/run` runs with `set -o pipefail` and printed the tools' versions through `head`; once `head`
+had its lines it closed the pipe, and when `signoff help` was still writing it died of SIGPIPE, so the
+script ended with status 141 before any test ran. It happened on one run in several.
+Fix: the versions go through `sed -n`, which reads its input to the end.
+
 ### Write bench measured the wrong cells
 
 Cause: the first write bench took the far-column storage levels of rows 15 and 0 after the row-0 write,
