@@ -33,7 +33,7 @@ half-margin. Sixteen bitlines discharge into the read-level rail within about a 
 Fix: the decap grew to 6 pF (twelve 16 um MIM plates, placed over the row drivers and decoders). The
 worst 1-side half-margin at ss_cold rose to 221 mV, and the far-end RWL's data dependence at ff_hot
 fell from 178 to 38 mV (the block bench with a 5.5 ns RE pulse), still above the plan's 30 mV.
-The attempts are recorded in `docs/attempts/half_margin_one.md`. The regulated sink in read_level
+The attempts are recorded in `doc/attempts/half_margin_one.md`. The regulated sink in read_level
 (see Row path, "Open-loop sink cannot hold the rail") later brought the block bench's data dependence
 to 6 mV at ff_hot; the whole macro still misses 30 mV (see "Unselected rows at 1 feed a falling
 bitline").
@@ -188,7 +188,7 @@ read of ones costs 7.46 pJ at ff_hot against 5.54 pJ at tt.
 
 Fix: none yet. A 16 um driver pull-down and a 12 um sink brought ff_hot to 43 mV but cost the loop 6
 degrees of phase margin at sf_cold; rows read_level_rise and read_level_data stay listed, with the
-attempts in `docs/attempts/read_level_rise.md`.
+attempts in `doc/attempts/read_level_rise.md`.
 
 ### Read level's power-up time
 
@@ -267,16 +267,19 @@ cells (0.5 and 0.6 um on CREF, 0.42 um on RBL with the pull-up widened to 0.84 u
 half its width). At tt CREF now moves by -2 to +8 mV over the taps (3.1 mV at tap 12) and RBL by 4.4 mV;
 at tap 12 the two differ by 3.9 mV at worst over the five corners (fs_hot).
 
-### C_REF does not follow C_RBL across the capacitor corners
+### C_REF did not follow C_RBL across the capacitor corners
 
-At tt C_REF / C_RBL is 1.002 (28.9 fF against 28.8 fF), but it is 1.11 at ss_cold and 0.90 at ff_hot.
-Cause: C_REF is mostly MIM, which moves by about +18 % and -16 % at the high and low capacitor corners,
-while C_RBL is mostly the estimated wire load, an ideal capacitor in the bench that does not move. The
-sense inputs kick down by 180 to 340 mV in common mode at each strobe, so a 10 % mismatch gives an
-estimated 18 to 34 mV of differential kick by the end of the strobe, part of it before the decision
-(an estimate, not simulated on the column). Not fixed: no MIM size holds the ratio within 10 % at both
-corners. A reference capacitor built like the bitline (a dummy RBL of the same metal and drains) would
-track it. The column's margin bench, which takes the offset in situ, is where the effect shows.
+Cause: in the first cut C_REF was mostly MIM, which moves by about +18 % and -16 % at the high and low
+capacitor corners, while C_RBL was mostly wire, which does not: C_REF / C_RBL was 1.002 at tt but 1.11
+at ss_cold and 0.90 at ff_hot (blk_ref_sample on the schematic, with an estimated 15 fF bitline wire).
+
+Fix: in the drawn column CREF is a replica of RBL, the same met2 between VSS shields over the whole
+height of the array, under the same storage plates, so most of C_REF is wire like C_RBL's. The MIM is
+only the remainder, at the kit's minimum of 1 um square. On the extracted column C_REF / C_RBL is 1.044
+at tt and stays between 1.023 (ff_hot) and 1.064 (ss_cold) over the five corners (bench column_caps,
+row cref_tracking). A first try also put sixteen copies of MR's drain on CREF and overshot: C_REF was
+38.5 fF against 26.1 fF (ratio 1.48), because the replica line and the sampler's own devices already
+match C_RBL.
 
 ### Kick residue disturbs VREF
 
@@ -321,3 +324,51 @@ Fix: copy the supply into a shell variable (`set supply_volts`) before the loop.
 Cause: `.noise` needs an AC value on its input source, and the supply had none, so the analysis aborted and voided the run.
 
 Fix: give the supply `ac 1`. The mid tap's noise then matches sqrt(4kTR) of its source resistance (27.1 nV/rtHz at tt).
+
+## Layout
+
+These notes cover `layout/column.py` and the sense amplifier it places from `layout/sense_amp.py`.
+Each fault below was found by `signoff run signoff/column.toml --only drc,lvs,pex` or by a scratch
+configuration of one cell, and the figures come from the extracted column.
+
+### Magic wants more room at p-diffusion poly contacts
+
+Cause: the sense amplifier's first poly contacts stood 0.19 um from p-diffusion, as for n-diffusion.
+Magic's full rules ask 0.235 um there (licon.9 with psdm.5a); the KLayout deck did not flag it.
+Fix: 0.235 um from every p-diffusion.
+
+### Dogbone diffusions broke the poly and diffusion rules
+
+Cause: where a wide device shares diffusion with a narrow one (the precharge pull-up beside its
+charge-injection dummy, the reference switch's PMOS beside its dummy), the wide diffusion stopped
+0.145 um past its gate, which broke poly.7 and diff/tap.1 in Magic.
+Fix: 0.40 um between the two gates, the wide diffusion ending 0.25 um past its gate.
+
+### Taps and implants at the row edge
+
+Cause: the foot's n-tap implant stood too near row 15's (nsdm.1), and once merged the tap stood too near
+the column edge for its well (diff/tap.10). In the sense amplifier, an n-tap running to a well edge that
+stops at the cell edge failed the 0.18 um well overlap.
+Fix: the foot's n-tap sits under row 15's and shares its implant, 0.40 um in from the edge; the sense
+amplifier's n-tap stops 0.18 um inside each edge while its well runs edge to edge, so abutting columns
+merge their wells.
+
+### Vias half off their tracks
+
+Cause: where a met2 track stopped at a row edge or at a line's centre, the via1 landing hung past it.
+Fix: every track runs 0.2 um past the edge and 0.16 um past its via.
+
+### A one-sided shield unbalanced the latch
+
+Cause: a VSS shield beside one track of the outr/outc pair, and a well edge between the two tracks of
+another pair, raised one node's extracted capacitance by about 4 to 10 %.
+Fix: both tracks of every matched pair see the same neighbours and the same well; the shield went. On
+the extracted sense amplifier RBL and CREF inputs differ by 0.5 %, xr and xc by 0.4 %, outr and outc by
+0.8 % in wiring capacitance.
+
+### Magic gives a shorted device its net's whole diffusion
+
+Cause: a device with source and drain on one net (the charge-injection dummies on CREF and RBL) is
+extracted with that net's whole diffusion area as its source area. This adds about 0.9 fF to C_REF and
+0.4 fF to C_RBL in the simulated netlist.
+Fix: none in the layout; it is why C_REF / C_RBL sits at 1.04 and not 1.01 at tt.

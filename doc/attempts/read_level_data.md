@@ -3,7 +3,7 @@
 The row asks that the far-end read wordline of row 0 differ by at most 30 mV at the strobe between a
 read of 16 ones (every other bit at 1) and a read of 16 zeros, at every corner, in the whole macro on
 the schematic (`read_energy` bench, `rwl_data_mv`). The attempts are those of row read_level_rise, in
-`docs/attempts/read_level_rise.md`, which shares the cause; the figures at ff_hot were:
+`doc/attempts/read_level_rise.md`, which shares the cause; the figures at ff_hot were:
 
 | attempt | change | ones less zeros at ff_hot |
 |---|---|---|
