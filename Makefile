@@ -1,12 +1,13 @@
 # Kiskadee-hold
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/kiskadee.toml
 GENERATED := cells/column.spice cells/array.spice cells/kiskadee.spice cells/ref_ladder.spice cells/tap_mux.spice \
 	benches/array_rw.sp benches/write.sp benches/pin_timing.sp benches/read_access.sp benches/read_energy.sp benches/margin.sp
 
-.PHONY: all netlists check-generated unit checkerboard ci signoff times pending lock clean
+.PHONY: all netlists layout layout-png check-generated unit checkerboard ci signoff times pending lock clean crossings
 
 all: netlists
 
@@ -17,6 +18,14 @@ netlists:
 	$(PYTHON) cells/gen_tap_mux.py
 	$(PYTHON) benches/gen_benches.py
 
+# draw the column into build/gds
+layout:
+	$(LAYOUT_PYTHON) layout/column.py
+
+# draw the column and picture it for the docs
+layout-png:
+	$(LAYOUT_PYTHON) layout/column.py --png
+
 # the committed netlists must be what the generators write
 check-generated: netlists
 	git diff --exit-code -- $(GENERATED)
@@ -26,7 +35,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # main job: the macro writes and reads the checkerboard and its inverse at typical
-checkerboard: netlists
+checkerboard: netlists layout
 	signoff sim $(CONFIG) array_rw --corner tt
 
 # sign-off of every configuration, then the open items
@@ -46,10 +55,25 @@ times:
 	$(PYTHON) scripts/run_times.py build/signoff/kiskadee/spec
 
 # what CI runs
-ci: check-generated unit
+ci: check-generated unit layout
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory times || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# each block's shortest bench, then the checkerboard, at the crossings of supply and temperature;
+# outside CI, two simulations at a time, and the table is written even when rows fail
+crossings: netlists
+	@config=benches/crossings/crossings.toml; \
+	corners=ss_cold_1v98,ff_hot_1v62,sf_hot_1v98,fs_cold_1v62,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high; \
+	benches="cell blk_read_level blk_read_level_loop blk_wwl_driver blk_rwl_driver blk_decoder4 blk_precharge \
+		blk_ref_sample blk_sense_amp blk_ref_ladder blk_tap_mux taps blk_wbl_driver blk_control_buffer"; \
+	status=0; \
+	signoff sim $$config $$benches --corner $$corners -j 2 --out build/crossings/blocks || status=1; \
+	signoff sim $$config array_rw --corner $$corners -j 2 --out build/crossings/array || status=1; \
+	$(PYTHON) scripts/crossings_table.py $$config doc/crossings.md \
+		"make crossings on $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)" \
+		build/crossings/blocks build/crossings/array || status=1; \
+	exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,5 +1,6 @@
 * Gain cell on a row with its drivers
 .include timing.spice
+.include ../cells/gc2t.spice
 
 vdd vdd 0 {vdd}
 

@@ -64,7 +64,7 @@ def deck(sequence, pauses):
         fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     lines = ["* retention ladder", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'benches' / 'timing.spice'}"]
-    lines += [f".include {ROOT / 'cells' / name}.spice" for name in ("column", "array", "kiskadee")]
+    lines += [f".include {ROOT / 'cells' / name}.spice" for name in ("array", "kiskadee")]
     lines += ["vdd vdd 0 {vdd}"] + sequence.sources() + [macro_instance()] + q_loads()
     # leakage moves a storage node over hundreds of microseconds; the edges set their own steps
     step = 20e-6

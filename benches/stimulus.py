@@ -90,9 +90,10 @@ class Sequence:
         self.set_level("SAE", sae_rise, 1)
         self.set_level("PRE", re_fall + t["t_re_pre"], 1)
         end = start + t["t_cycle"]
-        self.set_level("SAE", end - 1.5e-9, 0)
+        sae_fall = end - 1.5e-9
+        self.set_level("SAE", sae_fall, 0)
         self.reads.append({"start": start, "row": row, "expect": expect, "re_rise": re_rise,
-                           "sae_rise": sae_rise, "sample": end - 0.5e-9})
+                           "sae_rise": sae_rise, "sae_fall": sae_fall, "sample": end - 0.5e-9})
         self.now = end
 
     def set_data(self, data):
@@ -104,11 +105,11 @@ class Sequence:
     def idle(self, duration):
         self.now += duration
 
-    def sources(self):
-        """SPICE lines: one PWL source and pin impedance for each input pin."""
+    def sources(self, pins=INPUT_PINS):
+        """SPICE lines: one PWL source and pin impedance for each input pin named."""
         edge = self.timing["t_edge"]
         lines = []
-        for pin in INPUT_PINS:
+        for pin in pins:
             points = []
             for time, level in self.edges[pin]:
                 value = "{vdd}" if level else "0"

@@ -11,6 +11,6 @@ XMW WBL WWL SN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=
 XMR RBL SN RWL VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * storage capacitor over the cell
-XCS SN VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+XCS VSS SN sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 
 .ends

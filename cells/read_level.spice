@@ -63,31 +63,32 @@ XNM Y D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8
 XM2 VRL Y VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 * decouple the rail
-* About 6 pF: one 0.5 pF unit direct, eleven through 2.2 kOhm each, 200 Ohm together. The
-* series resistance puts a zero near 150 MHz, below the unity gain that the loop reaches with a
-* row reading (110 to 280 MHz), with the rail's large capacitance as the dominant pole.
+* About 6 pF: one 0.5 pF unit direct, eleven through 2.75 kOhm each, 250 Ohm together. The
+* series resistance puts a zero near 115 MHz (170 MHz with low passives), below the unity gain
+* that the loop reaches with a row reading (100 to 350 MHz), with the rail's large capacitance as
+* the dominant pole.
 XCD1 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE2 VRL VE2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XRE2 VRL VE2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 XCD2 VE2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE3 VRL VE3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XRE3 VRL VE3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 XCD3 VE3 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE4 VRL VE4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XRE4 VRL VE4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 XCD4 VE4 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE5 VRL VE5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XRE5 VRL VE5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 XCD5 VE5 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE6 VRL VE6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XRE6 VRL VE6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 XCD6 VE6 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE7 VRL VE7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XRE7 VRL VE7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 XCD7 VE7 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE8 VRL VE8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XRE8 VRL VE8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 XCD8 VE8 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE9 VRL VE9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XRE9 VRL VE9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 XCD9 VE9 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE10 VRL VE10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XRE10 VRL VE10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 XCD10 VE10 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE11 VRL VE11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XRE11 VRL VE11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 XCD11 VE11 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE12 VRL VE12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+XRE12 VRL VE12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 XCD12 VE12 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends

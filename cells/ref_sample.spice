@@ -14,12 +14,14 @@ XMTP VREF preb CREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 * charge-injection dummies
 * About half the width of each switch half, source and drain on CREF, gated the other way, so they
 * take back the channel charge that the switch dumps on CREF as PRE falls. The PMOS dummy is a little
-* wider to leave CREF the same 4 mV step that the precharge leaves on RBL at tap 12.
+* wider, so that CREF steps by about as much as the precharge leaves on RBL at the high taps.
 XMDN CREF preb CREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDP CREF PRE CREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * reference hold capacitor
-* Sized so that MIM, switch, dummies and sense input together match C_RBL (about 29 fF with gc2t's
-* read devices, 16.5 fF of wire and coupling, the precharge and the same sense input).
-XCREF CREF VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* In the drawn column CREF is a replica of RBL, the same met2 between VSS shields the whole height of
+* the array, so most of C_REF is wire like C_RBL's and does not move with the capacitor corner. The
+* MIM is the remainder: at the kit's minimum, 1 um square, C_REF/C_RBL is 1.04 at tt in column_caps on
+* the extracted column (1.02 to 1.06 over the five corners); a larger MIM only adds to the excess.
+XCREF VSS CREF sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 .ends

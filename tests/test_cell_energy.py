@@ -1,4 +1,4 @@
-"""Tests of the cell-window and read-energy post scripts."""
+"""Tests of the cell-window post script; the read-energy tests are in test_energy.py."""
 import os
 import pathlib
 import shutil
@@ -41,30 +41,3 @@ def test_cell_zero_turning_on_is_negative(tmp_path):
 @pytest.mark.parametrize("case", ["missing.log", "garbled.log", None])
 def test_cell_bad_input_fails(tmp_path, case):
     assert run(tmp_path, "cell", case).returncode != 0
-
-
-def test_energy_known_answer(tmp_path):
-    got = figures(run(tmp_path, "energy", "nominal.log"))
-    assert got["energy_pj"] == pytest.approx(4.5)
-    assert got["rwl_rise_mv"] == pytest.approx(30.0)
-    assert got["rwl_data_mv"] == pytest.approx(20.0)
-
-
-def test_energy_data_dependence_is_a_size(tmp_path):
-    # zeros leaving the wordline higher than ones still count: 30 mV the other way
-    got = figures(run(tmp_path, "energy", "zeros_higher.log"))
-    assert got["rwl_data_mv"] == pytest.approx(30.0)
-    assert got["rwl_rise_mv"] == pytest.approx(10.0)
-
-
-def test_energy_scales_with_supply(tmp_path):
-    assert figures(run(tmp_path, "energy", "nominal.log", vdd="0.9"))["energy_pj"] == pytest.approx(2.25)
-
-
-@pytest.mark.parametrize("case", ["missing.log", "garbled.log", None])
-def test_energy_bad_input_fails(tmp_path, case):
-    assert run(tmp_path, "energy", case).returncode != 0
-
-
-def test_energy_needs_supply(tmp_path):
-    assert run(tmp_path, "energy", "nominal.log", vdd="").returncode != 0

@@ -24,31 +24,70 @@ def figures(result):
     return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
 
 
-def test_known_margins(tmp_path):
-    got = figures(run(tmp_path, "nominal.log"))
-    # rbl0 1.79, rbl1 1.30, cref 1.548 and 1.546, offset +12 mV
-    assert got["half0_mv"] == pytest.approx(230.0)
-    assert got["half1_mv"] == pytest.approx(258.0)
-    assert got["margin_mv"] == pytest.approx(478.0)
-    assert got["offset_mv"] == pytest.approx(12.0)
+def test_known_margins_worst_column_last(tmp_path):
+    # RBL(0) 1.80, RBL(1) 1.30, CREF 1.60; vx0 +10 mV but +50 mV in column 15, vx1 -20 mV but -60 mV in column 0
+    got = figures(run(tmp_path, "worst_last.log"))
+    assert got["half0_mv"] == pytest.approx(150.0, abs=1.5)
+    assert got["half0_column"] == 15
+    assert got["half1_mv"] == pytest.approx(240.0, abs=1.5)
+    assert got["half1_column"] == 0
+    # the larger offset of each column counts: 500 - 60 in column 0, 500 - 50 in column 15
+    assert got["margin_mv"] == pytest.approx(440.0, abs=1.5)
+    assert got["margin_column"] == 0
+    assert got["margin_mv_c15"] == pytest.approx(450.0, abs=1.5)
+    assert got["vx0_mv_c15"] == pytest.approx(50.0, abs=1.5)
+    assert got["vx1_mv_c0"] == pytest.approx(-60.0, abs=1.5)
+    assert got["half0_mv_c7"] == pytest.approx(190.0, abs=1.5)
+    assert got["rbl0_v_c3"] == pytest.approx(1.80)
+    assert got["cref1_v_c3"] == pytest.approx(1.60)
     assert got["read_errors"] == 0
 
 
-def test_offset_sign_moves_the_half_margins_apart(tmp_path):
+def test_known_margins_worst_column_first(tmp_path):
+    got = figures(run(tmp_path, "worst_first.log"))
+    assert got["half0_mv"] == pytest.approx(150.0, abs=1.5)
+    assert got["half0_column"] == 0
+    assert got["half1_mv"] == pytest.approx(240.0, abs=1.5)
+    assert got["half1_column"] == 15
+    assert got["margin_mv"] == pytest.approx(440.0, abs=1.5)
+    assert got["margin_column"] == 15
+
+
+def test_offset_sign_moves_the_half_margins(tmp_path):
+    # vx0 -30 mV widens the 0 side, vx1 +25 mV widens the 1 side; the margin takes |vx|
     got = figures(run(tmp_path, "negative_offset.log"))
-    assert got["half0_mv"] == pytest.approx(254.0)
-    assert got["half1_mv"] == pytest.approx(234.0)
-    assert got["margin_mv"] == pytest.approx(478.0)
+    assert got["half0_mv"] == pytest.approx(230.0, abs=1.5)
+    assert got["half1_mv"] == pytest.approx(325.0, abs=1.5)
+    assert got["margin_mv"] == pytest.approx(470.0, abs=1.5)
 
 
-def test_wrong_reads_counted(tmp_path):
+def test_undecided_read_of_zero_counts_as_failed(tmp_path):
+    # column 6's 0-side search leaves Q at mid-supply at RBL - CREF = 10.00 mV: a failed read, so it
+    # bounds the flip from below; the nearest clear 0 read at 13.54 mV
+    got = figures(run(tmp_path, "undecided_at_flip.log"))
+    assert got["vx0_mv_c6"] == pytest.approx(11.77, abs=0.05)
+    assert got["undecided_search_reads"] == 1
+
+
+def test_undecided_read_of_one_counts_as_zero(tmp_path):
+    # column 3's 1-side flip is at -20 mV, but the read at -23.00 mV leaves Q at mid-supply: it counts
+    # as a 0 and bounds the flip from above; the nearest clear 1 read at -26.44 mV
+    got = figures(run(tmp_path, "undecided_one.log"))
+    assert got["vx1_mv_c3"] == pytest.approx(-24.72, abs=0.05)
+    assert got["undecided_search_reads"] == 1
+
+
+def test_wrong_and_undecided_reads_counted(tmp_path):
     assert figures(run(tmp_path, "read_wrong.log"))["read_errors"] == 2
 
 
-@pytest.mark.parametrize("log_name", ["edge.log", "short_search.log", "missing.log", "garbled.log", None])
+@pytest.mark.parametrize("log_name", ["unbracketed.log", "never_decided.log", "coarse.log", "missing.log", "garbled.log",
+                                      "empty_value.log", None])
 def test_bad_input_fails(tmp_path, log_name):
-    assert run(tmp_path, log_name).returncode != 0
+    result = run(tmp_path, log_name)
+    assert result.returncode != 0
+    assert "margin_mv =" not in result.stdout
 
 
 def test_missing_supply_fails(tmp_path):
-    assert run(tmp_path, "nominal.log", vdd="x").returncode != 0
+    assert run(tmp_path, "worst_last.log", vdd="x").returncode != 0

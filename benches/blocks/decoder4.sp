@@ -79,5 +79,6 @@ echo "errors = $&errors"
 echo "worst_off_mv = $&worst_off_mv"
 echo "weakest_on_v = $&weakest_on_v"
 echo "t_en_y_ns = $&t_en_y_ns"
+rusage everything
 .endc
 .end

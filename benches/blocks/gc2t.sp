@@ -1,5 +1,6 @@
 * Gain cell on a row with its drivers
 .include ../timing.spice
+.include ../../cells/gc2t.spice
 
 vdd vdd 0 {vdd}
 
@@ -81,5 +82,6 @@ alter vsn dc = $&v0
 op
 let ioff_pa = i(vsn) * 1e12
 echo "ioff_pa = $&ioff_pa"
+rusage everything
 .endc
 .end

@@ -1,5 +1,6 @@
 * Precharge restore bench
 .include ../timing.spice
+.include ../../cells/precharge.spice
 
 * supply
 vdd vdd 0 {vdd}
@@ -37,5 +38,6 @@ let t_restore_ns = (t_done - t_pre)*1e9
 meas tran rbl_2ns find v(rbl) at=5.05n
 let err_2ns_mv = (vsup - rbl_2ns)*1000
 print t_restore_ns err_2ns_mv
+rusage everything
 .endc
 .end

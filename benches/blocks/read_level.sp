@@ -1,5 +1,6 @@
 * Read level under a row of ones and a row of zeros
 .include ../timing.spice
+.include ../../cells/gc2t.spice
 
 * one column: a cell of each row, precharge and bitline wire
 .subckt bitcolumn wwla rwla wwlb rwlb wbl preb vdd vss
@@ -94,6 +95,7 @@ xcol15 wwla4 rwla4 wwlb4 rwlb4 wbl preb vdd 0 bitcolumn
 .meas tran ivdd_ua param='-idle * 1e6'
 .meas tran rwl_rise1_mv param='(rwl1 - vrl) * 1000'
 .meas tran rwl_rise0_mv param='(rwl0 - vrl) * 1000'
+.meas tran rwl_shift1_mv param='abs(rwl1 - vrl) * 1000'
 .meas tran vrl_data_mv param='abs(rwl1 - rwl0) * 1000'
 .meas tran vrl_peak1_mv param='(peak1 - vrl) * 1000'
 .meas tran vrl_peak0_mv param='(peak0 - vrl) * 1000'

@@ -4,7 +4,7 @@
 * The loop is opened at the sense port: 1 kH carries the DC level from the rail to VFB, and
 * 1 F injects the test signal there. The loop gain is -v(vrl)/v(vfb); the amplifier's input
 * is a gate, so the break loads nothing. An ideal current into the rail stands for the
-* selected row: none, 100 uA, and 400 uA (sixteen cells at 25 uA).
+* selected row, from none to 400 uA (sixteen cells at 25 uA).
 .param iload=0
 vdl vdl 0 {vdd}
 xdut vrl vfb vdl 0 read_level
@@ -18,18 +18,13 @@ vpu vpu 0 pwl(0 0 100n {vdd})
 xpu vrlp vrlp vpu 0 read_level
 
 .control
-alterparam iload=0
-reset
-ac dec 40 1k 100g
-wrdata loop_0.txt v(vrl) v(vfb)
-alterparam iload=100u
-reset
-ac dec 40 1k 100g
-wrdata loop_100u.txt v(vrl) v(vfb)
-alterparam iload=400u
-reset
-ac dec 40 1k 100g
-wrdata loop_400u.txt v(vrl) v(vfb)
+* sweep the load from none to the full read current; the margin is least near 50 to 100 uA
+foreach load 0 25u 50u 75u 100u 150u 200u 300u 400u
+  alterparam iload=$load
+  reset
+  ac dec 40 1k 100g
+  wrdata loop_{$load}.txt v(vrl) v(vfb)
+end
 alterparam iload=0
 reset
 tran 1n 4u

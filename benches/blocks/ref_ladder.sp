@@ -32,5 +32,6 @@ noise v(t7) vdd dec 1 1k 10k
 setplot noise1
 let t7_noise_nv = onoise_spectrum[0]*1e9
 print t7_noise_nv
+rusage everything
 .endc
 .end

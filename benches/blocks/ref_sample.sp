@@ -1,5 +1,8 @@
 * Reference sampler bench
 .include ../timing.spice
+.include ../../cells/precharge.spice
+.include ../../cells/ref_sample.spice
+.include ../../cells/sense_amp.spice
 
 * stimulus levels and loads
 .param vref_level = {0.86*vdd}
@@ -100,5 +103,6 @@ let c_ref_ff = charge/(cref_0 - cref_1)*1e15
 let c_rbl_ff = charge/(rbl_0 - rbl_1)*1e15
 let c_ratio = c_ref_ff/c_rbl_ff
 print track_read_mv track_step_mv track_err_mv inject_cref_mv inject_rbl_mv kick_read_mv vref_dip_read_mv disturbance_mv vref_dip_mv c_ref_ff c_rbl_ff c_ratio
+rusage everything
 .endc
 .end

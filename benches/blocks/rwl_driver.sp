@@ -1,5 +1,6 @@
 * Read wordline path from RE
 .include ../timing.spice
+.include ../../cells/gc2t.spice
 
 vdd vdd 0 {vdd}
 

@@ -1,30 +1,33 @@
 * Sense amplifier bench
 .include ../timing.spice
+.include ../../cells/ref_sample.spice
+.include ../../cells/sense_amp.spice
 
 * stimulus levels
-.param vref_level = {0.86*vdd}
+.param vref_level = {(0.5 + 0.03*k_pin)*vdd}
 .param d_in = 0.03
 .param vd = 0
 .param d_prev = 0.03
 
-* read cycle edges
-* SAE falls as PRE rises; the pin timing leaves SAE's falling edge to the user.
-.param t_pre_fall = 1n
+* read cycle edges, as at the pins
+.param t_pre_fall = 0.5n
 .param t_sae = {t_pre_fall + t_pre_re + t_re_sae}
-.param t_sae_high = {t_latch + t_re_pre}
-.param t_level = 7n
+.param t_decided = {t_sae + t_latch}
+.param t_pre_rise = {t_decided + t_re_pre}
+.param t_sae_fall = {t_cycle - 1.5n}
+.param t_level = {t_pre_rise + 0.5n}
 
 * supply
 vdd vdd 0 {vdd}
 
-* PRE and SAE pins
-vpre pre_pin 0 pulse({vdd} 0 {t_pre_fall} {t_edge} {t_edge} {t_sae - t_pre_fall + t_sae_high - t_edge} {t_cycle})
+* PRE and SAE pins, one read a cycle
+vpre pre_pin 0 pulse({vdd} 0 {t_pre_fall} {t_edge} {t_edge} {t_pre_rise - t_pre_fall - t_edge} {t_cycle})
 rpre pre_pin pre {r_pin}
-vsae sae_pin 0 pulse(0 {vdd} {t_sae} {t_edge} {t_edge} {t_sae_high - t_edge} {t_cycle})
+vsae sae_pin 0 pulse(0 {vdd} {t_sae} {t_edge} {t_edge} {t_sae_fall - t_sae - t_edge} {t_cycle})
 rsae sae_pin sae {r_pin}
 
-* input levels: cycle 0 sets Q = 0, cycle 1 a stored 1, cycle 2 a stored 0 (or 1 for the second
-* bisection), cycle 3 the bisection step
+* input levels, each set while PRE is high before its read: cycle 0 sets Q = 0, cycle 1 a stored 1,
+* cycle 2 a stored 0 (or a 1 for the second search), cycle 3 the search step
 vcref_src cref_pin 0 {vref_level}
 vrbl_src rbl_pin 0 pwl(0 {vref_level+0.2} {t_level} {vref_level+0.2}
 + {t_level+t_edge} {vref_level-d_in} {t_level+t_cycle} {vref_level-d_in}
@@ -38,60 +41,78 @@ rrbl_src rbl_pin rbl_in {r_pin}
 xsample_rbl pre rbl_in rbl vdd 0 ref_sample
 xsample_cref pre cref_in cref vdd 0 ref_sample
 
+* edge times in ns as node voltages: measures in the control block cannot read parameters
+vtime_cycle time_cycle 0 {t_cycle*1e9}
+vtime_sae time_sae 0 {t_sae*1e9}
+vtime_decided time_decided 0 {t_decided*1e9}
+
 * block under test and its load
 xdut sae rbl cref q vdd 0 sense_amp
 cq q 0 {c_q}
 
 .control
-* Strobes rise at 3.5 ns in each 10 ns cycle and last 2.5 ns; the times below follow them.
-tran 5p 40n
+* read the edge times into shell variables, which outlive each analysis's plot
+op
+let cycle = v(time_cycle)*1e-9
+let sae = v(time_sae)*1e-9
+let decided = v(time_decided)*1e-9
+let stop_time = 4*cycle
+let one_time = cycle
+let zero_time = 2*cycle
+let before_one_time = cycle + sae - 0.1e-9
+let after_one_time = cycle + decided
+let before_zero_time = 2*cycle + sae - 0.1e-9
+let after_zero_time = 2*cycle + decided
+let search_time = 4*cycle - 0.5e-9
+set stop = "$&stop_time"
+set one = "$&one_time"
+set zero = "$&zero_time"
+set before_one = "$&before_one_time"
+set after_one = "$&after_one_time"
+set before_zero = "$&before_zero_time"
+set after_zero = "$&after_zero_time"
+set search = "$&search_time"
+
+* run four cycles
+tran 20p $stop
 let vsup = v(vdd)[0]
 let vhalf = vsup/2
+print vsup
 
-* measure t_SA for a stored 1 (cycle 1) and a stored 0 (cycle 2)
-meas tran t_sae1 when v(sae)=$&vhalf rise=2
-meas tran t_q1 when v(q)=$&vhalf rise=1 td=10n
-meas tran t_sae2 when v(sae)=$&vhalf rise=3
-meas tran t_q2 when v(q)=$&vhalf fall=1 td=20n
-let t_sa_one_ns = (t_q1 - t_sae1)*1e9
-let t_sa_zero_ns = (t_q2 - t_sae2)*1e9
-let t_sa_ns = max(t_sa_one_ns, t_sa_zero_ns)
+* strobe to Q for a stored 1 (cycle 1) and a stored 0 (cycle 2)
+meas tran t_sae_one when v(sae)=$&vhalf rise=2
+meas tran t_q_one when v(q)=$&vhalf rise=1 td=$one
+meas tran t_sae_zero when v(sae)=$&vhalf rise=3
+meas tran t_q_zero when v(q)=$&vhalf fall=1 td=$zero
 
-* measure differential kickback over each strobe
-meas tran r1_before find v(rbl) at=13.4n
-meas tran c1_before find v(cref) at=13.4n
-meas tran r1_after find v(rbl) at=15.9n
-meas tran c1_after find v(cref) at=15.9n
-meas tran r2_before find v(rbl) at=23.4n
-meas tran c2_before find v(cref) at=23.4n
-meas tran r2_after find v(rbl) at=25.9n
-meas tran c2_after find v(cref) at=25.9n
-let d1_before = r1_before - c1_before
-let d1_after = r1_after - c1_after
-let d2_before = r2_before - c2_before
-let d2_after = r2_after - c2_after
-let kick_one_mv = (d1_after - d1_before)*1000
-let kick_zero_mv = (d2_after - d2_before)*1000
-let kick_mv = max(abs(kick_one_mv), abs(kick_zero_mv))
-let kick_common_mv = (c1_after - c1_before)*1000
-print t_sa_one_ns t_sa_zero_ns t_sa_ns kick_one_mv kick_zero_mv kick_mv kick_common_mv
+* inputs just before each strobe and once the latch has decided
+meas tran rbl_one_before find v(rbl) at=$before_one
+meas tran cref_one_before find v(cref) at=$before_one
+meas tran rbl_one_after find v(rbl) at=$after_one
+meas tran cref_one_after find v(cref) at=$after_one
+meas tran rbl_zero_before find v(rbl) at=$before_zero
+meas tran cref_zero_before find v(cref) at=$before_zero
+meas tran rbl_zero_after find v(rbl) at=$after_zero
+meas tran cref_zero_after find v(cref) at=$after_zero
 
-* bisect the input offset in cycle 3, after a 0 and after a 1
-* Loop state lives in shell variables, because each tran opens a new plot.
+* search the decision threshold in cycle 3, after a 0 and after a 1
+* Each step is a fresh transient, so the loop keeps its state in shell variables; the post script
+* takes the threshold from the printed steps.
 set vhalf = $&vhalf
 foreach previous 0.03 -0.03
   alterparam d_prev = $previous
-  set low = -0.08
-  set high = 0.08
+  set low = -0.16
+  set high = 0.16
   set step = 0
-  while $step < 8
+  while $step < 9
     let mid = ($low + $high)/2
     set mid = $&mid
     alterparam vd = $mid
     reset
-    tran 5p 40n
-    meas tran q3 find v(q) at=35.9n
-    if q3 > $vhalf
+    tran 20p $stop
+    meas tran q_step find v(q) at=$search
+    echo "offset_step: previous = $previous vd = $mid q = $&q_step"
+    if q_step > $vhalf
       set low = $mid
     else
       set high = $mid
@@ -99,30 +120,6 @@ foreach previous 0.03 -0.03
     let next = $step + 1
     set step = $&next
   end
-  if $low < -0.0799
-    echo offset bisection not bracketed after $previous
-  else
-    if $high > 0.0799
-      echo offset bisection not bracketed after $previous
-    else
-      let threshold = ($low + $high)/2*1000
-      if $previous > 0
-        set after_zero = $&threshold
-      else
-        set after_one = $&threshold
-      end
-    end
-  end
 end
-
-* report the worse threshold, signed as RBL - CREF
-let offset_after_zero_mv = $after_zero
-let offset_after_one_mv = $after_one
-let offset_mv = offset_after_zero_mv
-if abs(offset_after_one_mv) > abs(offset_after_zero_mv)
-  let offset_mv = offset_after_one_mv
-end
-let hysteresis_mv = offset_after_zero_mv - offset_after_one_mv
-print offset_after_zero_mv offset_after_one_mv offset_mv hysteresis_mv
 .endc
 .end

@@ -149,5 +149,6 @@ end
 let vref_sample_error_mv = 1e3*abs(sampled - final_step_down_pin)
 let band_mv = 1e3*band
 print vref_ripple_mv vref_sample_error_mv band_mv
+rusage everything
 .endc
 .end

@@ -58,5 +58,6 @@ let wbl_fall_ns = wbl_fall_s*1e9
 let wbl_delay_rise_ns = delay_rise_s*1e9
 let wbl_delay_fall_ns = delay_fall_s*1e9
 print wbl_rise_ns wbl_fall_ns wbl_delay_rise_ns wbl_delay_fall_ns
+rusage everything
 .endc
 .end

@@ -1,5 +1,6 @@
 * Write wordline path from WE
 .include ../timing.spice
+.include ../../cells/gc2t.spice
 
 vdd vdd 0 {vdd}
 
@@ -66,6 +67,7 @@ xc15 wwl4 vdd vdd vdd vdd 0 gc2t
 .meas tran t_we_wwl_off_ns param='off_delay * 1e9'
 .meas tran wwl_fall_ns param='fall_time * 1e9'
 .meas tran wwl_rise_ns param='rise_time * 1e9'
+.meas tran wwl_edge_ns param='max(fall_time, rise_time) * 1e9'
 .meas tran wwl_pulse_ns param='pulse * 1e9'
 
 .tran 5p 10n

@@ -1,50 +1,150 @@
 #!/usr/bin/env python3
-"""Read margin of one sample: bitline levels at the strobe and the sense offset found in situ.
+"""Read margin of one sample: every column's bitline levels at the strobe and its sense offset in situ.
 
-The offset vx is RBL - CREF at which the sense amplifier's decision turns, so a read gives 1
-when RBL - CREF < vx.
+The bench echoes one line per column and read. "ordinary0" and "ordinary1" are the reads of 0 and of 1
+at K_PIN, every bit of the array at that value. "search0 step K" and "search1 step K" re-read the same
+data with each column's VREF forced. The offset vx is RBL - CREF at which the decision turns, so a read
+gives 1 when RBL - CREF < vx; each side's search brackets it between its reads of 1 and of 0.
+
+A read of 1's bitline falls fast at the strobe, and at the cold corners it lands some mV apart from
+read to read (the sense amplifier's last decision and the shared read level differ between reads), so
+a bracket may stay up to RESOLUTION wide or the reads of 1 and 0 overlap by up to OVERLAP; vx is the
+middle, and the widest bracket or deepest overlap of the run is printed as flip_spread_mv.
 """
+import math
 import re
 
-from logs import fail as stop, read_measures, run_inputs
+from logs import fail as stop, run_inputs
 
-SEARCH_LIMIT = 0.15
-STEPS = 9
-NEEDED = ("rbl0", "rbl1", "cref0", "cref1", "q_zero", "q_one", "offset_v")
+COLUMNS = 16
+RESOLUTION = 6e-3       # V: widest bracket accepted around a flip, so vx is known to 3 mV
+OVERLAP = 10e-3         # V: deepest overlap of reads of 1 and 0 accepted, from read-to-read spread
+VALID_LOW, VALID_HIGH = 0.2, 0.8
+NUMBER = r"([-+0-9.eE]+)"
+ORDINARY = re.compile(rf"^ordinary([01]) column (\d+) q {NUMBER} rbl {NUMBER} cref {NUMBER}\s*$")
+SEARCH = re.compile(rf"^search([01]) step (\d+) column (\d+) q {NUMBER} rbl {NUMBER} cref {NUMBER} "
+                    rf"forced {NUMBER}\s*$")
 
 
 def fail(message):
     stop("margin", message)
 
 
-def read_values(log_text):
-    values = read_measures(log_text, NEEDED, "margin")
-    steps = len(re.findall(r"^offset_step:", log_text, re.MULTILINE))
-    if steps != STEPS:
-        fail(f"the offset search took {steps} steps, not {STEPS}")
-    return values
+def number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        fail(f"not a number in: {line}")
+    if not math.isfinite(value):
+        fail(f"not finite in: {line}")
+    return value
 
 
-def margins(values, vdd):
-    offset = values["offset_v"]
-    if abs(offset) > SEARCH_LIMIT - 2 * SEARCH_LIMIT / 2 ** STEPS:
-        fail(f"offset {offset * 1000:.1f} mV lies at the edge of the search range")
-    return {
-        "rbl0_v": values["rbl0"],
-        "rbl1_v": values["rbl1"],
-        "vref_v": values["cref0"],
-        "offset_mv": offset * 1000,
-        "half0_mv": (values["rbl0"] - values["cref0"] - offset) * 1000,
-        "half1_mv": (values["cref1"] - values["rbl1"] + offset) * 1000,
-        "margin_mv": (values["rbl0"] - values["rbl1"] - abs(offset)) * 1000,
-        "read_errors": int(values["q_zero"] > vdd / 2) + int(values["q_one"] < vdd / 2),
-    }
+def read_log(log_text):
+    """Return ({(side, column): (q, rbl, cref)}, {(side, column): [(step, q, rbl, cref)]})."""
+    ordinary, searches = {}, {}
+    for line in log_text.splitlines():
+        line = line.strip()
+        if not line.startswith(("ordinary", "search")):
+            continue
+        match = ORDINARY.match(line)
+        if match:
+            side, column = int(match.group(1)), int(match.group(2))
+            if (side, column) in ordinary:
+                fail(f"ordinary read {side} of column {column} printed twice")
+            ordinary[side, column] = tuple(number(text, line) for text in match.groups()[2:])
+            continue
+        match = SEARCH.match(line)
+        if not match:
+            fail(f"unreadable line: {line}")
+        side, step, column = (int(text) for text in match.groups()[:3])
+        q, rbl, cref, _ = (number(text, line) for text in match.groups()[3:])
+        searches.setdefault((side, column), []).append((step, q, rbl, cref))
+
+    steps = None
+    for side in (0, 1):
+        for column in range(COLUMNS):
+            if (side, column) not in ordinary:
+                fail(f"no ordinary read {side} of column {column}")
+            found = sorted(step for step, *_ in searches.get((side, column), []))
+            if steps is None:
+                steps = found
+            if not found or found != list(range(len(found))) or found != steps:
+                fail(f"search {side} of column {column} has steps {found}, expected 0 to {len(steps) - 1}")
+    extra = {column for _, column in list(ordinary) + list(searches)} - set(range(COLUMNS))
+    if extra:
+        fail(f"columns out of range: {sorted(extra)}")
+    return ordinary, searches
+
+
+def level(q, vdd):
+    """1, 0, or None for a Q between 20 % and 80 % of VDD."""
+    if q >= VALID_HIGH * vdd:
+        return 1
+    if q <= VALID_LOW * vdd:
+        return 0
+    return None
+
+
+def flip(reads, vdd, stored, where):
+    """(vx, spread): vx between the largest RBL - CREF that read 1 and the smallest that read 0, and
+    the bracket's width (positive) or the reads' overlap (negative).
+
+    A read whose Q is not its stored bit by the time it is taken, as SAE falls, failed: the latch keeps
+    the last read's Q. So a read of a stored 0 that is not a clear 0 counts with the reads of 1, and a
+    read of a stored 1 counts as a 1 only if it is a clear 1.
+    """
+    ones = [rbl - cref for _, q, rbl, cref in reads if (level(q, vdd) != 0 if stored == 0 else level(q, vdd) == 1)]
+    zeros = [rbl - cref for _, q, rbl, cref in reads if (level(q, vdd) == 0 if stored == 0 else level(q, vdd) != 1)]
+    if not ones or not zeros:
+        fail(f"{where}: the search did not bracket the flip ({len(ones)} reads of 1, {len(zeros)} of 0)")
+    below, above = max(ones), min(zeros)
+    spread = above - below
+    if spread > RESOLUTION or spread < -OVERLAP:
+        fail(f"{where}: the flip lies between {below * 1000:.2f} and {above * 1000:.2f} mV, "
+             f"not within {RESOLUTION * 1000:g} mV nor overlapping by less than {OVERLAP * 1000:g} mV")
+    return (below + above) / 2, spread
+
+
+def column_margins(ordinary, searches, vdd):
+    """Per column: levels, offsets and margins, in V."""
+    results = []
+    for column in range(COLUMNS):
+        _, rbl0, cref0 = ordinary[0, column]
+        _, rbl1, cref1 = ordinary[1, column]
+        vx0, spread0 = flip(searches[0, column], vdd, 0, f"column {column}, stored 0")
+        vx1, spread1 = flip(searches[1, column], vdd, 1, f"column {column}, stored 1")
+        results.append({
+            "rbl0_v": rbl0, "rbl1_v": rbl1, "cref0_v": cref0, "cref1_v": cref1,
+            "vx0_mv": vx0 * 1000, "vx1_mv": vx1 * 1000,
+            "half0_mv": (rbl0 - cref0 - vx0) * 1000,
+            "half1_mv": (cref1 - rbl1 + vx1) * 1000,
+            "margin_mv": (rbl0 - rbl1 - max(abs(vx0), abs(vx1))) * 1000,
+            "spread_mv": max(spread0, spread1, key=abs) * 1000,
+        })
+    return results
+
+
+def read_errors(ordinary, vdd):
+    """Ordinary reads that gave the wrong bit or no bit."""
+    return sum(int(level(ordinary[side, column][0], vdd) != side) for side in (0, 1) for column in range(COLUMNS))
 
 
 def main():
     vdd, (log,) = run_inputs("margin", ["run.log"])
-    for name, value in margins(read_values(log), vdd).items():
-        print(f"{name} = {value:.6g}")
+    ordinary, searches = read_log(log)
+    results = column_margins(ordinary, searches, vdd)
+    for column, values in enumerate(results):
+        for name, value in values.items():
+            print(f"{name}_c{column} = {value:.6g}")
+    for name in ("margin_mv", "half0_mv", "half1_mv"):
+        worst = min(range(COLUMNS), key=lambda column: results[column][name])
+        print(f"{name} = {results[worst][name]:.6g}")
+        print(f"{name.split('_')[0]}_column = {worst}")
+    print(f"read_errors = {read_errors(ordinary, vdd)}")
+    print(f"flip_spread_mv = {max((values['spread_mv'] for values in results), key=abs):.6g}")
+    undecided = sum(level(q, vdd) is None for reads in searches.values() for _, q, _, _ in reads)
+    print(f"undecided_search_reads = {undecided}")
 
 
 if __name__ == "__main__":

@@ -146,7 +146,7 @@ the generated netlists and benches, `make unit` runs the tests of the measuremen
 
 - rows missed on the schematic: read_level_data and read_level_rise (with every other bit at 1,
   unselected rows feed a steady current into the falling bitlines, which drops across the read-level
-  rail, the driver and the wordline; attempts in `docs/attempts/`);
+  rail, the driver and the wordline; attempts in `doc/attempts/`);
 - rows with no bench yet: the five logic rows and the model's agreement;
 - parts not built yet: the Python model, the retention-screen sequencer (with the rules of the second
   review: D driven from a programmed value during each pause with each pattern run at D all 0 and all 1,
