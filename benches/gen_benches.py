@@ -18,11 +18,16 @@ LEAF_CELLS = ("decoder4", "wwl_driver", "rwl_driver", "read_level", "wbl_driver"
 LEVELS = ("array", "kiskadee")
 
 # the margin bench takes Q as SAE falls, 3.5 ns after it rose, an edge that the transient already
-# steps on; a read close to its flip needs more than t_SA to decide
-# margin: one search a side over RBL - CREF from -256 to +256 mV (offsets of -60 to +170 mV are seen
-# across the corners), 9 reads: 1 mV steps, and aims that miss by about 1 mV bracket each flip to 2 mV
-SEARCH_STEPS = 9
-SEARCH_SPAN = 0.512
+# steps on; a read close to its flip needs more than t_SA to decide. Its reads are compact (RE and SAE
+# fall and PRE rises at once), so a re-read costs four edges.
+# margin: one search a side over RBL - CREF, bisecting a window that holds every flip seen across the
+# corners and samples: a read of 0 flips within a few tens of mV of RBL = CREF (0.6 to 2.7 mV nominal),
+# a read of 1 from -63 mV (tt, ff_hot, fs_hot) to +200 mV (ss_cold, where RBL goes on falling while the
+# slow pair decides). Five reads bracket the first to 4 mV and six the second to 6 mV when every aim
+# lands, and reads of a cold corner's falling bitline land some mV off their aims; the post script takes
+# each bracket's worse end, so the margins printed are bounds. More reads cost CI time that it lacks
+# (each re-read of the array is about 3.5 s of a 55 s run).
+SEARCH = {0: (5, -0.064, 0.064), 1: (6, -0.128, 0.256)}
 # margin: bench resistor from the multiplexer's VREF to each column, and the forcing source's resistance
 TIE_OHMS = 1
 FORCE_OHMS = 10
@@ -301,7 +306,9 @@ def margin_control(reads, reconnect, end):
              "* points on either side of it. The vectors live in the one transient plot, and alter keeps the",
              "* sample's mismatch.",
              f"stop when time = {at(decided(reads[0][1]))}",
-             f"tran 0.5n {at(end)}",
+             # a 2 ns step bounds the idle stretches between the edges, where nothing moves; the
+             # edges and the decisions step on their own breakpoints and truncation error
+             f"tran 2n {at(end)}",
              "let supply = v(vdd)[0]"]
 
     def record(label, read, forced):
@@ -340,12 +347,12 @@ def margin_control(reads, reconnect, end):
              f"  if slope_{c} > 1.5", f"    let slope_{c} = 1.5", "  end"]
     for side, ordinary, searches in reads:
         lines += record(f"ordinary{side}", ordinary, False)
-        lines += ["* open the ties; the window is centred on RBL = CREF",
+        lines += ["* open the ties; the first read aims at the middle of the window",
                   f"foreach c {columns}",
                   f"  alter rtie{c} = {OPEN_OHMS:g}",
                   f"  alter rforce{c} = {FORCE_OHMS}",
-                  f"  let below_{c} = {-SEARCH_SPAN / 2:g}",
-                  f"  let above_{c} = {SEARCH_SPAN / 2:g}"] + first_aim + ["end"]
+                  f"  let below_{c} = {SEARCH[side][1]:g}",
+                  f"  let above_{c} = {SEARCH[side][2]:g}"] + first_aim + ["end"]
         for index, read in enumerate(searches):
             lines += record(f"search{side} step {index}", read, True)
             if index == len(searches) - 1:
@@ -388,21 +395,22 @@ def margin(timing):
         sequence.write(0, data, tight=True)
         if side == 1:
             reconnect = sequence.writes[-1][0] + timing["t_su"]
-        sequence.read(0, data)
+        sequence.read(0, data, compact=True)
         ordinary = sequence.reads[-1]
-        for _ in range(SEARCH_STEPS):
-            sequence.read(0, data)
-        sides.append((side, ordinary, sequence.reads[-SEARCH_STEPS:]))
+        steps = SEARCH[side][0]
+        for _ in range(steps):
+            sequence.read(0, data, compact=True)
+        sides.append((side, ordinary, sequence.reads[-steps:]))
     last = sequence.reads[-1]
     end = decided(last) + 0.1e-9
 
-    pins = ["WE"] + [f"D{c}" for c in range(COLUMNS)] + ["RE", "PRE", "SAE"] + [f"TAP{b}" for b in range(4)]
+    pins = ["WE"] + [f"D{c}" for c in range(COLUMNS)] + ["RE", "PRE", "SAE"]
     lines = ["* margin: every column's read margin and sense offset, on the array with the macro's drivers",
              BANNER,
              "* WE selects every write driver at once and RE the read driver of row 0, so one write fills",
              "* the array and each read sees the other rows at the same data. Each column's VREF is its",
              "* own net, so the offset search can force it column by column.",
-             *includes(levels=()),
+             *includes(levels=(), cells=tuple(name for name in LEAF_CELLS if name != "decoder4")),
              "", "* supply and pins", "vdd vdd 0 {vdd}"]
     lines += sequence.sources(pins)
     lines += ["", "* write and read drivers, read level"]
@@ -412,9 +420,11 @@ def margin(timing):
     lines += [f"Xwbl{c} d{c} wbl{c} vdd 0 wbl_driver" for c in range(COLUMNS)]
     taps = " ".join(f"t{k}" for k in range(16))
     selects = " ".join(f"tsel{k}" for k in range(16))
-    lines += ["", "* reference at the pinned tap",
-              f"Xdecode_tap vdd tap0 tap1 tap2 tap3 {selects} vdd 0 decoder4",
-              f"Xladder {taps} vdd 0 ref_ladder", f"Xtap_mux {selects} {taps} vref vdd 0 tap_mux",
+    k_pin = int(timing["k_pin"])
+    lines += ["", "* reference at the pinned tap: the tap decoder's one-hot code stands as rails (the taps",
+              "* bench runs the decoder), the multiplexer with its off gates' leakage and the ladder as drawn"]
+    lines += [f"Vsel{k} tsel{k} 0 {'{vdd}' if k == k_pin else '0'}" for k in range(16)]
+    lines += [f"Xladder {taps} vdd 0 ref_ladder", f"Xtap_mux {selects} {taps} vref vdd 0 tap_mux",
               "", "* sense timing lines, buffered from the pins",
               "Xbuffer_pre pre pre_line vdd 0 control_buffer",
               "Xbuffer_sae sae sae_line vdd 0 control_buffer"]
@@ -422,7 +432,7 @@ def margin(timing):
     lines += q_loads()
     saves = ["v(vdd)", "v(vref)"] + [f"v(q{c})" for c in range(COLUMNS)]
     saves += [f"v(xcol{c}.{node})" for c in range(COLUMNS) for node in ("rbl", "cref")]
-    lines += ["", "* simulation", ".options klu bypass=1", ".save " + " ".join(saves)]
+    lines += ["", "* simulation", ".options klu", ".save " + " ".join(saves)]
     lines += margin_control(sides, reconnect, end) + [".end"]
     return lines
 

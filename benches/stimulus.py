@@ -74,23 +74,28 @@ class Sequence:
         held = start + t["t_su"] + pulse + t["t_edge"] + t["t_hold"]
         self.now = held if tight else max(start + t["t_cycle"], held)
 
-    def read(self, row, expect=None, select=True):
-        """One read cycle; with select False only PRE and SAE move (a strobe of the bare inputs)."""
+    def read(self, row, expect=None, select=True, compact=False):
+        """One read cycle; with select False only PRE and SAE move (a strobe of the bare inputs).
+
+        A compact read, for a bench's repeated reads of one row, keeps RE and SAE high until SAE's
+        usual fall and then lets RE and SAE fall and PRE rise together, with PRE high for 3 ns before
+        the next read: four edges a cycle instead of six."""
         t = self.timing
         start = self.now
         self.set_bus("RA", 4, start, row)
         pre_fall = start + 0.5e-9
         re_rise = pre_fall + t["t_pre_re"]
         sae_rise = re_rise + t["t_re_sae"]
-        re_fall = sae_rise + t["t_latch"]
+        sae_fall = start + t["t_cycle"] - 1.5e-9
+        re_fall = sae_fall if compact else sae_rise + t["t_latch"]
+        pre_rise = sae_fall if compact else re_fall + t["t_re_pre"]
+        end = sae_fall + 2.5e-9 if compact else start + t["t_cycle"]
         self.set_level("PRE", pre_fall, 0)
         if select:
             self.set_level("RE", re_rise, 1)
             self.set_level("RE", re_fall, 0)
         self.set_level("SAE", sae_rise, 1)
-        self.set_level("PRE", re_fall + t["t_re_pre"], 1)
-        end = start + t["t_cycle"]
-        sae_fall = end - 1.5e-9
+        self.set_level("PRE", pre_rise, 1)
         self.set_level("SAE", sae_fall, 0)
         self.reads.append({"start": start, "row": row, "expect": expect, "re_rise": re_rise,
                            "sae_rise": sae_rise, "sae_fall": sae_fall, "sample": end - 0.5e-9})

@@ -24,20 +24,25 @@ def figures(result):
     return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
 
 
+def below(value, true, width=2.5):
+    """A margin printed as a bound: at most the true value and within the search's last bracket of it."""
+    return true - width <= value <= true + 1e-6
+
+
 def test_known_margins_worst_column_last(tmp_path):
-    # RBL(0) 1.80, RBL(1) 1.30, CREF 1.60; vx0 +10 mV but +50 mV in column 15, vx1 -20 mV but -60 mV in column 0
+    # RBL(0) 1.80, RBL(1) 1.30, CREF 1.60; vx0 +10 mV but +50 mV in column 15, vx1 -20 mV but -70 mV in column 0
     got = figures(run(tmp_path, "worst_last.log"))
-    assert got["half0_mv"] == pytest.approx(150.0, abs=1.5)
+    assert below(got["half0_mv"], 150.0)
     assert got["half0_column"] == 15
-    assert got["half1_mv"] == pytest.approx(240.0, abs=1.5)
+    assert below(got["half1_mv"], 230.0)
     assert got["half1_column"] == 0
-    # the larger offset of each column counts: 500 - 60 in column 0, 500 - 50 in column 15
-    assert got["margin_mv"] == pytest.approx(440.0, abs=1.5)
+    # the offsets' spread counts: 500 - (10 + 70) in column 0, 500 - (50 + 20) in column 15
+    assert below(got["margin_mv"], 420.0)
     assert got["margin_column"] == 0
-    assert got["margin_mv_c15"] == pytest.approx(450.0, abs=1.5)
-    assert got["vx0_mv_c15"] == pytest.approx(50.0, abs=1.5)
-    assert got["vx1_mv_c0"] == pytest.approx(-60.0, abs=1.5)
-    assert got["half0_mv_c7"] == pytest.approx(190.0, abs=1.5)
+    assert below(got["margin_mv_c15"], 430.0)
+    assert 50.0 <= got["vx0_mv_c15"] <= 52.5
+    assert -72.5 <= got["vx1_mv_c0"] <= -70.0
+    assert below(got["half0_mv_c7"], 190.0)
     assert got["rbl0_v_c3"] == pytest.approx(1.80)
     assert got["cref1_v_c3"] == pytest.approx(1.60)
     assert got["read_errors"] == 0
@@ -45,43 +50,58 @@ def test_known_margins_worst_column_last(tmp_path):
 
 def test_known_margins_worst_column_first(tmp_path):
     got = figures(run(tmp_path, "worst_first.log"))
-    assert got["half0_mv"] == pytest.approx(150.0, abs=1.5)
+    assert below(got["half0_mv"], 150.0)
     assert got["half0_column"] == 0
-    assert got["half1_mv"] == pytest.approx(240.0, abs=1.5)
+    assert below(got["half1_mv"], 230.0)
     assert got["half1_column"] == 15
-    assert got["margin_mv"] == pytest.approx(440.0, abs=1.5)
+    assert below(got["margin_mv"], 420.0)
     assert got["margin_column"] == 15
 
 
+def test_searches_of_different_lengths(tmp_path):
+    got = figures(run(tmp_path, "sides_differ.log"))
+    assert below(got["margin_mv"], 420.0, width=8.0)
+    assert 50.0 <= got["vx0_mv_c15"] <= 54.5
+
+
 def test_offset_sign_moves_the_half_margins(tmp_path):
-    # vx0 -30 mV widens the 0 side, vx1 +25 mV widens the 1 side; the margin takes |vx|
+    # vx0 -30 mV widens the 0 side, vx1 +25 mV widens the 1 side, and the margin by both: 500 + 30 + 25
     got = figures(run(tmp_path, "negative_offset.log"))
-    assert got["half0_mv"] == pytest.approx(230.0, abs=1.5)
-    assert got["half1_mv"] == pytest.approx(325.0, abs=1.5)
-    assert got["margin_mv"] == pytest.approx(470.0, abs=1.5)
+    assert below(got["half0_mv"], 230.0)
+    assert below(got["half1_mv"], 325.0)
+    assert below(got["margin_mv"], 555.0, width=5.0)
 
 
 def test_undecided_read_of_zero_counts_as_failed(tmp_path):
     # column 6's 0-side search leaves Q at mid-supply at RBL - CREF = 10.00 mV: a failed read, so it
-    # bounds the flip from below; the nearest clear 0 read at 13.54 mV
+    # bounds the flip from below; the nearest clear 0 read, at 13.54 mV, is the end that counts
     got = figures(run(tmp_path, "undecided_at_flip.log"))
-    assert got["vx0_mv_c6"] == pytest.approx(11.77, abs=0.05)
+    assert got["vx0_mv_c6"] == pytest.approx(13.54, abs=0.05)
     assert got["undecided_search_reads"] == 1
 
 
 def test_undecided_read_of_one_counts_as_zero(tmp_path):
     # column 3's 1-side flip is at -20 mV, but the read at -23.00 mV leaves Q at mid-supply: it counts
-    # as a 0 and bounds the flip from above; the nearest clear 1 read at -26.44 mV
+    # as a 0 and bounds the flip from above; the nearest clear 1 read, at -26.44 mV, is the end that counts
     got = figures(run(tmp_path, "undecided_one.log"))
-    assert got["vx1_mv_c3"] == pytest.approx(-24.72, abs=0.05)
+    assert got["vx1_mv_c3"] == pytest.approx(-26.44, abs=0.05)
     assert got["undecided_search_reads"] == 1
+
+
+def test_one_sided_search_that_bounds_the_margin(tmp_path):
+    # column 4's reads of 1 all gave 1, the last near the window's top: vx1 is at least the highest
+    got = figures(run(tmp_path, "bounded_one.log"))
+    assert got["bounded_flips"] == 1
+    assert got["bounded_c4"] == 1
+    assert 250.0 < got["vx1_mv_c4"] < 256.0
+    assert got["half1_column"] != 4
 
 
 def test_wrong_and_undecided_reads_counted(tmp_path):
     assert figures(run(tmp_path, "read_wrong.log"))["read_errors"] == 2
 
 
-@pytest.mark.parametrize("log_name", ["unbracketed.log", "never_decided.log", "coarse.log", "missing.log", "garbled.log",
+@pytest.mark.parametrize("log_name", ["unbounded_one.log", "unbounded_zero.log", "never_decided.log", "coarse.log", "missing.log", "garbled.log",
                                       "empty_value.log", None])
 def test_bad_input_fails(tmp_path, log_name):
     result = run(tmp_path, log_name)

@@ -6,10 +6,17 @@ at K_PIN, every bit of the array at that value. "search0 step K" and "search1 st
 data with each column's VREF forced. The offset vx is RBL - CREF at which the decision turns, so a read
 gives 1 when RBL - CREF < vx; each side's search brackets it between its reads of 1 and of 0.
 
+The read margin is the bitlines' swing at the strobe less the offsets' spread, RBL(0) - RBL(1) -
+(vx0 - vx1): the width of the CREF window in which a column reads both data, each read against the
+offset at its own common mode (half0 + half1 when both reads sample the same CREF).
+
 A read of 1's bitline falls fast at the strobe, and at the cold corners it lands some mV apart from
 read to read (the sense amplifier's last decision and the shared read level differ between reads), so
-a bracket may stay up to RESOLUTION wide or the reads of 1 and 0 overlap by up to OVERLAP; vx is the
-middle, and the widest bracket or deepest overlap of the run is printed as flip_spread_mv.
+a bracket may stay up to RESOLUTION wide or the reads of 1 and 0 overlap by up to OVERLAP. Each vx is
+the bracket's end that is worse for the stored bit, so every margin printed is a bound from below; the
+widest bracket or deepest overlap of the run is printed as flip_spread_mv, and bounded_flips counts the
+searches that found only the side that bounds the margin (at ss_cold a read of 1 still gives 1 with
+CREF 250 mV below RBL at the strobe, since RBL goes on falling while the slow pair decides).
 """
 import math
 import re
@@ -17,7 +24,7 @@ import re
 from logs import fail as stop, run_inputs
 
 COLUMNS = 16
-RESOLUTION = 6e-3       # V: widest bracket accepted around a flip, so vx is known to 3 mV
+RESOLUTION = 16e-3      # V: widest bracket accepted around a flip; vx is its worse end
 OVERLAP = 10e-3         # V: deepest overlap of reads of 1 and 0 accepted, from read-to-read spread
 VALID_LOW, VALID_HIGH = 0.2, 0.8
 NUMBER = r"([-+0-9.eE]+)"
@@ -61,8 +68,8 @@ def read_log(log_text):
         q, rbl, cref, _ = (number(text, line) for text in match.groups()[3:])
         searches.setdefault((side, column), []).append((step, q, rbl, cref))
 
-    steps = None
     for side in (0, 1):
+        steps = None
         for column in range(COLUMNS):
             if (side, column) not in ordinary:
                 fail(f"no ordinary read {side} of column {column}")
@@ -87,8 +94,13 @@ def level(q, vdd):
 
 
 def flip(reads, vdd, stored, where):
-    """(vx, spread): vx between the largest RBL - CREF that read 1 and the smallest that read 0, and
-    the bracket's width (positive) or the reads' overlap (negative).
+    """(vx, spread, bounded): the flip's end that is worse for the stored bit, the bracket's width
+    (positive) or the reads' overlap (negative), and whether the search found one side only.
+
+    A read gives 1 when RBL - CREF lies below vx. For a stored 0 a larger vx is worse (half0 = RBL(0) -
+    CREF - vx0), so vx0 is the smallest RBL - CREF that read 0, or the largest that read 1 where they
+    overlap; a search whose every read gave 0 bounds vx0 from above, which is enough, but one whose every
+    read failed does not bound it, and fails. For a stored 1 a smaller vx is worse, and all is mirrored.
 
     A read whose Q is not its stored bit by the time it is taken, as SAE falls, failed: the latch keeps
     the last read's Q. So a read of a stored 0 that is not a clear 0 counts with the reads of 1, and a
@@ -96,14 +108,18 @@ def flip(reads, vdd, stored, where):
     """
     ones = [rbl - cref for _, q, rbl, cref in reads if (level(q, vdd) != 0 if stored == 0 else level(q, vdd) == 1)]
     zeros = [rbl - cref for _, q, rbl, cref in reads if (level(q, vdd) == 0 if stored == 0 else level(q, vdd) != 1)]
+    right = zeros if stored == 0 else ones
+    if not right:
+        fail(f"{where}: no read gave the stored bit, so the search did not bound the flip "
+             f"({len(ones)} reads of 1, {len(zeros)} of 0)")
     if not ones or not zeros:
-        fail(f"{where}: the search did not bracket the flip ({len(ones)} reads of 1, {len(zeros)} of 0)")
+        return (min(zeros) if stored == 0 else max(ones)), None, True
     below, above = max(ones), min(zeros)
     spread = above - below
     if spread > RESOLUTION or spread < -OVERLAP:
         fail(f"{where}: the flip lies between {below * 1000:.2f} and {above * 1000:.2f} mV, "
              f"not within {RESOLUTION * 1000:g} mV nor overlapping by less than {OVERLAP * 1000:g} mV")
-    return (below + above) / 2, spread
+    return (max(below, above) if stored == 0 else min(below, above)), spread, False
 
 
 def column_margins(ordinary, searches, vdd):
@@ -112,15 +128,17 @@ def column_margins(ordinary, searches, vdd):
     for column in range(COLUMNS):
         _, rbl0, cref0 = ordinary[0, column]
         _, rbl1, cref1 = ordinary[1, column]
-        vx0, spread0 = flip(searches[0, column], vdd, 0, f"column {column}, stored 0")
-        vx1, spread1 = flip(searches[1, column], vdd, 1, f"column {column}, stored 1")
+        vx0, spread0, bounded0 = flip(searches[0, column], vdd, 0, f"column {column}, stored 0")
+        vx1, spread1, bounded1 = flip(searches[1, column], vdd, 1, f"column {column}, stored 1")
+        spreads = [spread for spread in (spread0, spread1) if spread is not None]
         results.append({
             "rbl0_v": rbl0, "rbl1_v": rbl1, "cref0_v": cref0, "cref1_v": cref1,
             "vx0_mv": vx0 * 1000, "vx1_mv": vx1 * 1000,
             "half0_mv": (rbl0 - cref0 - vx0) * 1000,
             "half1_mv": (cref1 - rbl1 + vx1) * 1000,
-            "margin_mv": (rbl0 - rbl1 - max(abs(vx0), abs(vx1))) * 1000,
-            "spread_mv": max(spread0, spread1, key=abs) * 1000,
+            "margin_mv": (rbl0 - rbl1 - (vx0 - vx1)) * 1000,
+            "spread_mv": max(spreads, key=abs, default=0.0) * 1000,
+            "bounded": int(bounded0) + int(bounded1),
         })
     return results
 
@@ -143,6 +161,7 @@ def main():
         print(f"{name.split('_')[0]}_column = {worst}")
     print(f"read_errors = {read_errors(ordinary, vdd)}")
     print(f"flip_spread_mv = {max((values['spread_mv'] for values in results), key=abs):.6g}")
+    print(f"bounded_flips = {sum(values['bounded'] for values in results)}")
     undecided = sum(level(q, vdd) is None for reads in searches.values() for _, q, _, _ in reads)
     print(f"undecided_search_reads = {undecided}")
 

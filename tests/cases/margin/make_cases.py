@@ -44,7 +44,7 @@ def log_text(vx0, vx1, q0=None, q1=None, steps=STEPS, drop=None, garble=None, al
             q = q_over.get(column, q_normal)
             lines.append(f"ordinary{side} column {column} q {q:g} rbl {rbl:.6g} cref {CREF:.6g}")
         for column in range(COLUMNS):
-            lines += search(side, column, offsets[column], rbl, steps,
+            lines += search(side, column, offsets[column], rbl, steps[side] if isinstance(steps, tuple) else steps,
                             always[1] if always and always[0] == (side, column) else None,
                             stuck[1] if stuck and stuck[0] == (side, column) else None)
     if drop:
@@ -55,23 +55,29 @@ def log_text(vx0, vx1, q0=None, q1=None, steps=STEPS, drop=None, garble=None, al
 
 
 def main():
-    # worst half0 at column 15 (vx0 +50 mV), worst half1 and worst margin at column 0 (vx1 -60 mV)
+    # worst half0 at column 15 (vx0 +50 mV), worst half1 and worst margin at column 0 (vx1 -70 mV)
     vx0 = [0.010] * COLUMNS
     vx0[15] = 0.050
     vx1 = [-0.020] * COLUMNS
-    vx1[0] = -0.060
+    vx1[0] = -0.070
     cases = {
         "worst_last.log": log_text(vx0, vx1),
         "worst_first.log": log_text(vx0[::-1], vx1[::-1]),
         "negative_offset.log": log_text([-0.030] * COLUMNS, [0.025] * COLUMNS),
         "read_wrong.log": log_text(vx0, vx1, q0={3: VDD}, q1={7: 0.9}),
-        "unbracketed.log": log_text(vx0, vx1, always=((1, 4), True)),
+        # column 4's 1-side reads all give 1: the flip lies above them, a bound that serves the margin;
+        # a 1-side search whose reads all give 0, or a 0-side one whose reads all give 1, bounds nothing
+        "bounded_one.log": log_text(vx0, vx1, always=((1, 4), True)),
+        "unbounded_one.log": log_text(vx0, vx1, always=((1, 4), False)),
+        "unbounded_zero.log": log_text(vx0, vx1, always=((0, 9), True)),
         # column 6's 0-side search leaves Q undecided at its flip on step 3; column 3's 1-side search
         # leaves it undecided 3 mV on the 1 side of its flip on step 1, so that read counts as a 0
         "undecided_at_flip.log": log_text(vx0, vx1, stuck=((0, 6), ({3}, 0.0))),
         "undecided_one.log": log_text(vx0, vx1, stuck=((1, 3), ({1}, -0.003))),
         "never_decided.log": log_text(vx0, vx1, stuck=((1, 2), (set(range(STEPS)), 0.0))),
         "coarse.log": log_text(vx0, vx1, steps=4),
+        # the bench's searches differ in length: the 0 side's window is narrower
+        "sides_differ.log": log_text(vx0, vx1, steps=(7, 8)),
         "missing.log": log_text(vx0, vx1, drop="ordinary1 column 9 "),
         "garbled.log": log_text(vx0, vx1, garble=("search0 step 3 column 6 ", "rbl 1.8", "rbl 1.8x")),
         "empty_value.log": log_text(vx0, vx1, garble=("ordinary0 column 2 ", "rbl 1.8 cref", "rbl  cref")),

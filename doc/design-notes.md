@@ -1,8 +1,9 @@
 # Design notes
 
-Each design failure met while building the macro, with its cause and fix. Every figure comes from a
-schematic simulation (signoff sim on the named bench and corner) unless the note says otherwise. Nothing
-here comes from an extracted layout, because no block is drawn yet.
+Each design failure met while building the macro, with its cause and fix. Every figure names the run
+that made it (signoff sim on the named bench and corner, or a trial run on a copy of a deck) and says
+whether it comes from the schematic or from the extracted column; the notes written before the column was
+drawn are all from the schematic.
 
 ## Macro integration
 
@@ -66,6 +67,73 @@ step near a microsecond through milliseconds of idle array: 13.5 min for the coa
 Fix: the kit's default tolerances with a 20 us step cap. On the same fine ladder at ff_hot both settings
 give the same last passing and first failing pauses (1556.9 and 1634.7 us), and the pass takes 2.7 min
 instead of 8.
+
+### Margin sampled one column
+
+Cause: the first landing's margin bench took RBL, CREF and the sense offset from column 15 and its row-0
+cell only, and found the offset with both inputs near VDD, so "worst of 30 samples" was the worst of 30
+sense amplifiers, not of 480, and at the wrong common mode. Its figures, schematic, CI run of 41d15f0:
+read_margin 359.3 mV (ss_cold, sample 20), half_margin_zero 141.5 mV (sf_cold, sample 29),
+half_margin_one 215.8 mV (ss_cold, sample 20).
+Fix: the bench reads all sixteen columns of the array, each with its VREF on its own net, and searches
+each column's offset in situ: it re-reads row 0 (a gain cell's read does not destroy it) with the column's
+VREF forced, at the read's own common mode, once with every bit at 0 and once with every bit at 1. Each
+sample prints its worst column. The figures on the extracted column are in the README, beside these.
+
+### The offset of a read of 1 reached +250 mV at ss_cold
+
+Cause: at ss_cold a read of 1 still gave 1 with CREF forced 250 mV below RBL at the strobe (nominal flip
+at +198 mV, `signoff sim ... margin --corner ss_cold`, extracted column): CREF near 0.8 V leaves the
+CREF side of the NMOS pair nearly off, the pair decides slowly, and RBL goes on falling below CREF before
+it does. The offset there helps the read; the search's window, centred near RBL = CREF, did not reach the
+flip in sample 1 (`--samples 2`), and the post script failed the run.
+Fix: the post script takes each search's worse end: for a stored 0 the smallest RBL - CREF that read 0,
+for a stored 1 the largest that read 1. A search that found only that side still bounds the margin from
+below, and is counted in bounded_flips; one that found only the other side bounds nothing and fails.
+The read margin is the CREF window's width, RBL(0) - RBL(1) - (vx0 - vx1), so a helpful offset widens it.
+
+### Margin runs cost two minutes each
+
+Cause: sixteen columns with mismatch on every device are about 1700 MOSFETs, each with its own model
+card (the kit's mismatch makes every instance's parameters its own), 50 ms a time point; the first
+sixteen-column deck read 22 full cycles (two writes, two reads at K_PIN, nine search reads a side) in
+2153 time points, 116 s alone and 127 s with eight runs at once (trial runs, tt). At that rate the 150
+locked runs alone would take 300 CPU-minutes. Each cycle's points gather at its six edges, about 13
+points an edge.
+Fix: the search's re-reads are compact, RE and SAE falling and PRE rising at one edge where Q is taken
+(four edges a cycle); the tap decoder's one-hot code stands as rails in this bench (the taps bench runs
+the decoder); the windows are narrower and differ by side (five reads for a 0 over 128 mV, six for a 1
+over 384 mV); a 2 ns step cap bounds the idle stretches. A run then takes about 55 s alone. The offsets
+are bracketed to a few mV, not the 2 mV first aimed at, and the margins are bounds (see above).
+
+### Forced VREF stopped following its source
+
+Cause: the margin deck ran with `.options bypass=1`, and in one run of ten (fs_hot, sample 2) the
+forcing sources kept their old value after an `alter` from the fourth search read on, though the
+instance's dc parameter held the new one; CREF then stayed put, every read landed on the same RBL -
+CREF, and the search walked the forced level down to -5 V. The same deck without bypass follows every
+alter (trial runs on a copy of the deck). Bypass had saved no time (188 s with it, 192 s without,
+trial runs at tt, six at once).
+Fix: the margin deck runs without bypass.
+
+### Sense kick measured on a bare sampler
+
+Cause: once C_REF became mostly the replica line's wire, drawn in the column, the ref_sample schematic
+kept only a 1 um square MIM, and blk_sense_amp strobed both inputs floating on a few fF: 10.6 mV of kick
+at tt and 10.7 mV at ff_hot against the 10 mV row (`signoff sim ... blk_sense_amp` at five corners).
+Fix: the bench loads both inputs with 27 fF, the wire that the extracted column puts on RBL and CREF
+besides the sampler's own (column_caps: C_RBL 28.6 fF, C_REF 29.9 fF at tt): 3.9 mV at tt, 4.1 mV at
+ff_hot.
+
+### Read energy over 6 pJ on the extracted column
+
+Cause: the extracted column puts the common-centroid wiring on the sense amplifiers' internal nodes,
+which swing rail to rail every read: about 3 pJ of the 6.49 pJ that the supply gives over a read of
+ones at tt, and the pins add 0.11 pJ (`signoff sim ... read_energy --corner tt`). The schematic without
+wire loads gives 5.86 pJ.
+Fix: none kept. Releasing the selected read wordline about 0.5 ns after the strobe saves 0.27 pJ (trial
+run); the rest needs a smaller, more tightly wired sense amplifier. Listed, with the attempts in
+`doc/attempts/read_energy.md`.
 
 ### Half-margin rows ran at tt alone
 
