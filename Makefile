@@ -4,6 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/kiskadee.toml
+CROSSINGS_OUT ?= build/crossings
 GENERATED := cells/column.spice cells/array.spice cells/kiskadee.spice cells/ref_ladder.spice cells/tap_mux.spice \
 	benches/array_rw.sp benches/write.sp benches/pin_timing.sp benches/read_access.sp benches/read_energy.sp benches/margin.sp
 
@@ -61,18 +62,20 @@ ci: check-generated unit layout
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # each block's shortest bench, then the checkerboard, at the crossings of supply and temperature;
-# outside CI, two simulations at a time, and the table is written even when rows fail
-crossings: netlists
+# outside CI, two simulations at a time, the column extracted as in CI, and the table is written even
+# when rows fail
+crossings: netlists layout
 	@config=benches/crossings/crossings.toml; \
 	corners=ss_cold_1v98,ff_hot_1v62,sf_hot_1v98,fs_cold_1v62,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high; \
 	benches="cell blk_read_level blk_read_level_loop blk_wwl_driver blk_rwl_driver blk_decoder4 blk_precharge \
-		blk_ref_sample blk_sense_amp blk_ref_ladder blk_tap_mux taps blk_wbl_driver blk_control_buffer"; \
+		column_caps blk_sense_amp blk_ref_ladder blk_tap_mux taps blk_wbl_driver blk_control_buffer"; \
+	commit=$$(git describe --always --dirty); \
 	status=0; \
-	signoff sim $$config $$benches --corner $$corners -j 2 --out build/crossings/blocks || status=1; \
-	signoff sim $$config array_rw --corner $$corners -j 2 --out build/crossings/array || status=1; \
+	signoff sim $$config $$benches --corner $$corners -j 2 --out $(CROSSINGS_OUT)/blocks || status=1; \
+	signoff sim $$config array_rw --corner $$corners -j 2 --out $(CROSSINGS_OUT)/array || status=1; \
 	$(PYTHON) scripts/crossings_table.py $$config doc/crossings.md \
-		"make crossings on $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)" \
-		build/crossings/blocks build/crossings/array || status=1; \
+		"\`make crossings\` (\`signoff sim $$config\` on the benches, then on array_rw, at the eight crossings, -j 2) on commit $$commit, $$(date -u +%Y-%m-%d)" \
+		$(CROSSINGS_OUT)/blocks $(CROSSINGS_OUT)/array || status=1; \
 	exit $$status
 
 lock:

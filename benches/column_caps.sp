@@ -39,6 +39,7 @@ let cref_ratio = c_cref_ff / c_rbl_ff
 let rbl_drift_mv = 1000 * (rbl_before - rbl_start)
 let cref_drift_mv = 1000 * (cref_before - cref_start)
 print c_rbl_ff c_cref_ff cref_ratio rbl_drift_mv cref_drift_mv
+rusage everything
 .endc
 
 .end

@@ -23,11 +23,11 @@ LEVELS = ("array", "kiskadee")
 # margin: one search a side over RBL - CREF, bisecting a window that holds every flip seen across the
 # corners and samples: a read of 0 flips within a few tens of mV of RBL = CREF (0.6 to 2.7 mV nominal),
 # a read of 1 from -63 mV (tt, ff_hot, fs_hot) to +200 mV (ss_cold, where RBL goes on falling while the
-# slow pair decides). Five reads bracket the first to 4 mV and six the second to 6 mV when every aim
-# lands, and reads of a cold corner's falling bitline land some mV off their aims; the post script takes
-# each bracket's worse end, so the margins printed are bounds. More reads cost CI time that it lacks
-# (each re-read of the array is about 3.5 s of a 55 s run).
-SEARCH = {0: (5, -0.064, 0.064), 1: (6, -0.128, 0.256)}
+# slow pair decides). Four reads bracket the first to 8 mV and five the second to 12 mV when every aim
+# lands; but a read of 1 lands up to 20 mV off its aim, since RBL at the strobe moves that much from one
+# re-read to the next, so more reads narrow little. The post script takes each bracket's worse end, so
+# the margins printed are bounds. Each re-read of the array costs about 3.5 s of a run.
+SEARCH = {0: (4, -0.064, 0.064), 1: (5, -0.128, 0.256)}
 # margin: bench resistor from the multiplexer's VREF to each column, and the forcing source's resistance
 TIE_OHMS = 1
 FORCE_OHMS = 10

@@ -3,11 +3,15 @@
 
 Usage: crossings_table.py CONFIG OUTPUT RUN_NAME FOLDER [FOLDER ...]
 Each FOLDER is the --out folder of one `signoff sim` of CONFIG; its spec/values.csv holds the figures.
+RUN_NAME says which command made the runs, on which commit and when.
+Each figure's netlist is named from its run's cells.spice: the cells that signoff marks there as
+extracted, or "schematic" where none is.
 The table is written even when rows fail; the exit status is 1 when any row failed or has no figure.
 """
 import csv
 import math
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -18,8 +22,13 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 BLOCKS = {
     "cell": "gc2t",
     "taps": "decoder4, ref_ladder, tap_mux",
+    "column_caps": "ref_sample (in the column)",
     "array_rw": "kiskadee (whole macro)",
 }
+
+
+# signoff's first line for a cell it extracted, in the cells.spice of a run
+EXTRACTED = re.compile(r"^\* (\S+), extracted by ", re.MULTILINE)
 
 
 class InputError(Exception):
@@ -27,7 +36,7 @@ class InputError(Exception):
 
 
 def load_config(path):
-    """Corner names in order, rows with their limits, and each bench's block."""
+    """Corner names in order, rows with their limits, and the drawn cells with their parasitics."""
     try:
         config = tomllib.loads(pathlib.Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -71,7 +80,32 @@ def load_config(path):
         })
     if not rows:
         raise InputError(f"{path}: no rows")
-    return corners, rows
+
+    drawn = {cell["name"]: cell.get("parasitics", "")
+             for cell in config.get("cell", []) if "layout" in cell}
+    return corners, rows, drawn
+
+
+def netlist_text(netlist, run, drawn):
+    """Words for the netlist of one run: the cells extracted in its cells.spice, or schematic.
+
+    signoff writes "schematic" for a run that mixes an extracted cell with schematic ones, so the
+    run's own cells decide.
+    """
+    if netlist not in ("schematic", "configured"):
+        raise InputError(f"{run}: netlist kind '{netlist}' is neither schematic nor configured")
+    cells = pathlib.Path(run) / "cells.spice"
+    if not cells.is_file():
+        raise InputError(f"{cells} is missing, so the netlist of the run cannot be named")
+    names = EXTRACTED.findall(cells.read_text())
+    if not names:
+        return "schematic"
+    words = []
+    for name in names:
+        if name not in drawn:
+            raise InputError(f"{cells}: {name} is extracted, but the configuration draws no {name}")
+        words.append(f"extracted {name} ({drawn[name]} parasitics)" if drawn[name] else f"extracted {name}")
+    return ", ".join(words) + ", any other block schematic"
 
 
 def read_values(folder):
@@ -113,7 +147,7 @@ def worst(row, found):
     return min(found, key=lambda entry: slack(row, entry[0]))
 
 
-def judge(corners, rows, values):
+def judge(corners, rows, values, drawn):
     """One entry a row and a crossing: value, netlist and folder of the worst run, or None."""
     entries = []
     for row in rows:
@@ -122,9 +156,12 @@ def judge(corners, rows, values):
             if not found:
                 entries.append({"row": row, "corner": corner, "value": None})
                 continue
-            value, netlist, folder = worst(row, found)
-            entries.append({"row": row, "corner": corner, "value": value, "netlist": netlist,
-                            "run": f"{folder}/spec/{row['bench']}/{corner}",
+            runs = []
+            for value, netlist, folder in found:
+                run = f"{folder}/spec/{row['bench']}/{corner}"
+                runs.append((value, run, netlist_text(netlist, run, drawn)))
+            value, run, netlist = worst(row, runs)
+            entries.append({"row": row, "corner": corner, "value": value, "run": run, "netlist": netlist,
                             "passed": slack(row, value) >= 0})
     return entries
 
@@ -152,9 +189,14 @@ def markdown(corners, rows, entries, run_name):
         "`benches/crossings/crossings.toml`, not this file.",
         "",
         "Each block's shortest bench and the whole macro's checkerboard ran once at each crossing of the",
-        f"supply and temperature ranges that the five sign-off corners leave out ({run_name}). Every",
-        "figure is from the schematic, with estimated wire loads where a bench has them; \"configured\"",
-        "marks a bench that includes its cells itself. A row passes where its figure is within its limit.",
+        "supply and temperature ranges that the five sign-off corners leave out.",
+        "",
+        f"Run: {run_name}.",
+        "",
+        "The run column names each figure's netlist and the folder of the run that made it: \"schematic\",",
+        "or the extracted cells with the schematic of every other block. Block benches keep their",
+        "estimated wire loads. A row passes where its figure is within its limit; a crossing with no",
+        "figure fails.",
         "",
         f"{len(entries) - len(failed)} of {len(entries)} entries pass; {len(failed)} fail.",
         "",
@@ -200,7 +242,7 @@ def main(argv):
         return 2
     config, output, run_name, folders = argv[0], argv[1], argv[2], argv[3:]
     try:
-        corners, rows = load_config(config)
+        corners, rows, drawn = load_config(config)
         print(f"crossings: {len(rows)} rows at {len(corners)} crossings from {config}")
         values = {}
         for folder in folders:
@@ -211,11 +253,12 @@ def main(argv):
         for name, where in values:
             if name not in known_rows or where not in corners:
                 raise InputError(f"a run holds row {name} at {where}, which {config} does not have")
+        entries = judge(corners, rows, values, drawn)
     except InputError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
-    text, failed = markdown(corners, rows, judge(corners, rows, values), run_name)
+    text, failed = markdown(corners, rows, entries, run_name)
     pathlib.Path(output).write_text(text)
     print(f"crossings: wrote {output}, {len(failed)} entries fail")
     for entry in failed:

@@ -92,13 +92,36 @@ def test_missing_figure_is_a_failure_in_the_table(tmp_path):
     assert "no figure at cold_high" in worst_line(output.read_text(), "cell_window")[5]
 
 
+def test_netlist_of_each_figure_is_named(tmp_path):
+    result, output = run(tmp_path, "extracted")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    extracted = "extracted column (c parasitics), any other block schematic"
+    assert line(text, "window_mv", "hot_low")[7] == f"{extracted}, `{CASES / 'extracted'}/spec/cell/hot_low`"
+    assert line(text, "window_mv", "cold_high")[7] == f"schematic, `{CASES / 'extracted'}/spec/cell/cold_high`"
+    # signoff says schematic for a run that mixes the extracted column with schematic blocks
+    assert line(text, "wwl_edge_ns", "hot_low")[7].startswith(f"{extracted}, ")
+    assert line(text, "wwl_edge_ns", "cold_high")[7].startswith("schematic, ")
+    assert "Run: test run." in text
+
+
 @pytest.mark.parametrize("folder", ["garbled_value", "garbled_short", "garbled_header", "not_finite",
-                                    "unknown_row", "no_such_run"])
+                                    "unknown_row", "no_such_run", "configured_no_cells", "netlist_unknown",
+                                    "extracted_undrawn"])
 def test_garbled_or_missing_run_fails_without_a_table(tmp_path, folder):
     result, output = run(tmp_path, folder)
     assert result.returncode == 1
     assert not output.exists()
     assert result.stderr.startswith("crossings: ")
+
+
+@pytest.mark.parametrize("folder, reason", [("configured_no_cells", "cells.spice is missing"),
+                                            ("netlist_unknown", "netlist kind 'drawn'"),
+                                            ("extracted_undrawn", "draws no sense_amp")])
+def test_netlist_that_cannot_be_named_says_why(tmp_path, folder, reason):
+    result, _ = run(tmp_path, folder)
+    assert result.returncode == 1
+    assert reason in result.stderr
 
 
 def test_row_without_its_limit_source_fails(tmp_path):

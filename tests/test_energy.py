@@ -1,29 +1,15 @@
 """Tests of the read-energy post script."""
-import os
-import pathlib
-import shutil
-import subprocess
-import sys
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from post_script import ROOT, figures, run_post
+
 SCRIPT = ROOT / "benches" / "post" / "energy.py"
 CASES = ROOT / "tests" / "cases" / "energy"
 
 
 def run(tmp_path, log_name, deck="deck.sp", vdd="1.8"):
-    if deck:
-        shutil.copy(CASES / deck, tmp_path / "run.sp")
-    if log_name:
-        shutil.copy(CASES / log_name, tmp_path / "run.log")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=vdd)
-    return subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    files = {"run.sp": deck and CASES / deck, "run.log": log_name and CASES / log_name}
+    return run_post(SCRIPT, tmp_path, files, vdd)
 
 
 def test_known_answer(tmp_path):

@@ -1,27 +1,14 @@
 """Tests of the read-margin post script."""
-import os
-import pathlib
-import shutil
-import subprocess
-import sys
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from post_script import ROOT, figures, run_post
+
 SCRIPT = ROOT / "benches" / "post" / "margin.py"
 CASES = ROOT / "tests" / "cases" / "margin"
 
 
 def run(tmp_path, log_name, vdd="1.8"):
-    if log_name:
-        shutil.copy(CASES / log_name, tmp_path / "run.log")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=vdd)
-    return subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    return run_post(SCRIPT, tmp_path, {"run.log": log_name and CASES / log_name}, vdd)
 
 
 def below(value, true, width=2.5):

@@ -43,16 +43,11 @@ xsample_cref pre cref_in cref vdd 0 ref_sample
 
 * wire of the drawn column on each input
 * Most of C_REF is the met2 replica of RBL, which only the layout holds: the column's C-only
-* extraction puts 19.4 fF of wire on RBL and on CREF. Without it each input floats on about a
-* third of its capacitance in the column, and the kick reads about three times too large.
+* extraction puts 19.4 fF of wire on RBL and on CREF. With the sampler's own 10.2 fF (c_ref_ff of
+* blk_ref_sample at tt) each input then floats on about the 28.6 fF of C_RBL and 29.9 fF of C_REF
+* that column_caps gives at tt; without it the kick reads about three times too large.
 cwire_rbl rbl 0 19.4f
 cwire_cref cref 0 19.4f
-* The drawn column's wire: the bitline and its replica each carry about 27 fF besides the sampler's
-* own MIM (C_RBL 28.6 fF and C_REF 29.9 fF at tt in column_caps on the extracted column), and the
-* kickback that the strobe leaves on them scales with it.
-.param c_line = 27f
-cline_rbl rbl 0 {c_line}
-cline_cref cref 0 {c_line}
 
 * edge times in ns as node voltages: measures in the control block cannot read parameters
 vtime_cycle time_cycle 0 {t_cycle*1e9}
@@ -134,5 +129,6 @@ foreach previous 0.03 -0.03
     set step = $&next
   end
 end
+rusage everything
 .endc
 .end

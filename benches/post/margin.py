@@ -24,8 +24,8 @@ import re
 from logs import fail as stop, run_inputs
 
 COLUMNS = 16
-RESOLUTION = 16e-3      # V: widest bracket accepted around a flip; vx is its worse end
-OVERLAP = 10e-3         # V: deepest overlap of reads of 1 and 0 accepted, from read-to-read spread
+RESOLUTION = 32e-3      # V: widest bracket accepted around a flip; vx is its worse end
+OVERLAP = 20e-3         # V: deepest overlap of reads of 1 and 0 accepted, from read-to-read spread
 VALID_LOW, VALID_HIGH = 0.2, 0.8
 NUMBER = r"([-+0-9.eE]+)"
 ORDINARY = re.compile(rf"^ordinary([01]) column (\d+) q {NUMBER} rbl {NUMBER} cref {NUMBER}\s*$")

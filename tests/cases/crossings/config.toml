@@ -1,6 +1,13 @@
-# Crossings configuration for the table script's tests: two crossings, three benches, four rows
+# Crossings configuration for the table script's tests: one drawn cell, two crossings, three benches, four rows
 kind = "models"
 kit = "sky130"
+
+# a drawn cell, as the column is drawn in the crossings configuration
+[[cell]]
+name = "column"
+schematic = ["cells/column.spice"]
+layout = "build/gds/column.gds"
+parasitics = "c"
 
 [[corner]]
 name = "hot_low"

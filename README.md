@@ -3,15 +3,21 @@
 Kiskadee-hold is a 16 x 16 gain-cell eDRAM macro on SKY130 (sky130A, sky130_fd_pr devices), the scratch
 memory beside an accelerator's datapath, with a retention-screen test mode. Each bit is a 2T cell: a
 pfet_01v8 write device and an nfet_01v8 read device whose source is its row's read wordline (RWL), a
-row-based virtual ground. An idle RWL sits at VDD, so unselected cells add no leakage to a read; the
-selected RWL falls to a tracked read level V_RL, set between the level a written 0 reaches and a stored 1,
-so that a weak 0 stays off; a regulating loop holds V_RL while sixteen bitlines discharge into it. Every read compares the read bitline (RBL) against a reference sampled from a
-16-tap res_high_po ladder, so each read is also a margin measurement at a chosen tap.
+row-based virtual ground. An idle RWL sits at VDD, so an unselected cell has no voltage across its read
+device while the bitline is precharged. It is not silent through a whole read: once a bitline reading a 1
+falls below V1 - Vtn, the unselected cells of that column that hold 1 conduct from their idle RWL into it
+and slow its fall, a steady current that also loads the read level (rows read_level_data and
+read_level_rise, which stay open). The selected RWL falls to a tracked read level V_RL, set between the
+level a written 0 reaches and a stored 1, so that a weak 0 stays off; a regulating loop holds V_RL while
+sixteen bitlines discharge into it. Every read compares the read bitline (RBL) against a reference sampled
+from a 16-tap res_high_po ladder, so each read is also a margin measurement at a chosen tap.
 
-The macro is hand-written SPICE and works from 1.62 to 1.98 V and from -40 to 105 C. This release is the
-first cut: every block exists as transistors and the whole macro writes and reads at every corner on the
-schematic, with estimated wire loads. The model, the screen sequencer, the drawn column and the datasheet
-are not built yet (see Open items).
+The macro is hand-written SPICE and works from 1.62 to 1.98 V and from -40 to 105 C. The column (sixteen
+cells, precharge, reference sampler with its C_REF, sense amplifier) is drawn by one klayout.db script,
+`layout/column.py`, which imports the sense amplifier's common-centroid placement from
+`layout/sense_amp.py`; it is clean in KLayout's and Magic's DRC, matches its schematic in netgen, and every
+row of the macro runs on sixteen C-extracted columns. The other blocks are schematics. The model, the screen
+sequencer and the datasheet are not built yet (see Open items).
 
 ## Block diagram
 
@@ -90,6 +96,19 @@ The macro is the subcircuit `kiskadee` in `cells/kiskadee.spice`, with its ports
 | TAP[3:0] | in | VREF = (0.50 + 0.03 k) VDD for code k; normal reads use K_PIN = 13 |
 | Q[15:0] | out | read data, valid t_SA after SAE; undefined from power-up until t_PU has passed and a read is done |
 
+Each input's capacitance at tt, the charge its 200 Ohm source sends into the pin as it rises, over the
+swing (`signoff sim signoff/kiskadee.toml pin_caps --corner tt` at commit 5acd98e, on the extracted
+columns):
+
+| pin | input capacitance |
+|---|---|
+| WE, RE | 28.9 fF each (the enable of a decoder's sixteen gates) |
+| WA0, WA2 and RA0, RA2 | 5.3 fF each |
+| WA1, WA3 and RA1, RA3 | 5.9 fF each |
+| D0 to D15 | 1.9 fF each |
+| PRE, SAE | 2.9 fF each (the input stage of the line buffer) |
+| TAP0, TAP1, TAP2, TAP3 | 5.4, 5.9, 5.4 and 5.7 fF |
+
 ## Timing
 
 Every time is at the pins and lives in `benches/timing.spice`, which every bench reads.
@@ -114,20 +133,24 @@ t_su before WE rises and held t_hold after it falls.
 
 ## Commands
 
-This project needs `signoff`, the sign-off command installed on the machine, and ngspice. Only a run that
-ends SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
+This project needs `signoff`, the sign-off command installed on the machine, and ngspice; `make layout`
+needs a Python with the klayout module (`$PYTHON_EXE`). Only a run that ends SIGNOFF PASS is signed off;
+SIGNOFF OPEN means every failure is on the pending list.
 
 Run the main job, the whole macro writing the checkerboard and its inverse and reading them back at tt:
 
     make checkerboard
 
-Pass the tests, as CI does (own tests, then `signoff run` on every configuration in `signoff/`, then the
-pending list):
+Pass the tests, as CI does (own tests, the drawn column, then `signoff run` on every configuration in
+`signoff/`, the bench time table and the pending list):
 
     make ci
 
 `.ci/run` installs what the project uses and then calls `make ci`. Other targets: `make netlists` types out
-the generated netlists and benches, `make unit` runs the tests of the measurement scripts, and
+the generated netlists and benches, `make layout` draws the column into `build/gds/column.gds`,
+`make layout-png` also pictures it as `doc/column_layout.png`, `make unit` runs the tests of the
+measurement scripts, `make crossings` runs each block's shortest bench and the checkerboard at the
+crossings of the supply and temperature ranges (outside CI; its table is `doc/crossings.md`), and
 `signoff sim signoff/kiskadee.toml BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Files
@@ -135,25 +158,31 @@ the generated netlists and benches, `make unit` runs the tests of the measuremen
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a block; `column`, `array` and `kiskadee` are typed out by `cells/gen_levels.py`, `ref_ladder` by `cells/gen_ref_ladder.py` and `tap_mux` by `cells/gen_tap_mux.py` |
-| `benches/` | plain ngspice decks; the whole-macro decks are typed out by `benches/gen_benches.py` from `benches/timing.spice`; `benches/retention.py` is a command bench; `benches/post/` holds the measurement scripts; `benches/blocks/` holds the block benches |
-| `signoff/` | `kiskadee.toml`, the sign-off configuration, its locked limits, and `pending`, the open items |
-| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |
-| `docs/` | design notes and the review table; `doc/design_review.rst` holds the design review |
+| `layout/` | `column.py`, the klayout.db script that draws the column, and `sense_amp.py`, the sense amplifier's placement that it imports |
+| `benches/` | plain ngspice decks; the whole-macro decks are typed out by `benches/gen_benches.py` from `benches/timing.spice`; `benches/retention.py` is a command bench; `benches/post/` holds the measurement scripts; `benches/blocks/` holds the block benches; `benches/crossings/` the configuration of the crossings run |
+| `signoff/` | `kiskadee.toml`, the macro's sign-off configuration, `column.toml`, the drawn column's, their locked limits, and `pending`, the open items |
+| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review, the review table, the design notes, the attempts on open rows, the crossings table and the layout's picture |
 
 ## Open items
 
-`signoff/pending` is the one list of what is open; CI prints it. At commit 41d15f0 it holds:
+`signoff/pending` is the one list of what is open; CI prints it. It holds:
 
-- rows missed on the schematic: read_level_data and read_level_rise (with every other bit at 1,
+- rows missed on the extracted columns: read_level_data and read_level_rise (with every other bit at 1,
   unselected rows feed a steady current into the falling bitlines, which drops across the read-level
-  rail, the driver and the wordline; attempts in `doc/attempts/`);
+  rail, the driver and the wordline), and read_energy (6.60 pJ at tt against 6 pJ: the sense amplifiers'
+  internal nodes swing rail to rail every read on the drawn wiring); their attempts are in `doc/attempts/`;
 - rows with no bench yet: the five logic rows and the model's agreement;
 - parts not built yet: the Python model, the retention-screen sequencer (with the rules of the second
   review: D driven from a programmed value during each pause with each pattern run at D all 0 and all 1,
-  and two results per column on each side of K_PIN) and its OpenROAD flow, the drawn column and its
-  analog configuration with read access on the extracted column, the four planted faults, and the
+  and two results per column on each side of K_PIN) and its OpenROAD flow and transistor run, the planted
+  faults that wait for them (the circuit fault that moves a model figure, the logic fault), and the
   datasheet;
-- C_REF against C_RBL across the capacitor corners (1.11 at ss_cold, 0.90 at ff_hot, against 10 %).
+- CI's time (see CPU time per bench).
+
+The offset search of the margin bench brackets each flip to a few mV (up to 16 mV accepted), not to the
+2 mV first aimed at: each re-read of the sixteen-column array costs about 3.5 s of CPU, and the margins
+printed are bounds from below, the worse end of each bracket.
 
 ## CPU time per bench
 

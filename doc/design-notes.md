@@ -119,11 +119,21 @@ Fix: the margin deck runs without bypass.
 ### Sense kick measured on a bare sampler
 
 Cause: once C_REF became mostly the replica line's wire, drawn in the column, the ref_sample schematic
-kept only a 1 um square MIM, and blk_sense_amp strobed both inputs floating on a few fF: 10.6 mV of kick
-at tt and 10.7 mV at ff_hot against the 10 mV row (`signoff sim ... blk_sense_amp` at five corners).
-Fix: the bench loads both inputs with 27 fF, the wire that the extracted column puts on RBL and CREF
-besides the sampler's own (column_caps: C_RBL 28.6 fF, C_REF 29.9 fF at tt): 3.9 mV at tt, 4.1 mV at
-ff_hot.
+kept only a 1 um square MIM, and blk_sense_amp strobed both inputs floating on the sampler alone, about
+10 fF (c_ref_ff of blk_ref_sample at tt) where the column has about 29 fF. The kick read 10.6 mV at tt,
+10.7 mV at ff_hot and 10.1 mV at sf_cold against the 10 mV row (`signoff sim ... blk_sense_amp` at the
+five corners, schematic), and over 10 mV at six of the eight crossings of supply and temperature, 11.1 mV
+at worst (tt with low passives; `make crossings` on 5acd98e, schematic).
+Fix: the bench loads both inputs with 19.4 fF, the wire that the column's C-only extraction puts on RBL
+and on CREF, so that with the sampler's own 10.2 fF each input floats on about the 28.6 fF of C_RBL and
+29.9 fF of C_REF that column_caps gives at tt. The kick is then 4.8 mV at tt and 5.0 mV at worst
+(ff_hot) over the five corners, 4.9 mV at sf with 1.98 V and 105 C and 4.6 mV at fs with 1.62 V and
+-40 C (rows sense_kick_sf_hot and sense_kick_fs_cold). The offset sigma at tt went from 6.5 to 5.4 mV
+over the 30 samples, and t_SA moved by under 0.03 ns. An earlier form of the fix took 27 fF, C_RBL less
+the sampler's MIM alone; that counts the sampler's switch, dummies and sense input twice and flatters the
+kick. The planted tail-length fault still fails sense_time (2.29 ns at tt). The crossings with other
+passives cannot be rows here, because a row's `at` sets deck parameters and not the kit's resistor and
+capacitor corners: `make crossings` holds them (`doc/crossings.md`).
 
 ### Read energy over 6 pJ on the extracted column
 
@@ -238,10 +248,28 @@ comment said.
 Fix: (1) a PMOS current source replaces the followers, so nothing couples into VM; (2) a 4 um mirror
 brings the diode near the output's resting level, leaving 8 mV of offset at tt and 16 mV at ff_hot
 (V_RL sits that much under VB, and the cell bench's margins are taken on the real V_RL); (3) eleven
-of the twelve decap plates each have 2.2 kOhm of res_high_po in series, a zero near 150 MHz, and the
-mirror is 0.25 um long so its pole stays above the unity gain: the phase margin is at least 49.6 degrees (sf_cold, 100 uA)
-from no load to 400 uA at every corner (blk_read_level_loop, row read_level_phase_margin); (4) the
-bias diode is the same w = 4 device as the mirrors, with four thirds of the replica current.
+of the twelve decap plates each have res_high_po in series (2.2 kOhm, a zero near 150 MHz, at first;
+2.75 kOhm since the next note), and the mirror is 0.25 um long so its pole stays above the unity gain:
+with 2.2 kOhm the phase margin was at least 49.6 degrees (sf_cold, 100 uA, CI 41d15f0) from no load to
+400 uA at every corner (blk_read_level_loop, row read_level_phase_margin); (4) the bias diode is the
+same w = 4 device as the mirrors, with four thirds of the replica current.
+
+### Read level's loop at ss with low passives
+
+Cause: at ss, 1.62 V and -40 C with the low resistor and capacitor corner, a crossing that the five
+corners leave out, the loop kept 44.7 degrees of phase margin with 75 uA of load against 45
+(blk_read_level_loop on the schematic, `signoff sim` of the crossings configuration). The low passives
+shrink both the series resistors and the decap, so the zero moves up towards the unity gain while the
+cold sink's gate pole stays low.
+Fix: each series resistor is 2.75 kOhm (l = 1.8 um in place of 1.2 um), a zero near 115 MHz (170 MHz
+with low passives). That crossing now has 50.3 degrees (50 uA) and the other seven at least 54.2. At the
+five corners nothing got worse (`signoff sim ... blk_read_level_loop blk_read_level` at the five corners,
+schematic): the phase margin rose from 49.0 to 54.4 degrees at sf_cold, its worst, read_level_start stayed
+at 1802 ns (sf_cold), and read_level_block_data and read_level_block_rise fell from 20.5 to 20.1 mV and
+from 22.3 to 21.6 mV (ss_cold). The case has no row here, because a row's `at` cannot set the kit's
+resistor and capacitor corners; `make crossings` holds it (`doc/crossings.md`). The whole-macro rows
+read_level_data and read_level_rise were run with the new resistors in the CI run of 58cab70 (figures in
+`signoff/pending`).
 
 ### Unselected rows at 1 feed a falling bitline
 
@@ -347,7 +375,10 @@ only the remainder, at the kit's minimum of 1 um square. On the extracted column
 at tt and stays between 1.023 (ff_hot) and 1.064 (ss_cold) over the five corners (bench column_caps,
 row cref_tracking). A first try also put sixteen copies of MR's drain on CREF and overshot: C_REF was
 38.5 fF against 26.1 fF (ratio 1.48), because the replica line and the sampler's own devices already
-match C_RBL.
+match C_RBL. The block bench blk_ref_sample still holds the schematic sampler (the 1 um MIM, the switch,
+its dummies and the sense input, 10.2 fF at tt) against its own stand-in bitline (15 fF of wire, sixteen
+drains, the precharge and the sense input, 28.9 fF), so its c_ratio of 0.35 at tt no longer measures the
+tracking; no row reads it, and the crossings read column_caps on the extracted column instead.
 
 ### Kick residue disturbs VREF
 
