@@ -10,7 +10,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "column_caps.sp"
 STUB = ROOT / "tests" / "cases" / "column_caps" / "stub_column.spice"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def run(tmp_path, c_rbl, c_cref, r_leak="1e15", stub_text=None):
@@ -22,6 +21,7 @@ def run(tmp_path, c_rbl, c_cref, r_leak="1e15", stub_text=None):
         f".param vdd=1.8 c_rbl={c_rbl} c_cref={c_cref} r_leak={r_leak}\n"
         f".include {stub}\n"
         f".include {DECK}\n")
+    assert shutil.which("ngspice"), "ngspice is not installed: the column_caps deck cannot be checked"
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     return result.stdout + result.stderr
 

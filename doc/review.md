@@ -22,7 +22,7 @@ review of the first landing, and each row below states its failing case in short
 | R1, D undefined during the screen's pause | the retention bench drives every WBL opposite its data; the sequencer is not built | not built yet: the rule stands in the sequencer's pending row |
 | R2, read_level cannot hold V_RL | `read_level` now regulates its rail (error amplifier on the sensed rail, NMOS sink); rows read_level_data and read_level_rise on `read_energy`, read_level_phase_margin and read_level_start on `blk_read_level_loop` | still open and listed: the bitlines' charge no longer moves the rail (6 mV of data dependence at ff_hot in `blk_read_level`), phase margin 49.6 degrees or more at every corner from no load to 400 uA, power-up under 2.5 us; in the whole macro the steady current of unselected rows at 1 leaves 73 mV of data dependence at ff_hot and 81 mV at fs_hot (161 mV at ff_hot before, trial run) |
 | R3, one first failing tap per column | the sequencer is not built | not built yet: the rule stands in the sequencer's pending row |
-| L1, the sense amplifier's block bench could not finish | `blk_sense_amp` takes every time from `benches/timing.spice` (edge times reach the control block through sources), strobes both inputs on the column's wire capacitance, bisects the offset over +-160 mV in nine reads; `benches/post/sense.py` fails a search that does not bracket; rows sense_time, sense_kick, sense_offset and sense_offset_sigma | shown (`signoff sim signoff/kiskadee.toml blk_sense_amp --corner tt,ff_hot`, schematic): t_SA 0.69 ns at tt, kick 3.9 mV at tt and 4.1 mV at ff_hot, systematic offset within the search's 0.6 mV step; the CI run judges all five corners and 30 samples at tt |
+| L1, the sense amplifier's block bench could not finish | `blk_sense_amp` takes every time from `benches/timing.spice` (edge times reach the control block through sources), strobes both inputs on the wire that the column's extraction puts on RBL and CREF (19.4 fF each), bisects the offset over +-160 mV in nine reads; `benches/post/sense.py` fails a search that does not bracket; rows sense_time, sense_kick, sense_offset and sense_offset_sigma | shown in CI (schematic, figures in the README): t_SA, kick and offset at the five corners, the offset's sigma over 30 samples at tt, and the kick at two crossings; the planted fault tail_length fails sense_time |
 | L2, the read energy left out the pins | PRE and SAE buffered inside the macro from VDD (`cells/control_buffer.spice`, two inverters a line); `read_energy` integrates the charge of the supply and of every pin source | shown at tt in the CI run (figures in the README): every pin's energy is printed; RE's driver is the largest pin term (0.09 pJ at tt, `signoff sim ... read_energy --corner tt` on the extracted columns) |
 | L3, mismatch sampled one sense amplifier and one cell | `margin` reads all sixteen columns of the array and searches each column's offset in situ at both common modes by re-reading row 0 with its VREF forced; the worst column of each sample is printed; rows read_margin, half_margin_zero and half_margin_one judge 30 samples at five corners | shown by the CI run (figures in the README); the first landing's one-column figures stand beside the new ones in the design notes |
 | L4, read access held worst data on 14 of 15 other rows | `read_access` (and the column's `column_read`, the same deck) fills all sixteen rows with the read data before each read | shown: 5.32 ns at ss_cold on the extracted columns (`signoff sim signoff/kiskadee.toml read_access --corner ss_cold`) |
