@@ -43,40 +43,80 @@ sequencer and the datasheet are not built yet (see Open items).
 
 ## Results
 
-Every figure below comes from one CI run, `make ci` on a clean clone of commit 41d15f0 on 2026-12-25
-(named "CI 41d15f0" below), and every one is from the schematic with estimated wire loads: no block is drawn,
-so nothing is extracted, and the model is not built. "Where" is the corner of the worst figure over the
-row's corners; rows with samples take the worst of 30 fixed-seed mismatch runs a corner.
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 21ad411 with an empty HOME
+on 2026-12-25 (named "CI 21ad411" below). The macro's rows run on sixteen C-extracted columns with every
+other block as its schematic; block rows run on the block's schematic (the sense amplifier, precharge and
+reference sampler are the column's leaves, simulated alone from their schematics). "Where" is the corner
+of the worst figure over the row's corners; rows with samples take the worst of 30 fixed-seed mismatch
+runs a corner, and the margin rows the worst of the sixteen columns in each. The margin figures are bounds
+from below: each column's offset is taken at the worse end of its search bracket.
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| function_typical: checkerboard and inverse, bit errors | 0 | 0 | tt | schematic, CI 41d15f0 | met |
-| checkerboard, bit errors | 0 | 0 | all five corners | schematic, CI 41d15f0 | met |
-| read_access | at most 10 ns | 4.52 ns | ss_cold | schematic, CI 41d15f0 | met on the schematic; the extracted column is not drawn (pending) |
-| read_access_stretch | at most 6 ns | 4.52 ns | ss_cold | schematic, CI 41d15f0 | met (stretch) |
-| write_5ns, wrong bits | 0 | 0 | ss_cold | schematic, CI 41d15f0 | met |
-| retention | at least 5 us | 1412 us | ff_hot | schematic, CI 41d15f0 | met |
-| retention_stretch | at least 20 us | 1412 us | ff_hot | schematic, CI 41d15f0 | met (stretch) |
-| read_margin | at least 100 mV | 359.3 mV | ss_cold, sample 20 | schematic, CI 41d15f0 | met |
-| tap_monotonic, reversals | 0 | 0 | all five corners | schematic, CI 41d15f0 | met |
-| tap_steps | at most 25 % | 0.31 % | fs_hot | schematic, CI 41d15f0 | met |
-| read_energy | at most 6 pJ | 5.54 pJ | tt | schematic, CI 41d15f0 | met |
-| retention_model and its agreement | at most 25 % | none | | model not built | pending |
-| logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack | as locked | none | | sequencer not built | pending |
-| cell_window (project) | at least 300 mV | 451.7 mV | sf_cold | schematic, CI 41d15f0 | met |
-| cell_zero_off (project) | at least 0 mV | 66.6 mV | sf_cold | schematic, CI 41d15f0 | met |
-| cell_one_on (project) | at least 0 mV | 115.8 mV | ss_cold | schematic, CI 41d15f0 | met |
-| weak_zero_sf (project) | at least 0 mV | 66.6 mV | sf_cold, -40 C, 1.62 V | schematic, CI 41d15f0 | met |
-| half_margin_zero (project) | at least 100 mV | 141.5 mV | sf_cold, sample 29 | schematic, CI 41d15f0 | met |
-| half_margin_one (project) | at least 100 mV | 215.8 mV | ss_cold, sample 20 | schematic, CI 41d15f0 | met |
-| pin_timing (project), wrong bits | 0 | 0 | ss_cold and ff_hot | schematic, CI 41d15f0 | met |
-| read_level_data (project) | at most 30 mV | 80.8 mV | fs_hot (72.8 mV at ff_hot) | schematic, CI 41d15f0 | missed, pending |
-| read_level_rise (project) | at most 30 mV | 90.6 mV | fs_hot (68.2 at ff_hot, 39.4 at tt) | schematic, CI 41d15f0 | missed, pending |
-| read_level_phase_margin (project) | at least 45 deg | 49.6 deg | sf_cold | schematic, CI 41d15f0 | met |
-| read_level_start (project) | at most 2500 ns | 1802 ns | sf_cold | schematic, CI 41d15f0 | met |
-| retention_fs_hot (project) | at least 5 us | 691 us | fs_hot | schematic, CI 41d15f0 | met |
+| function_typical | at most 0 | 0  | tt | extracted columns, CI 21ad411 | met |
+| checkerboard | at most 0 | 0  | tt | extracted columns, CI 21ad411 | met |
+| read_access | at most 10 ns | 5.323 ns | ss_cold | extracted columns, CI 21ad411 | met |
+| read_access_stretch (stretch) | at most 6 ns | 5.323 ns | ss_cold | extracted columns, CI 21ad411 | met (stretch) |
+| write_5ns | at most 0 | 0  | ss_cold | extracted columns, CI 21ad411 | met |
+| retention | at least 5 us | 1686 us | ff_hot | extracted columns, CI 21ad411 | met |
+| retention_stretch (stretch) | at least 20 us | 1686 us | ff_hot | extracted columns, CI 21ad411 | met (stretch) |
+| read_margin | at least 100 mV | 381.9 mV | ss_cold sample 4 | extracted columns, CI 21ad411 | met |
+| tap_monotonic | at most 0 | 0  | tt | extracted columns, CI 21ad411 | met |
+| tap_steps | at most 25 % | 0.3051 % | fs_hot | extracted columns, CI 21ad411 | met |
+| read_energy | at most 6 pJ | 6.6 pJ | tt | extracted columns, CI 21ad411 | missed, pending |
+| read_level_phase_margin | at least 45 deg | 54.35 deg | sf_cold | schematic, CI 21ad411 | met |
+| retention_model (stretch) | printed, gates nothing | none | ff_hot | the model is not built | pending, with the goal model_retention_error_pct |
+| logic_bench | at most 0 | none | | CI 21ad411 | pending |
+| logic_reset | at most 0 | none | | CI 21ad411 | pending |
+| logic_routed | at most 0 | none | | CI 21ad411 | pending |
+| logic_setup_slack | at least 0 ns | none | | CI 21ad411 | pending |
+| logic_hold_slack | at least 0 ns | none | | CI 21ad411 | pending |
+| cell_window (project) | at least 300 mV | 451.7 mV | sf_cold | schematic, CI 21ad411 | met |
+| cell_zero_off (project) | at least 0 mV | 66.61 mV | sf_cold | schematic, CI 21ad411 | met |
+| cell_one_on (project) | at least 0 mV | 115.8 mV | ss_cold | schematic, CI 21ad411 | met |
+| weak_zero_sf (project) | at least 0 mV | 66.61 mV | sf_cold temp=-40 vdd=1.62 | schematic, CI 21ad411 | met |
+| half_margin_zero (project) | at least 100 mV | 146.7 mV | sf_cold sample 20 | extracted columns, CI 21ad411 | met |
+| half_margin_one (project) | at least 100 mV | 229.2 mV | ss_cold sample 4 | extracted columns, CI 21ad411 | met |
+| pin_timing (project) | at most 0 | 0  | ss_cold | extracted columns, CI 21ad411 | met |
+| read_level_data (project) | at most 30 mV | 81.46 mV | fs_hot | extracted columns, CI 21ad411 | missed, pending |
+| read_level_rise (project) | at most 30 mV | 85.58 mV | fs_hot | extracted columns, CI 21ad411 | missed, pending |
+| read_level_start (project) | at most 2500 ns | 1802 ns | sf_cold | schematic, CI 21ad411 | met |
+| retention_fs_hot (project) | at least 5 us | 762.2 us | fs_hot | extracted columns, CI 21ad411 | met |
+| sense_time (project) | at most 1.5 ns | 0.9186 ns | ss_cold | schematic (column leaves), CI 21ad411 | met |
+| sense_kick (project) | at most 10 mV | 4.97 mV | ff_hot | schematic (column leaves), CI 21ad411 | met |
+| sense_kick_sf_hot (project) | at most 10 mV | 4.877 mV | sf_cold temp=105 vdd=1.98 | schematic (column leaves), CI 21ad411 | met |
+| sense_kick_fs_cold (project) | at most 10 mV | 4.575 mV | fs_hot temp=-40 vdd=1.62 | schematic (column leaves), CI 21ad411 | met |
+| sense_offset (project) | at most 5 mV | 0.3125 mV | tt | schematic (column leaves), CI 21ad411 | met |
+| sense_offset_sigma (project) | at most 13 mV | 5.406 mV | tt, sigma of 30 samples | schematic (column leaves), CI 21ad411 | met |
+| cref_tracking (project) | at least 0.9 and at most 1.1 | 1.022  | ff_hot | extracted column, CI 21ad411 | met |
+| rwl_delay (project) | at most 0.7 ns | 0.3348 ns | ss_cold | schematic, CI 21ad411 | met |
+| rwl_release (project) | at most 1 ns | 0.399 ns | ss_cold | schematic, CI 21ad411 | met |
+| wwl_edge (project) | at most 0.5 ns | 0.1213 ns | ss_cold | schematic, CI 21ad411 | met |
+| wwl_release (project) | at most 1 ns | 0.363 ns | ss_cold | schematic, CI 21ad411 | met |
+| read_level_block_data (project) | at most 30 mV | 20.13 mV | ss_cold | schematic, CI 21ad411 | met |
+| read_level_block_rise (project) | at most 30 mV | 21.59 mV | ss_cold | schematic, CI 21ad411 | met |
+| vref_power_up (project) | at most 2500 ns | 268 ns | ss_cold | schematic, CI 21ad411 | met |
+| ladder_resistance (project) | at least 150 kOhm and at most 300 kOhm | 197.2 kOhm | ff_hot | schematic, CI 21ad411 | met |
+| decoder_one_hot (project) | at most 0 | 0  | tt | schematic, CI 21ad411 | met |
+| precharge_restore (project) | at most 2 ns | 0.8501 ns | sf_cold | schematic (column leaves), CI 21ad411 | met |
+| ref_tracking (project) | at most 1 mV | 0.069 mV | fs_hot | schematic (column leaves), CI 21ad411 | met |
+| wbl_rise (project) | at most 0.5 ns | 0.1709 ns | sf_cold | schematic, CI 21ad411 | met |
+| wbl_fall (project) | at most 0.5 ns | 0.09024 ns | ss_cold | schematic, CI 21ad411 | met |
+| pre_release (project) | at most 0.5 ns | 0.2024 ns | ss_cold | schematic, CI 21ad411 | met |
+| pre_edge (project) | at most 0.5 ns | 0.25 ns | ss_cold | schematic, CI 21ad411 | met |
+| sae_edge (project) | at most 0.5 ns | 0.2737 ns | sf_cold | schematic, CI 21ad411 | met |
 
-The signoff run of CI 41d15f0 ended SIGNOFF OPEN: every row above that is not met is on the pending list.
+The first landing's margin figures, on one column of the schematic (CI 41d15f0): read_margin 359.3 mV,
+half_margin_zero 141.5 mV, half_margin_one 215.8 mV. On sixteen extracted columns the worst of 480
+columns a corner is 381.9 mV, 146.7 mV and 229.2 mV; the read margin is now the CREF window's width,
+RBL(0) - RBL(1) - (vx0 - vx1), with each read's offset at its own common mode (see the design notes).
+
+The drawn column (`signoff/column.toml`): DRC clean in KLayout and Magic, LVS matched in netgen, 614.74 um2,
+and read access on the extracted column alone, driven by the macro's own row drivers, read level and
+reference with the other fifteen columns as loads: 5.32 ns at ss_cold against 10 ns (stretch 6 ns). Both
+planted faults are caught: a via left out of RBL in the layout script (lvs, `column.toml`) and a lengthened
+sense-amplifier tail (row sense_time, `kiskadee.toml`). In CI 21ad411 `signoff run` ended SIGNOFF PASS on
+`column.toml` and SIGNOFF OPEN on `kiskadee.toml`, where every miss is on the pending list.
 
 ## Pins
 
@@ -125,7 +165,7 @@ Every time is at the pins and lives in `benches/timing.spice`, which every bench
 | t_hold | 1 ns | D and WA hold after WE falls (at ss_cold the far-end WWL closes 0.36 ns after WE falls, blk_wwl_driver on the schematic; row pin_timing) |
 | K_PIN | 13 | tap for normal reads (0.89 VDD) |
 | t_VREF | 477 ns | VREF settling after a full-scale tap change at ss_cold; 176 ns for one step, 268 ns from power-up (blk_tap_mux on the schematic, with stand-in samplers for the columns) |
-| t_PU | 2.5 us | supply at its level to the first read: the read level is up within 1.8 us at sf_cold (row read_level_start, CI 41d15f0, schematic), VREF within 268 ns |
+| t_PU | 2.5 us | supply at its level to the first read: the read level is up within 1.8 us at sf_cold (row read_level_start, CI 21ad411, schematic), VREF within 268 ns |
 
 A read: PRE falls, RE rises t_pre_re later, SAE rises t_RE_SAE after RE, RE falls t_latch after SAE, and
 PRE rises t_re_pre after that. Q is sampled after SAE and holds while SAE is low. A write: D and WA are set
@@ -186,22 +226,40 @@ printed are bounds from below, the worse end of each bracket.
 
 ## CPU time per bench
 
-Wall seconds of the ngspice runs of CI 41d15f0, read from "Total elapsed time" in each run's log by
-`make times` (`scripts/run_times.py`); ngspice prints no CPU time of its own. Each run is one ngspice
-thread, and signoff ran at most eight at once on this machine's eight cores with nothing else
-simulating, so a run's wall time stands for its CPU time. The spec stage took 1561 s and the whole of
-CI 28.5 minutes.
+CI 21ad411 took 38.1 minutes on this machine's eight cores and 254 CPU-minutes (user and system time of
+`.ci/run` and all it started, from `/usr/bin/time`), against the 150 CPU-minutes that CI must stay within;
+this is open (`ci_cpu_time` in `signoff/pending`). The table gives the wall seconds of each bench's ngspice
+runs in the same run, read from "Total elapsed time" in each run's log by `make times`
+(`scripts/run_times.py`); signoff ran eight at once, one ngspice thread each, and a margin run takes about 70 s among eight
+against 57 s alone (a trial run at tt of the deck with four more re-reads), since every device of the
+array carries its own mismatch model card and the runs share the memory bus.
 
 | bench | runs | ngspice seconds | seconds a run |
 |---|---|---|---|
-| margin | 150 | 8932 | 59.5 |
-| array_rw | 5 | 1265 | 253.0 |
-| retention | 2 | 473 | 236.5 |
-| read_energy | 5 | 253 | 50.6 |
-| pin_timing | 2 | 112 | 56.1 |
-| read_access | 1 | 70 | 69.8 |
-| write | 1 | 30 | 30.4 |
-| blk_read_level_loop | 5 | 19 | 3.7 |
-| cell | 9 | 10 | 1.1 |
-| taps | 5 | 2 | 0.3 |
-| all | 185 | 11165 | |
+| margin | 150 | 10508 | 70.1 |
+| array_rw | 5 | 2052 | 410.3 |
+| retention | 2 | 932 | 466.2 |
+| read_energy | 5 | 447 | 89.4 |
+| blk_sense_amp | 37 | 365 | 9.9 |
+| pin_timing | 2 | 214 | 106.8 |
+| read_access | 1 | 144 | 143.6 |
+| blk_decoder4 | 5 | 97 | 19.4 |
+| blk_control_buffer | 5 | 50 | 10.0 |
+| write | 1 | 47 | 46.8 |
+| blk_tap_mux | 5 | 40 | 8.0 |
+| blk_read_level_loop | 5 | 28 | 5.5 |
+| blk_read_level | 5 | 16 | 3.3 |
+| blk_wwl_driver | 5 | 15 | 2.9 |
+| blk_rwl_driver | 5 | 14 | 2.8 |
+| cell | 9 | 12 | 1.3 |
+| column_caps | 5 | 11 | 2.1 |
+| taps | 5 | 8 | 1.6 |
+| blk_ref_sample | 5 | 8 | 1.6 |
+| blk_wbl_driver | 5 | 2 | 0.5 |
+| blk_precharge | 5 | 2 | 0.3 |
+| blk_ref_ladder | 5 | 1 | 0.2 |
+| all | 277 | 15011 | |
+
+The margin runs are 70 % of it: 150 locked runs (30 samples at five corners) of the sixteen-column array,
+each now two writes, two reads at K_PIN and nine compact re-reads (22 full cycles before). What is left
+of the cut needs fewer samples than the locked 30, or a cheaper model of the array than every transistor.

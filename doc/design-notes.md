@@ -78,7 +78,10 @@ half_margin_one 215.8 mV (ss_cold, sample 20).
 Fix: the bench reads all sixteen columns of the array, each with its VREF on its own net, and searches
 each column's offset in situ: it re-reads row 0 (a gain cell's read does not destroy it) with the column's
 VREF forced, at the read's own common mode, once with every bit at 0 and once with every bit at 1. Each
-sample prints its worst column. The figures on the extracted column are in the README, beside these.
+sample prints its worst column. On sixteen extracted columns, 30 samples at five corners (CI 21ad411):
+read_margin 381.9 mV (ss_cold, sample 4), half_margin_zero 146.7 mV (sf_cold, sample 20),
+half_margin_one 229.2 mV (ss_cold, sample 4), each a bound from below. The read margin is now the CREF
+window's width (see below), so it is not the same quantity as the first landing's.
 
 ### The offset of a read of 1 reached +250 mV at ss_cold
 
@@ -102,9 +105,12 @@ locked runs alone would take 300 CPU-minutes. Each cycle's points gather at its 
 points an edge.
 Fix: the search's re-reads are compact, RE and SAE falling and PRE rising at one edge where Q is taken
 (four edges a cycle); the tap decoder's one-hot code stands as rails in this bench (the taps bench runs
-the decoder); the windows are narrower and differ by side (five reads for a 0 over 128 mV, six for a 1
-over 384 mV); a 2 ns step cap bounds the idle stretches. A run then takes about 55 s alone. The offsets
-are bracketed to a few mV, not the 2 mV first aimed at, and the margins are bounds (see above).
+the decoder); the windows are narrower and differ by side (four reads for a 0 over 128 mV, five for a 1
+over 384 mV); a 2 ns step cap bounds the idle stretches. A run then takes 70 s among eight in CI
+(CI 21ad411), 57 s alone with four more re-reads (trial run, tt). The offsets are bracketed to 8 to 32
+mV, not the 2 mV first aimed at, since a read of 1 lands up to 20 mV off its aim (RBL at the strobe
+moves that much between re-reads), and the margins are bounds (see above). CI still takes 254
+CPU-minutes against 150, listed as ci_cpu_time.
 
 ### Forced VREF stopped following its source
 
