@@ -111,6 +111,12 @@ half_margin_zero 141.5 mV, half_margin_one 215.8 mV. On sixteen extracted column
 columns a corner is 381.9 mV, 146.7 mV and 229.2 mV; the read margin is now the CREF window's width,
 RBL(0) - RBL(1) - (vx0 - vx1), with each read's offset at its own common mode (see the design notes).
 
+At the eight crossings of the supply, temperature and passive ranges that the five corners leave out,
+each block's shortest bench and the whole macro's checkerboard on the extracted columns pass every row:
+232 of 232 entries (`doc/crossings.md`, from `make crossings` on 58cab70 with the crossings' changes
+uncommitted, 2026-12-25); two blocks were mended on the way (the read level's decap resistors, the sense
+bench's input load), see the design notes.
+
 The drawn column (`signoff/column.toml`): DRC clean in KLayout and Magic, LVS matched in netgen, 614.74 um2,
 and read access on the extracted column alone, driven by the macro's own row drivers, read level and
 reference with the other fifteen columns as loads: 5.32 ns at ss_cold against 10 ns (stretch 6 ns). Both
@@ -218,7 +224,11 @@ crossings of the supply and temperature ranges (outside CI; its table is `doc/cr
   and two results per column on each side of K_PIN) and its OpenROAD flow and transistor run, the planted
   faults that wait for them (the circuit fault that moves a model figure, the logic fault), and the
   datasheet;
-- CI's time (see CPU time per bench).
+- CI's time: 254 CPU-minutes against 150 (see CPU time per bench);
+- the cases mended at the crossings with the kit's low or high passives, which a project row cannot hold
+  (a row's `at` sets deck parameters, not the resistor and capacitor corner); `make crossings` holds them;
+- one tool item: signoff labels the macro benches' netlist "schematic" although each run's `cells.spice`
+  holds the column extracted by Magic.
 
 The offset search of the margin bench brackets each flip to a few mV (up to 16 mV accepted), not to the
 2 mV first aimed at: each re-read of the sixteen-column array costs about 3.5 s of CPU, and the margins

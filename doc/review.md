@@ -2,8 +2,7 @@
 
 Status of each finding of the plan's design review (F1 to F10), of the second review (R1 to R3) and of
 the review of the first landing (L1 to L5). "Shown" means the named bench or row ran and gave the figure
-quoted, with the run named; F1 to F10 and R1 to R3 quote the schematic at nominal devices unless a sample
-count is given, L1 to L5 the macro on the extracted columns where the bench holds them. F1 to F10 and
+quoted, with the run named and its netlist; figures are at nominal devices unless a sample count is given. F1 to F10 and
 R1 to R3, with their failing cases and fixes, are in the project's Design review; L1 to L5 come from the
 review of the first landing, and each row below states its failing case in short.
 
@@ -12,15 +11,15 @@ review of the first landing, and each row below states its failing case in short
 | F1, a stored 0 turns its read device on | bench `cell` (rows cell_window, cell_zero_off, cell_one_on, weak_zero_sf); checkerboard and margin rows | shown: the selected RWL falls to V_RL from `read_level`; off margin 67 mV and on margin 116 mV at sf_cold, window 452 mV at sf_cold |
 | F2, skew labels | corners sf_cold and fs_hot; rows weak_zero_sf (sf at -40 and 105 C, 1.62 and 1.98 V) and retention_fs_hot | shown for weak_zero_sf; retention_fs_hot as the retention bench gives it |
 | F3, charge-back is a DC current | bench `read_energy` (all 256 bits at 1; then row 0 at zeros), its `rwl_rise_mv` and `rwl_data_mv`; RE falls t_latch after SAE in `benches/timing.spice` | energy shown (5.54 pJ at tt); the far-end RWL stands 39 mV above the idle level at tt and 68 mV at ff_hot against the plan's 30 mV, open (R2, rows read_level_rise and read_level_data) |
-| F4, lopsided kickback | `ref_sample` in every column; margin bench takes the offset in situ on the floating nodes; `blk_sense_amp` prints `kick_mv` | shown: 4.6 to 5.8 mV of differential kick; C_REF/C_RBL leaves the 10% band at ss_cold (1.11) and ff_hot (0.90), open and listed |
+| F4, lopsided kickback | `ref_sample` in every column with C_REF drawn as a replica of the bitline; margin bench takes the offset in situ on the floating nodes; `blk_sense_amp` prints `kick_mv` on the column's extracted input wire | shown (CI 21ad411): kick 4.97 mV at worst (ff_hot, row sense_kick, schematic leaves with the extracted wire); C_REF/C_RBL 1.02 to 1.06 over the five corners on the extracted column (row cref_tracking) |
 | F5, the locked margin row hides the failing side | rows half_margin_zero and half_margin_one (30 samples, every corner) | rows run in CI; figures in the README |
 | F6, VREF settling, dead zone, strobe edge | low-Vt tap gates; `blk_tap_mux` prints t_vref_step_ns and t_vref_full_ns; all timing referred to the pins | shown for the mux (every tap conducts at ss_cold; 176 ns one step, 477 ns full scale at ss_cold); the sequencer's part waits for the sequencer |
-| F7, pin timing corrupted writes | bench `pin_timing`: address and data change at the write hold limit; row pin_timing at ss_cold and ff_hot; WBL-RBL coupling in the column's wire loads | shown: 0 bit errors at ss_cold and ff_hot; the VSS shield waits for the drawn column |
+| F7, pin timing corrupted writes | bench `pin_timing`: address and data change at the write hold limit; row pin_timing at ss_cold and ff_hot; a VSS shield track between WBL and RBL in the drawn column | shown (CI 21ad411, extracted columns): 0 bit errors at ss_cold and ff_hot |
 | F8, leakage budget | bench `cell` prints ioff_pa; MW length 0.35 um chosen from it | shown: 6.5 pA at ff_hot, 17 pA at fs_hot |
-| F9, CI did not fit | CPU time per bench in the README; margin on the array without decoders at about 45 s a sample | shown by the CI run's table |
+| F9, CI did not fit | CPU time per bench in the README; the margin bench reads the sixteen-column array with compact re-reads | not met: CI 21ad411 took 254 CPU-minutes against 150, listed as ci_cpu_time |
 | F10, retention resolution | bench `retention`: staggered writes, write bitlines opposite, coarse ladder then a fine ladder of ratio 1.05; a failure outside the ladder fails the bench | bench in place; figure in the README |
 | R1, D undefined during the screen's pause | the retention bench drives every WBL opposite its data; the sequencer is not built | not built yet: the rule stands in the sequencer's pending row |
-| R2, read_level cannot hold V_RL | `read_level` now regulates its rail (error amplifier on the sensed rail, NMOS sink); rows read_level_data and read_level_rise on `read_energy`, read_level_phase_margin and read_level_start on `blk_read_level_loop` | still open and listed: the bitlines' charge no longer moves the rail (6 mV of data dependence at ff_hot in `blk_read_level`), phase margin 49.6 degrees or more at every corner from no load to 400 uA, power-up under 2.5 us; in the whole macro the steady current of unselected rows at 1 leaves 73 mV of data dependence at ff_hot and 81 mV at fs_hot (161 mV at ff_hot before, trial run) |
+| R2, read_level cannot hold V_RL | `read_level` now regulates its rail (error amplifier on the sensed rail, NMOS sink); rows read_level_data and read_level_rise on `read_energy`, read_level_phase_margin and read_level_start on `blk_read_level_loop` | still open and listed: the bitlines' charge no longer moves the rail (6 mV of data dependence at ff_hot in `blk_read_level`), phase margin 54.35 degrees or more at every corner from no load to 400 uA (CI 21ad411), power-up under 2.5 us; in the whole macro the steady current of unselected rows at 1 leaves 71 mV of data dependence at ff_hot and 81 mV at fs_hot on the extracted columns (CI 21ad411) (161 mV at ff_hot before, trial run) |
 | R3, one first failing tap per column | the sequencer is not built | not built yet: the rule stands in the sequencer's pending row |
 | L1, the sense amplifier's block bench could not finish | `blk_sense_amp` takes every time from `benches/timing.spice` (edge times reach the control block through sources), strobes both inputs on the wire that the column's extraction puts on RBL and CREF (19.4 fF each), bisects the offset over +-160 mV in nine reads; `benches/post/sense.py` fails a search that does not bracket; rows sense_time, sense_kick, sense_offset and sense_offset_sigma | shown in CI (schematic, figures in the README): t_SA, kick and offset at the five corners, the offset's sigma over 30 samples at tt, and the kick at two crossings; the planted fault tail_length fails sense_time |
 | L2, the read energy left out the pins | PRE and SAE buffered inside the macro from VDD (`cells/control_buffer.spice`, two inverters a line); `read_energy` integrates the charge of the supply and of every pin source | shown at tt in the CI run (figures in the README): every pin's energy is printed; RE's driver is the largest pin term (0.09 pJ at tt, `signoff sim ... read_energy --corner tt` on the extracted columns) |
