@@ -91,16 +91,22 @@ def start_time(rows):
     return max(0.0, outside[-1] - ramp_end), final
 
 
-def main():
-    names = [f"loop_{load}.txt" for load in LOADS]
-    _, texts = run_inputs(TOOL, names + ["start.txt"], supply=False)
+def load_figures(loads, texts, names):
+    """{load: (dc gain, unity-gain frequency, phase margin)} from each load's file, each printed."""
     results = {}
-    for load, name, text in zip(LOADS, names, texts):
+    for load, name, text in zip(loads, names, texts):
         results[load] = loop_figures(numbers(text, name, 6), name)
     for load, (dc_gain, f_unity, margin) in results.items():
         print(f"dc_gain_{load} = {dc_gain:.4g}")
         print(f"ugf_mhz_{load} = {f_unity / 1e6:.4g}")
         print(f"pm_deg_{load} = {margin:.4g}")
+    return results
+
+
+def main():
+    names = [f"loop_{load}.txt" for load in LOADS]
+    _, texts = run_inputs(TOOL, names + ["start.txt"], supply=False)
+    results = load_figures(LOADS, texts, names)
     print(f"pm_deg = {min(margin for _, _, margin in results.values()):.4g}")
     print(f"ugf_mhz = {max(f_unity for _, f_unity, _ in results.values()) / 1e6:.4g}")
     print(f"dc_gain = {min(dc_gain for dc_gain, _, _ in results.values()):.4g}")

@@ -7,7 +7,7 @@ The files are read as loop.py reads its three; every named file must be there.
 import sys
 
 from logs import fail, run_inputs
-from loop import loop_figures, numbers, start_time
+from loop import load_figures, numbers, start_time
 
 TOOL = "loop_loads"
 
@@ -34,13 +34,7 @@ def main(loads):
     _, texts = run_inputs(TOOL, names + ["start.txt"], supply=False)
 
     # figures of each load
-    results = {}
-    for load, name, text in zip(loads, names, texts):
-        results[load] = loop_figures(numbers(text, name, 6), name)
-    for load, (dc_gain, f_unity, margin) in results.items():
-        print(f"dc_gain_{load} = {dc_gain:.4g}")
-        print(f"ugf_mhz_{load} = {f_unity / 1e6:.4g}")
-        print(f"pm_deg_{load} = {margin:.4g}")
+    results = load_figures(loads, texts, names)
 
     # worst over the loads
     worst = min(results, key=lambda load: results[load][2])
