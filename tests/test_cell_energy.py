@@ -7,6 +7,8 @@ import sys
 
 import pytest
 
+from post_script import figures
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
@@ -17,11 +19,6 @@ def run(tmp_path, script, case, vdd="1.8"):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=vdd)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / f"{script}.py")], env=env,
                           capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
 
 
 def test_cell_known_window(tmp_path):

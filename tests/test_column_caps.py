@@ -11,7 +11,6 @@ DECK = ROOT / "benches" / "column_caps.sp"
 STUB = ROOT / "tests" / "cases" / "column_caps" / "stub_column.spice"
 
 
-
 def run(tmp_path, c_rbl, c_cref, r_leak="1e15", stub_text=None):
     stub = tmp_path / "stub.spice"
     stub.write_text(stub_text if stub_text is not None else STUB.read_text())

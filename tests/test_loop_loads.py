@@ -8,6 +8,8 @@ import sys
 
 import pytest
 
+from post_script import figures
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "loop_loads.py"
 CASES = ROOT / "tests" / "cases" / "loop_loads"
@@ -60,11 +62,6 @@ def run(folder, loads=LOADS):
     print(f"running loop_loads.py on {len(loads)} loads in {folder}")
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(SCRIPT), *loads], env=env, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
 
 
 def test_known_margin_and_start(tmp_path):

@@ -8,6 +8,8 @@ import sys
 
 import pytest
 
+from post_script import figures
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "loop"
 LOADS = ("0", "100u", "400u")
@@ -61,11 +63,6 @@ def run(folder):
     env.pop("SIGNOFF_VDD", None)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "loop.py")], env=env,
                           capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
 
 
 def test_known_two_pole_loop(tmp_path):
