@@ -165,12 +165,12 @@ Every time is at the pins and lives in `benches/timing.spice`, which every bench
 | t_pre_re | 0.5 ns | PRE falling to RE rising, at least |
 | t_RE_SAE | 4 ns | RE rising to SAE rising |
 | t_latch | 1.5 ns | SAE rising to RE falling; RE falls then to end the charge-back current |
-| t_re_pre | 1 ns | RE falling to PRE rising, at least (at ss_cold the read wordline rises back 0.40 ns after RE falls, blk_rwl_driver on the schematic) |
+| t_re_pre | 1 ns | RE falling to PRE rising, at least (at ss_cold the read wordline rises back 0.40 ns after RE falls: row rwl_release, blk_rwl_driver on the schematic, CI 21ad411) |
 | t_su | 1 ns | D and WA setup before WE rises |
 | t_we | 5 ns | WE pulse |
-| t_hold | 1 ns | D and WA hold after WE falls (at ss_cold the far-end WWL closes 0.36 ns after WE falls, blk_wwl_driver on the schematic; row pin_timing) |
+| t_hold | 1 ns | D and WA hold after WE falls (at ss_cold the far-end WWL closes 0.36 ns after WE falls: row wwl_release, blk_wwl_driver on the schematic, CI 21ad411; row pin_timing) |
 | K_PIN | 13 | tap for normal reads (0.89 VDD) |
-| t_VREF | 477 ns | VREF settling after a full-scale tap change at ss_cold; 176 ns for one step, 268 ns from power-up (blk_tap_mux on the schematic, with stand-in samplers for the columns) |
+| t_VREF | 477 ns | VREF settling after a full-scale tap change at ss_cold (476.5 ns); 176 ns for one step (blk_tap_mux on the schematic with stand-in samplers for the columns, `signoff sim signoff/kiskadee.toml blk_tap_mux` at the five corners on 5acd98e), 268 ns from power-up (row vref_power_up, CI 21ad411) |
 | t_PU | 2.5 us | supply at its level to the first read: the read level is up within 1.8 us at sf_cold (row read_level_start, CI 21ad411, schematic), VREF within 268 ns |
 
 A read: PRE falls, RE rises t_pre_re later, SAE rises t_RE_SAE after RE, RE falls t_latch after SAE, and

@@ -112,6 +112,30 @@ mV, not the 2 mV first aimed at, since a read of 1 lands up to 20 mV off its aim
 moves that much between re-reads), and the margins are bounds (see above). CI still takes 254
 CPU-minutes against 150, listed as ci_cpu_time.
 
+### Compact re-reads taken at t_latch never read 0 at the cold corners
+
+Cause: the first compact re-read let RE and SAE fall and PRE rise t_latch (1.5 ns) after SAE. At ss_cold
+and sf_cold the reads of 1, with CREF forced near 1 V where the NMOS pair is slow, had not decided by
+then, the latch kept the last 1, and every read of the search gave 1 (trial run, `signoff sim ... margin`
+at the five corners, extracted column).
+Fix: the compact re-read keeps SAE high until its usual fall, 3.5 ns after it rose, and merges the other
+edges there.
+
+### Margin searches failed their bracket check in CI
+
+Cause: with the brackets accepted up to 16 mV, 2 of the 150 margin runs of the first CI run on the
+sixteen-column bench (58cab70, tt samples 3 and 25) ended 19 and 23 mV wide: a read of 1 landed up to
+20 mV off its aim, because RBL at the strobe moved that much between re-reads, and the post script
+failed the run, so the rows had no figure.
+Fix: brackets up to 32 mV and overlaps up to 20 mV are accepted; every margin takes the bracket's worse
+end, so a wide bracket only makes the figure more pessimistic. No run failed in CI 21ad411.
+
+### The bench time table stopped on decks without rusage
+
+Cause: `make times` reads "Total elapsed time" from every run's log, and the sense-amplifier bench and
+column_caps printed none, so the first CI run of 58cab70 failed in its time table.
+Fix: both decks end their control block with `rusage everything`, as the other benches do.
+
 ### Forced VREF stopped following its source
 
 Cause: the margin deck ran with `.options bypass=1`, and in one run of ten (fs_hot, sample 2) the
