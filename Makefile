@@ -78,6 +78,8 @@ crossings: netlists layout
 		$(CROSSINGS_OUT)/blocks $(CROSSINGS_OUT)/array || status=1; \
 	exit $$status
 
+include model/model.mk logic/logic.mk benches/screen.mk
+
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 

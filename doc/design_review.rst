@@ -75,7 +75,7 @@ macro fails a binding row, medium where a figure or test is wrong, and low where
      - High
      - The sequencer must drive D from a programmed value during the pause and run each pattern with D
        all 0 and all 1. The transistor retention bench already holds every WBL opposite its data.
-     - Not built yet: the rule stands in the sequencer's pending row.
+     - Row logic_bench (bench ``logic_sim``): the behavioural macro leaks each cell by its WBL's level.
    * - R2
      - ``read_level`` has no feedback, so its rail rises with the number of 1s read; holding 30 mV would
        cost more bias than the energy row allows.
@@ -95,4 +95,4 @@ macro fails a binding row, medium where a figure or test is wrong, and low where
      - Medium
      - The sequencer must record two results per column, the first failing tap above K_PIN and the first
        below, each with a code for no failure, counting a failure at K_PIN in both.
-     - Not built yet: the rule stands in the sequencer's pending row.
+     - Row logic_bench with weak bits on both sides of K_PIN; planted fault ``screen_one_side``.

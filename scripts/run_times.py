@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Wall time of each bench's ngspice runs in a sign-off run folder, as a Markdown table.
+"""Wall time of each bench's runs in a sign-off run folder, as a Markdown table: ngspice's elapsed
+time, or for a command that runs no ngspice (the logic's Icarus bench and flow) the wall time it prints.
 
 Usage: run_times.py [build/signoff/kiskadee/spec]
 """
@@ -7,11 +8,11 @@ import pathlib
 import re
 import sys
 
-ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+ELAPSED = re.compile(r"^(?:Total elapsed time|Command wall time) \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 
 
 def bench_times(spec_folder):
-    """Return {bench: (runs, seconds)} from every ngspice log under spec_folder/BENCH/RUN/."""
+    """Return {bench: (runs, seconds)} from every log under spec_folder/BENCH/RUN/."""
     times = {}
     for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
         runs, seconds = 0, 0.0
@@ -20,7 +21,7 @@ def bench_times(spec_folder):
             for log in sorted(run.glob("*.log")):
                 found += [float(value) for value in ELAPSED.findall(log.read_text(errors="replace"))]
             if not found:
-                raise SystemExit(f"run_times: no ngspice time in {run}")
+                raise SystemExit(f"run_times: no run time in {run}")
             runs += 1
             seconds += sum(found)
         if runs:
@@ -31,7 +32,7 @@ def bench_times(spec_folder):
 
 
 def table(times):
-    lines = ["| bench | runs | ngspice seconds | seconds a run |", "|---|---|---|---|"]
+    lines = ["| bench | runs | seconds | seconds a run |", "|---|---|---|---|"]
     for bench, (runs, seconds) in sorted(times.items(), key=lambda item: -item[1][1]):
         lines.append(f"| {bench} | {runs} | {seconds:.0f} | {seconds / runs:.1f} |")
     total = sum(seconds for _, seconds in times.values())

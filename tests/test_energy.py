@@ -23,6 +23,9 @@ def test_known_answer(tmp_path):
     assert got["energy_pj"] == pytest.approx(5.472)
     assert got["rwl_rise_mv"] == pytest.approx(30.0)
     assert got["rwl_data_mv"] == pytest.approx(20.0)
+    assert got["write_energy_pins_pj"] == pytest.approx(0.018)
+    assert got["write_energy_pj"] == pytest.approx(1.818)
+    assert got["standby_ua"] == pytest.approx(10.0)
 
 
 def test_data_dependence_is_a_size(tmp_path):
@@ -53,3 +56,11 @@ def test_missing_deck_fails(tmp_path):
 
 def test_needs_supply(tmp_path):
     assert run(tmp_path, "nominal.log", vdd="").returncode != 0
+
+
+def test_needs_write_measures(tmp_path):
+    assert run(tmp_path, "nominal.log", deck="deck_no_write.sp").returncode != 0
+
+
+def test_idle_window_must_run_forwards(tmp_path):
+    assert run(tmp_path, "nominal.log", deck="deck_idle_reversed.sp").returncode != 0

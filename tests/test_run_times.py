@@ -41,3 +41,11 @@ def test_run_without_time_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         run_times.bench_times(tmp_path)
+
+
+def test_reads_a_command_wall_time(tmp_path):
+    write_run(tmp_path, "model", "tt", 30.0, 10.0)
+    path = tmp_path / "logic_flow" / "tt"
+    path.mkdir(parents=True)
+    (path / "command.log").write_text("violations = 0\nCommand wall time (seconds) = 230\n")
+    assert run_times.bench_times(tmp_path) == {"model": (1, 40.0), "logic_flow": (1, 230.0)}

@@ -1,0 +1,1 @@
+"""Kiskadee-hold retention and margin model."""

@@ -16,8 +16,12 @@ The macro is hand-written SPICE and works from 1.62 to 1.98 V and from -40 to 10
 cells, precharge, reference sampler with its C_REF, sense amplifier) is drawn by one klayout.db script,
 `layout/column.py`, which imports the sense amplifier's common-centroid placement from
 `layout/sense_amp.py`; it is clean in KLayout's and Magic's DRC, matches its schematic in netgen, and every
-row of the macro runs on sixteen C-extracted columns. The other blocks are schematics. The model, the screen
-sequencer and the datasheet are not built yet (see Open items).
+row of the macro runs on sixteen C-extracted columns. The other blocks are schematics. A Python model
+(`model/`) takes its parameters from block runs of the extracted column at each corner and predicts the
+retention and each bit's failing tap against the idle pause. The retention screen is run by a sequencer in
+synthesisable SystemVerilog (`logic/`), which goes through the stock OpenROAD flow on sky130_fd_sc_hd and
+drives the transistor-level macro through ngspice's d_cosim. The datasheet for users of the macro is
+`doc/datasheet.md`.
 
 ## Block diagram
 
@@ -43,8 +47,8 @@ sequencer and the datasheet are not built yet (see Open items).
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 21ad411 with an empty HOME
-on 2026-12-25 (named "CI 21ad411" below). The macro's rows run on sixteen C-extracted columns with every
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 0669cca with an empty HOME
+on 2026-12-26 (named "CI 0669cca" below); the circuit rows gave the same figures as in CI 21ad411. The macro's rows run on sixteen C-extracted columns with every
 other block as its schematic; block rows run on the block's schematic (the sense amplifier, precharge and
 reference sampler are the column's leaves, simulated alone from their schematics). "Where" is the corner
 of the worst figure over the row's corners; rows with samples take the worst of 30 fixed-seed mismatch
@@ -53,58 +57,63 @@ from below: each column's offset is taken at the worse end of its search bracket
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| function_typical | at most 0 | 0  | tt | extracted columns, CI 21ad411 | met |
-| checkerboard | at most 0 | 0  | tt | extracted columns, CI 21ad411 | met |
-| read_access | at most 10 ns | 5.323 ns | ss_cold | extracted columns, CI 21ad411 | met |
-| read_access_stretch (stretch) | at most 6 ns | 5.323 ns | ss_cold | extracted columns, CI 21ad411 | met (stretch) |
-| write_5ns | at most 0 | 0  | ss_cold | extracted columns, CI 21ad411 | met |
-| retention | at least 5 us | 1686 us | ff_hot | extracted columns, CI 21ad411 | met |
-| retention_stretch (stretch) | at least 20 us | 1686 us | ff_hot | extracted columns, CI 21ad411 | met (stretch) |
-| read_margin | at least 100 mV | 381.9 mV | ss_cold sample 4 | extracted columns, CI 21ad411 | met |
-| tap_monotonic | at most 0 | 0  | tt | extracted columns, CI 21ad411 | met |
-| tap_steps | at most 25 % | 0.3051 % | fs_hot | extracted columns, CI 21ad411 | met |
-| read_energy | at most 6 pJ | 6.6 pJ | tt | extracted columns, CI 21ad411 | missed, pending |
-| read_level_phase_margin | at least 45 deg | 54.35 deg | sf_cold | schematic, CI 21ad411 | met |
-| retention_model (stretch) | printed, gates nothing | none | ff_hot | the model is not built | pending, with the goal model_retention_error_pct |
-| logic_bench | at most 0 | none | | CI 21ad411 | pending |
-| logic_reset | at most 0 | none | | CI 21ad411 | pending |
-| logic_routed | at most 0 | none | | CI 21ad411 | pending |
-| logic_setup_slack | at least 0 ns | none | | CI 21ad411 | pending |
-| logic_hold_slack | at least 0 ns | none | | CI 21ad411 | pending |
-| cell_window (project) | at least 300 mV | 451.7 mV | sf_cold | schematic, CI 21ad411 | met |
-| cell_zero_off (project) | at least 0 mV | 66.61 mV | sf_cold | schematic, CI 21ad411 | met |
-| cell_one_on (project) | at least 0 mV | 115.8 mV | ss_cold | schematic, CI 21ad411 | met |
-| weak_zero_sf (project) | at least 0 mV | 66.61 mV | sf_cold temp=-40 vdd=1.62 | schematic, CI 21ad411 | met |
-| half_margin_zero (project) | at least 100 mV | 146.7 mV | sf_cold sample 20 | extracted columns, CI 21ad411 | met |
-| half_margin_one (project) | at least 100 mV | 229.2 mV | ss_cold sample 4 | extracted columns, CI 21ad411 | met |
-| pin_timing (project) | at most 0 | 0  | ss_cold | extracted columns, CI 21ad411 | met |
-| read_level_data (project) | at most 30 mV | 81.46 mV | fs_hot | extracted columns, CI 21ad411 | missed, pending |
-| read_level_rise (project) | at most 30 mV | 85.58 mV | fs_hot | extracted columns, CI 21ad411 | missed, pending |
-| read_level_start (project) | at most 2500 ns | 1802 ns | sf_cold | schematic, CI 21ad411 | met |
-| retention_fs_hot (project) | at least 5 us | 762.2 us | fs_hot | extracted columns, CI 21ad411 | met |
-| sense_time (project) | at most 1.5 ns | 0.9186 ns | ss_cold | schematic (column leaves), CI 21ad411 | met |
-| sense_kick (project) | at most 10 mV | 4.97 mV | ff_hot | schematic (column leaves), CI 21ad411 | met |
-| sense_kick_sf_hot (project) | at most 10 mV | 4.877 mV | sf_cold temp=105 vdd=1.98 | schematic (column leaves), CI 21ad411 | met |
-| sense_kick_fs_cold (project) | at most 10 mV | 4.575 mV | fs_hot temp=-40 vdd=1.62 | schematic (column leaves), CI 21ad411 | met |
-| sense_offset (project) | at most 5 mV | 0.3125 mV | tt | schematic (column leaves), CI 21ad411 | met |
-| sense_offset_sigma (project) | at most 13 mV | 5.406 mV | tt, sigma of 30 samples | schematic (column leaves), CI 21ad411 | met |
-| cref_tracking (project) | at least 0.9 and at most 1.1 | 1.022  | ff_hot | extracted column, CI 21ad411 | met |
-| rwl_delay (project) | at most 0.7 ns | 0.3348 ns | ss_cold | schematic, CI 21ad411 | met |
-| rwl_release (project) | at most 1 ns | 0.399 ns | ss_cold | schematic, CI 21ad411 | met |
-| wwl_edge (project) | at most 0.5 ns | 0.1213 ns | ss_cold | schematic, CI 21ad411 | met |
-| wwl_release (project) | at most 1 ns | 0.363 ns | ss_cold | schematic, CI 21ad411 | met |
-| read_level_block_data (project) | at most 30 mV | 20.13 mV | ss_cold | schematic, CI 21ad411 | met |
-| read_level_block_rise (project) | at most 30 mV | 21.59 mV | ss_cold | schematic, CI 21ad411 | met |
-| vref_power_up (project) | at most 2500 ns | 268 ns | ss_cold | schematic, CI 21ad411 | met |
-| ladder_resistance (project) | at least 150 kOhm and at most 300 kOhm | 197.2 kOhm | ff_hot | schematic, CI 21ad411 | met |
-| decoder_one_hot (project) | at most 0 | 0  | tt | schematic, CI 21ad411 | met |
-| precharge_restore (project) | at most 2 ns | 0.8501 ns | sf_cold | schematic (column leaves), CI 21ad411 | met |
-| ref_tracking (project) | at most 1 mV | 0.069 mV | fs_hot | schematic (column leaves), CI 21ad411 | met |
-| wbl_rise (project) | at most 0.5 ns | 0.1709 ns | sf_cold | schematic, CI 21ad411 | met |
-| wbl_fall (project) | at most 0.5 ns | 0.09024 ns | ss_cold | schematic, CI 21ad411 | met |
-| pre_release (project) | at most 0.5 ns | 0.2024 ns | ss_cold | schematic, CI 21ad411 | met |
-| pre_edge (project) | at most 0.5 ns | 0.25 ns | ss_cold | schematic, CI 21ad411 | met |
-| sae_edge (project) | at most 0.5 ns | 0.2737 ns | sf_cold | schematic, CI 21ad411 | met |
+| function_typical | at most 0 | 0  | tt | extracted columns, CI 0669cca | met |
+| checkerboard | at most 0 | 0  | tt | extracted columns, CI 0669cca | met |
+| read_access | at most 10 ns | 5.323 ns | ss_cold | extracted columns, CI 0669cca | met |
+| read_access_stretch (stretch) | at most 6 ns | 5.323 ns | ss_cold | extracted columns, CI 0669cca | met (stretch) |
+| write_5ns | at most 0 | 0  | ss_cold | extracted columns, CI 0669cca | met |
+| retention | at least 5 us | 1686 us | ff_hot | extracted columns, CI 0669cca | met |
+| retention_stretch (stretch) | at least 20 us | 1686 us | ff_hot | extracted columns, CI 0669cca | met (stretch) |
+| read_margin | at least 100 mV | 381.9 mV | ss_cold sample 4 | extracted columns, CI 0669cca | met |
+| tap_monotonic | at most 0 | 0  | tt | extracted columns, CI 0669cca | met |
+| tap_steps | at most 25 % | 0.3051 % | fs_hot | extracted columns, CI 0669cca | met |
+| read_energy | at most 6 pJ | 6.6 pJ | tt | extracted columns, CI 0669cca | missed, pending |
+| read_level_phase_margin | at least 45 deg | 54.35 deg | sf_cold | schematic, CI 0669cca | met |
+| retention_model (stretch) | printed, gates nothing | 1714 us | ff_hot | model from block runs of the extracted column, CI 0669cca | printed; goal model_retention_error_pct 1.61 % against 25 %, met |
+| logic_bench | at most 0 | 0 | tt (no analog corner) | Icarus, behavioural macro, CI 0669cca | met |
+| logic_reset | at most 0 | 0 | tt (no analog corner) | Icarus, CI 0669cca | met |
+| logic_routed | at most 0 | 0 | slow and fast Liberty | stock flow, CI 0669cca | met |
+| logic_setup_slack | at least 0 ns | 0.1693 ns | worst of slow and fast, 5 % derate | stock flow, CI 0669cca | met |
+| logic_hold_slack | at least 0 ns | 0.1347 ns | worst of slow and fast, 5 % derate | stock flow, CI 0669cca | met |
+| cell_window (project) | at least 300 mV | 451.7 mV | sf_cold | schematic, CI 0669cca | met |
+| cell_zero_off (project) | at least 0 mV | 66.61 mV | sf_cold | schematic, CI 0669cca | met |
+| cell_one_on (project) | at least 0 mV | 115.8 mV | ss_cold | schematic, CI 0669cca | met |
+| weak_zero_sf (project) | at least 0 mV | 66.61 mV | sf_cold temp=-40 vdd=1.62 | schematic, CI 0669cca | met |
+| half_margin_zero (project) | at least 100 mV | 146.7 mV | sf_cold sample 20 | extracted columns, CI 0669cca | met |
+| half_margin_one (project) | at least 100 mV | 229.2 mV | ss_cold sample 4 | extracted columns, CI 0669cca | met |
+| pin_timing (project) | at most 0 | 0  | ss_cold | extracted columns, CI 0669cca | met |
+| read_level_data (project) | at most 30 mV | 81.46 mV | fs_hot | extracted columns, CI 0669cca | missed, pending |
+| read_level_rise (project) | at most 30 mV | 85.58 mV | fs_hot | extracted columns, CI 0669cca | missed, pending |
+| read_level_start (project) | at most 2500 ns | 1802 ns | sf_cold | schematic, CI 0669cca | met |
+| retention_fs_hot (project) | at least 5 us | 762.2 us | fs_hot | extracted columns, CI 0669cca | met |
+| retention_model_floor (project) | at least 5 us | 1714 us | ff_hot | model, CI 0669cca | met |
+| retention_model_corners (project) | at least 5 us | 801.6 us | fs_hot (tt 20.6 ms, ss_cold 37.0 ms, sf_cold 30.0 ms) | model, CI 0669cca | met |
+| model_leakage_fit (project) | at most 10 % | 1.06 % | fs_hot | model against its DC sweeps, CI 0669cca | met |
+| model_read_fit (project) | at most 5 mV | 0.45 mV | fs_hot | model against its read runs, CI 0669cca | met |
+| model_floor_fit (project) | at most 30 mV | 7.1 mV | ff_hot | model against its read runs, CI 0669cca | met |
+| sense_time (project) | at most 1.5 ns | 0.9186 ns | ss_cold | schematic (column leaves), CI 0669cca | met |
+| sense_kick (project) | at most 10 mV | 4.97 mV | ff_hot | schematic (column leaves), CI 0669cca | met |
+| sense_kick_sf_hot (project) | at most 10 mV | 4.877 mV | sf_cold temp=105 vdd=1.98 | schematic (column leaves), CI 0669cca | met |
+| sense_kick_fs_cold (project) | at most 10 mV | 4.575 mV | fs_hot temp=-40 vdd=1.62 | schematic (column leaves), CI 0669cca | met |
+| sense_offset (project) | at most 5 mV | 0.3125 mV | tt | schematic (column leaves), CI 0669cca | met |
+| sense_offset_sigma (project) | at most 13 mV | 5.406 mV | tt, sigma of 30 samples | schematic (column leaves), CI 0669cca | met |
+| cref_tracking (project) | at least 0.9 and at most 1.1 | 1.022  | ff_hot | extracted column, CI 0669cca | met |
+| rwl_delay (project) | at most 0.7 ns | 0.3348 ns | ss_cold | schematic, CI 0669cca | met |
+| rwl_release (project) | at most 1 ns | 0.399 ns | ss_cold | schematic, CI 0669cca | met |
+| wwl_edge (project) | at most 0.5 ns | 0.1213 ns | ss_cold | schematic, CI 0669cca | met |
+| wwl_release (project) | at most 1 ns | 0.363 ns | ss_cold | schematic, CI 0669cca | met |
+| read_level_block_data (project) | at most 30 mV | 20.13 mV | ss_cold | schematic, CI 0669cca | met |
+| read_level_block_rise (project) | at most 30 mV | 21.59 mV | ss_cold | schematic, CI 0669cca | met |
+| vref_power_up (project) | at most 2500 ns | 268 ns | ss_cold | schematic, CI 0669cca | met |
+| ladder_resistance (project) | at least 150 kOhm and at most 300 kOhm | 197.2 kOhm | ff_hot | schematic, CI 0669cca | met |
+| decoder_one_hot (project) | at most 0 | 0  | tt | schematic, CI 0669cca | met |
+| precharge_restore (project) | at most 2 ns | 0.8501 ns | sf_cold | schematic (column leaves), CI 0669cca | met |
+| ref_tracking (project) | at most 1 mV | 0.069 mV | fs_hot | schematic (column leaves), CI 0669cca | met |
+| wbl_rise (project) | at most 0.5 ns | 0.1709 ns | sf_cold | schematic, CI 0669cca | met |
+| wbl_fall (project) | at most 0.5 ns | 0.09024 ns | ss_cold | schematic, CI 0669cca | met |
+| pre_release (project) | at most 0.5 ns | 0.2024 ns | ss_cold | schematic, CI 0669cca | met |
+| pre_edge (project) | at most 0.5 ns | 0.25 ns | ss_cold | schematic, CI 0669cca | met |
+| sae_edge (project) | at most 0.5 ns | 0.2737 ns | sf_cold | schematic, CI 0669cca | met |
 
 The first landing's margin figures, on one column of the schematic (CI 41d15f0): read_margin 359.3 mV,
 half_margin_zero 141.5 mV, half_margin_one 215.8 mV. On sixteen extracted columns the worst of 480
@@ -120,9 +129,89 @@ bench's input load), see the design notes.
 The drawn column (`signoff/column.toml`): DRC clean in KLayout and Magic, LVS matched in netgen, 614.74 um2,
 and read access on the extracted column alone, driven by the macro's own row drivers, read level and
 reference with the other fifteen columns as loads: 5.32 ns at ss_cold against 10 ns (stretch 6 ns). Both
-planted faults are caught: a via left out of RBL in the layout script (lvs, `column.toml`) and a lengthened
-sense-amplifier tail (row sense_time, `kiskadee.toml`). In CI 21ad411 `signoff run` ended SIGNOFF PASS on
-`column.toml` and SIGNOFF OPEN on `kiskadee.toml`, where every miss is on the pending list.
+planted faults of the circuit and layout are caught: a via left out of RBL in the layout script (lvs,
+`column.toml`) and a lengthened sense-amplifier tail (row sense_time, `kiskadee.toml`). So are the two
+that came with the model and the sequencer: the write device changed to the low-Vt PMOS in the cell and
+drawn under the low-Vt implant, which LVS cannot see, drops the model's retention at ff_hot to 0.064 us
+(row retention_model_floor), and a sequencer that records a failure at K_PIN above only fails logic_bench.
+In CI 0669cca `signoff run` ended SIGNOFF PASS on `column.toml` and SIGNOFF OPEN on `kiskadee.toml`, where
+every miss is on the pending list, with the goal and all three faults of `kiskadee.toml` passed.
+
+## Model
+
+`model/` is a Python model of the macro's retention and read margin. `model/equations.py` holds one
+function an equation: the write device's subthreshold current against V_SN and V_WBL with its DIBL term,
+the storage node's junction leakage, the storage-node decay integrated from them, the written levels with
+the write wordline's release, the write bitline's coupling, the read wordline's coupling during a read,
+the read device's current, the read bitline at the strobe with the charge-back floor set by the other rows'
+1s, C_REF as sampled, the reference taps and their RC settling, the sense offset and the noise. The noise is
+an estimate from .noise of the sense amplifier with the sampled kT/C of C_REF and C_RBL, and is printed as
+such; the offset sigma is the kit's threshold mismatch of the input pair.
+
+The bench `model` (`benches/model.py`, a command bench) runs four small decks on the extracted column at the
+corner through signoff's header and netlists: DC sweeps and AC runs of the storage node with the drivers at
+idle, writes through the real drivers with a tap step of the reference, 60 reads of one row against its
+stored level with the other rows at 1, at the checkerboard and at 0, and `.noise` of the sense amplifier.
+It fits the parameters (`model/fit.py`), writes them to `model_params.json` in its run folder, and prints
+the retention at K_PIN with every write bitline opposite its data, as the transistor bench `retention`
+takes it. Rows retention_model and the goal model_retention_error_pct compare the two at ff_hot, and the
+project rows retention_model_floor and retention_model_corners hold the model's retention to the
+specification's 5 us at every corner. The fits' misfits are rows too.
+
+`python3 -m model.screen --params PARAMS.json --pause-us P --tap-low L --tap-high H` prints the sequencer's
+two results for each column as the model predicts them, and `make model-table` runs the bench at the five
+corners and writes the failing taps of every bit class against the pause to `doc/model-taps.md`.
+`model/export_sv.py` writes the parameters for the sequencer's behavioural bench
+(`logic/tb/macro_params.svh`).
+
+## Retention screen
+
+`logic/kiskadee_screen.sv` is the retention-screen sequencer. It runs from a 250 MHz clock (4 ns), and
+every macro pin comes from a register: PRE, RE, SAE, WE, RA and TAP on the rising edge, WA and D on the
+falling edge, the edge opposite WE. A read takes five clocks (PRE falls, RE rises a clock later, SAE a
+clock after RE, which is t_RE_SAE = 4 ns exactly, RE falls a clock after SAE, PRE rises and Q is taken a
+clock after that), and so does a write (WE high for two clocks, 8 ns). These meet every constant of
+`benches/timing.spice`.
+
+For each tap from K_PIN outward (13, 14, 12, 15, 11, 10 and down) within the programmed range, and for each
+enabled pass (the checkerboard and its inverse, each with D held at all 0 and at all 1 through the pause),
+the sequencer writes all sixteen rows, sets D to the pass's value and TAP to the tap, waits the programmed
+pause (at least 128 clocks, above t_VREF), reads every row and compares Q with the data written. Each
+column keeps the first failing tap above K_PIN and the first below; a failure at K_PIN counts on both sides,
+and 16 means no failure. At the end TAP returns to K_PIN and busy stays high 128 more clocks.
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | in | 250 MHz clock; reset asserted asynchronously, released through two flip-flops |
+| start | in | a one-clock pulse starts a screen |
+| pause_cycles[19:0] | in | idle pause in clocks, raised to 128 if smaller |
+| tap_low[3:0], tap_high[3:0] | in | lowest and highest tap tried |
+| pass_enable[3:0] | in | bit p runs pass p: 0 checkerboard with D = 0, 1 checkerboard with D = 1, 2 inverse with D = 0, 3 inverse with D = 1 |
+| busy, done | out | busy through the screen and its end hold; done from its end to the next start |
+| WE, WA, D, RE, RA, PRE, SAE, TAP | out | the macro's pins |
+| Q[15:0] | in | the macro's read data |
+| fail_above[79:0], fail_below[79:0] | out | column c's results in bits 5c+4 to 5c, tap 0 to 15 or 16 for none |
+
+Its benches run in Icarus (`make logic-sim`, bench `logic_sim`). The self-checking bench
+(`logic/tb/screen_bench.sv`) drives a behavioural macro (`logic/tb/kiskadee_model.sv`) whose cells decay,
+couple and read by the model's equations (`logic/tb/equations.svh`, one function for each of
+`model/equations.py`) with the parameters of the model run at tt, leak by their write bitline's level, and
+whose VREF settles through its RC. It plants weak bits that fail above, below and at K_PIN, and in one
+column on both sides, computes their expected taps by its own path, and checks every column's codes, the
+pin timing, busy, done and the final tap. The reset test fails on any unknown output. The stock flow
+(`make logic-flow`, bench `logic_flow`, `logic/flow/config.mk` and `constraint.sdc`) routes the sequencer
+at the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate and prints the
+routing and design-rule violations and the worst setup and hold slack from its own reports.
+
+On transistors, `make screen-transistor` runs the sequencer in Icarus inside ngspice (d_cosim,
+`benches/screen/screen.py` around the wrapper `benches/screen/screen_top.sv`) against the whole macro on
+the extracted columns at tt, through dac bridges with 100 ps edges and the 200 Ohm pin impedance and adc
+bridges from Q, one ngspice run a pass and tap window, and prints each column's two results beside the
+model's prediction for the same pause and taps. Its record, `doc/screen-run.md`, is from a 0.512 us pause
+over taps 12 to 15 in all four passes and taps 0 to 4 in passes 0 and 2: around K_PIN no column fails,
+on transistors and in the model alike; at the low taps every stored 1 fails at tap 2 and below on
+transistors and only at tap 0 in the model, a disagreement that stays open (`model_low_taps` in
+`signoff/pending`).
 
 ## Pins
 
@@ -179,8 +268,10 @@ t_su before WE rises and held t_hold after it falls.
 
 ## Commands
 
-This project needs `signoff`, the sign-off command installed on the machine, and ngspice; `make layout`
-needs a Python with the klayout module (`$PYTHON_EXE`). Only a run that ends SIGNOFF PASS is signed off;
+This project needs `signoff`, the sign-off command installed on the machine, ngspice (with its XSPICE
+d_cosim and the Icarus bridge for the transistor run), Icarus Verilog, Yosys, OpenROAD and the stock
+OpenROAD flow at `$FLOW_HOME`, and the kit under `$PDK_ROOT`; `make layout` needs a Python with the klayout
+module (`$PYTHON_EXE`), and the tests and plots need pytest and matplotlib (`requirements.txt`). Only a run that ends SIGNOFF PASS is signed off;
 SIGNOFF OPEN means every failure is on the pending list.
 
 Run the main job, the whole macro writing the checkerboard and its inverse and reading them back at tt:
@@ -195,7 +286,11 @@ Pass the tests, as CI does (own tests, the drawn column, then `signoff run` on e
 `.ci/run` installs what the project uses and then calls `make ci`. Other targets: `make netlists` types out
 the generated netlists and benches, `make layout` draws the column into `build/gds/column.gds`,
 `make layout-png` also pictures it as `doc/column_layout.png`, `make unit` runs the tests of the
-measurement scripts, `make crossings` runs each block's shortest bench and the checkerboard at the
+measurement scripts and of the model, `make logic-sim` runs the sequencer's bench and reset test in Icarus,
+`make logic-flow` runs the sequencer through the stock flow into `build/logic_flow`, `make model-table`
+writes the model's failing taps at the five corners to `doc/model-taps.md`, `make screen-transistor` runs
+the sequencer on the transistor-level macro through d_cosim and records the result in `doc/screen-run.md`
+(outside CI), `make plots` draws the datasheet's curves from a finished sign-off run, `make crossings` runs each block's shortest bench and the checkerboard at the
 crossings of the supply and temperature ranges (outside CI; its table is `doc/crossings.md`), and
 `signoff sim signoff/kiskadee.toml BENCH --corner tt` runs one bench at one corner while designing.
 
@@ -205,10 +300,13 @@ crossings of the supply and temperature ranges (outside CI; its table is `doc/cr
 |---|---|
 | `cells/` | one subcircuit a block; `column`, `array` and `kiskadee` are typed out by `cells/gen_levels.py`, `ref_ladder` by `cells/gen_ref_ladder.py` and `tap_mux` by `cells/gen_tap_mux.py` |
 | `layout/` | `column.py`, the klayout.db script that draws the column, and `sense_amp.py`, the sense amplifier's placement that it imports |
-| `benches/` | plain ngspice decks; the whole-macro decks are typed out by `benches/gen_benches.py` from `benches/timing.spice`; `benches/retention.py` is a command bench; `benches/post/` holds the measurement scripts; `benches/blocks/` holds the block benches; `benches/crossings/` the configuration of the crossings run |
+| `benches/` | plain ngspice decks; the whole-macro decks are typed out by `benches/gen_benches.py` from `benches/timing.spice`; `benches/retention.py` and `benches/model.py` are command benches; `benches/screen/` holds the transistor run of the sequencer; `benches/post/` holds the measurement scripts; `benches/blocks/` holds the block benches; `benches/crossings/` the configuration of the crossings run |
 | `signoff/` | `kiskadee.toml`, the macro's sign-off configuration, `column.toml`, the drawn column's, their locked limits, and `pending`, the open items |
-| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the review table, the design notes, the attempts on open rows, the crossings table and the layout's picture |
+| `model/` | the Python retention and margin model: equations, block-run decks, fit, retention, the screen's prediction, the failing-tap table and the parameter export for the logic bench |
+| `logic/` | the retention-screen sequencer, its bench, behavioural macro and reset test in `logic/tb/`, and its flow configuration and figures in `logic/flow/` |
+| `scripts/` | the bench time table, the crossings table and the datasheet's plots |
+| `tests/` | tests of the measurement scripts, the model, the flow figures and the plots, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet and its curves, the design review, the review table, the design notes, the attempts on open rows, the crossings table, the model's failing-tap table and the transistor run of the screen |
 
 ## Open items
 
@@ -218,58 +316,63 @@ crossings of the supply and temperature ranges (outside CI; its table is `doc/cr
   unselected rows feed a steady current into the falling bitlines, which drops across the read-level
   rail, the driver and the wordline), and read_energy (6.60 pJ at tt against 6 pJ: the sense amplifiers'
   internal nodes swing rail to rail every read on the drawn wiring); their attempts are in `doc/attempts/`;
-- rows with no bench yet: the five logic rows and the model's agreement;
-- parts not built yet: the Python model, the retention-screen sequencer (with the rules of the second
-  review: D driven from a programmed value during each pause with each pattern run at D all 0 and all 1,
-  and two results per column on each side of K_PIN) and its OpenROAD flow and transistor run, the planted
-  faults that wait for them (the circuit fault that moves a model figure, the logic fault), and the
-  datasheet;
-- CI's time: 254 CPU-minutes against 150 (see CPU time per bench);
+- CI's time, over the 150 CPU-minutes it must stay within (see CPU time per bench, and the attempts in
+  `doc/attempts/ci_cpu_time.md`);
+- the margin bench's offset resolution: each column's offset is bracketed to 8 to 32 mV, not the 2 mV
+  first aimed at, since each re-read of the sixteen-column array costs about 3.5 s of CPU, and every margin
+  printed is the bracket's worse end, a bound from below;
+- the model's read of a 1 at the lowest taps, two taps better than the transistor run of the screen
+  (`doc/screen-run.md`);
 - the cases mended at the crossings with the kit's low or high passives, which a project row cannot hold
   (a row's `at` sets deck parameters, not the resistor and capacitor corner); `make crossings` holds them;
 - one tool item: signoff labels the macro benches' netlist "schematic" although each run's `cells.spice`
   holds the column extracted by Magic.
 
-The offset search of the margin bench brackets each flip to a few mV (up to 16 mV accepted), not to the
-2 mV first aimed at: each re-read of the sixteen-column array costs about 3.5 s of CPU, and the margins
-printed are bounds from below, the worse end of each bracket.
+The transistor run of the screen (`make screen-transistor`) is outside CI: its six runs took 16243 CPU
+seconds, about 4.5 CPU-hours, at tt. Its last record is `doc/screen-run.md`.
 
 ## CPU time per bench
 
-CI 21ad411 took 38.1 minutes on this machine's eight cores and 254 CPU-minutes (user and system time of
-`.ci/run` and all it started, from `/usr/bin/time`), against the 150 CPU-minutes that CI must stay within;
-this is open (`ci_cpu_time` in `signoff/pending`). The table gives the wall seconds of each bench's ngspice
-runs in the same run, read from "Total elapsed time" in each run's log by `make times`
-(`scripts/run_times.py`); signoff ran eight at once, one ngspice thread each, and a margin run takes about 70 s among eight
-against 57 s alone (a trial run at tt of the deck with four more re-reads), since every device of the
-array carries its own mismatch model card and the runs share the memory bus.
+CI 6f78b35 (`.ci/run` on a clean clone of commit 6f78b35 with an empty HOME, the last run) took 43.4
+minutes on this machine's eight cores and 286 CPU-minutes (user and system time of `.ci/run` and all it
+started, from `/usr/bin/time`), against the 150 CPU-minutes that CI must stay within; this is open
+(`ci_cpu_time` in `signoff/pending`). The table gives the wall seconds of each bench's runs in the same
+run, read by `make times` (`scripts/run_times.py`) from "Total elapsed time" in each ngspice log, or from
+the wall time that the logic's commands print; signoff ran eight at once, one ngspice thread each, and
+the flow on two threads. The faults' reruns (62 s) and the column's configuration are not in the table.
+Its circuit figures are those of CI 0669cca quoted above; the commits between change only documents and
+array_rw's waveform block.
 
-| bench | runs | ngspice seconds | seconds a run |
+| bench | runs | seconds | seconds a run |
 |---|---|---|---|
-| margin | 150 | 10508 | 70.1 |
-| array_rw | 5 | 2052 | 410.3 |
-| retention | 2 | 932 | 466.2 |
-| read_energy | 5 | 447 | 89.4 |
-| blk_sense_amp | 37 | 365 | 9.9 |
-| pin_timing | 2 | 214 | 106.8 |
-| read_access | 1 | 144 | 143.6 |
-| blk_decoder4 | 5 | 97 | 19.4 |
-| blk_control_buffer | 5 | 50 | 10.0 |
-| write | 1 | 47 | 46.8 |
-| blk_tap_mux | 5 | 40 | 8.0 |
-| blk_read_level_loop | 5 | 28 | 5.5 |
-| blk_read_level | 5 | 16 | 3.3 |
-| blk_wwl_driver | 5 | 15 | 2.9 |
-| blk_rwl_driver | 5 | 14 | 2.8 |
-| cell | 9 | 12 | 1.3 |
-| column_caps | 5 | 11 | 2.1 |
+| margin | 150 | 11057 | 73.7 |
+| array_rw | 5 | 2149 | 429.9 |
+| retention | 2 | 963 | 481.7 |
+| read_energy | 5 | 600 | 120.1 |
+| blk_sense_amp | 37 | 427 | 11.5 |
+| model | 5 | 394 | 78.7 |
+| logic_flow | 1 | 264 | 264.1 |
+| pin_timing | 2 | 243 | 121.6 |
+| read_access | 1 | 169 | 169.4 |
+| blk_decoder4 | 5 | 125 | 25.0 |
+| blk_control_buffer | 5 | 87 | 17.4 |
+| blk_tap_mux | 5 | 58 | 11.6 |
+| write | 1 | 51 | 51.0 |
+| blk_read_level_loop | 5 | 37 | 7.5 |
+| logic_sim | 1 | 28 | 27.9 |
+| blk_read_level | 5 | 23 | 4.5 |
+| blk_rwl_driver | 5 | 19 | 3.8 |
+| blk_wwl_driver | 5 | 18 | 3.7 |
+| cell | 9 | 17 | 1.9 |
+| column_caps | 5 | 13 | 2.7 |
+| blk_ref_sample | 5 | 11 | 2.1 |
 | taps | 5 | 8 | 1.6 |
-| blk_ref_sample | 5 | 8 | 1.6 |
-| blk_wbl_driver | 5 | 2 | 0.5 |
-| blk_precharge | 5 | 2 | 0.3 |
+| blk_wbl_driver | 5 | 3 | 0.6 |
+| blk_precharge | 5 | 1 | 0.3 |
 | blk_ref_ladder | 5 | 1 | 0.2 |
-| all | 277 | 15011 | |
+| all | 284 | 16768 | |
 
-The margin runs are 70 % of it: 150 locked runs (30 samples at five corners) of the sixteen-column array,
-each now two writes, two reads at K_PIN and nine compact re-reads (22 full cycles before). What is left
-of the cut needs fewer samples than the locked 30, or a cheaper model of the array than every transistor.
+The margin runs are 66 % of it: 150 locked runs (30 samples at five corners) of the sixteen-column array,
+each two writes, two reads at K_PIN and nine compact re-reads. In CI 0669cca array_rw's runs took 818 s
+each, because the control block that writes column 0's waveforms ran the transient and batch mode then
+ran the deck's `.tran` again; the block now ends with `quit`, and they take 430 s.

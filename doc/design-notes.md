@@ -501,3 +501,112 @@ Cause: a device with source and drain on one net (the charge-injection dummies o
 extracted with that net's whole diffusion area as its source area. This adds about 0.9 fF to C_REF and
 0.4 fF to C_RBL in the simulated netlist.
 Fix: none in the layout; it is why C_REF / C_RBL sits at 1.04 and not 1.01 at tt.
+
+## Model
+
+### The read runs spent most of their time on an operating point
+
+Cause: the first read deck read the whole macro with 256 storage nodes set by `.ic`, 86 s a corner, about
+50 s of it the operating point.
+Fix: one extracted column with the selected row's driver and the read level, eight replica read devices
+loading the read wordline in place of the other columns, and the cases looped with `alterparam`: 60 reads
+in about 45 s.
+
+### The sense amplifier's .noise operating point latched
+
+Cause: at its balance point the StrongARM latch has no stable DC solution, and the operating point fell
+to one side with 1.98 V across the outputs.
+Fix: a noiseless 1 kOhm across the latch and noiseless loads on the pair's drains hold the pair at the
+start of its integration. The noise printed is an estimate from .noise, and the bench says so.
+
+### No storage-node equilibrium at ss_cold and sf_cold
+
+Cause: the simulator's gmin across SN's junction was folded into the diode's saturation term, so above
+VDD it pushed SN further up, and the decay had no level to settle at.
+Fix: G_JUNCTION is a separate linear conductance, and the fit keeps every term non-negative.
+
+### The model bench stopped on the planted low-Vt write device
+
+Cause: the bench failed when its leakage fit missed the DC sweep by more than 10 % rms, and the low-Vt
+write device (11.6 % misfit at ff_hot) then gave no retention at all, so a grossly leaky cell showed as a
+crash rather than as a missed row.
+Fix: the misfits are figures with their own rows (model_leakage_fit, model_read_fit, model_floor_fit), and
+the bench exits non-zero only when a run fails or an input cannot be read. With the fault the model prints
+0.064 us at ff_hot (`signoff sim signoff/kiskadee.toml model --corner ff_hot` on a patched copy).
+
+### A low-Vt write device drawn in the layout alone left the bench without node names
+
+Cause: with the low-Vt implant drawn over the write device in the layout but not in the cell's schematic,
+LVS no longer matched, the extracted netlist kept Magic's own net names (net_0_805_61_315 for a storage
+node, no rbl or cref), and every deck of the model bench that probes xcol.xcell0_sn or xcol.rbl stopped.
+A fault that ends in a crash is not caught.
+Fix: the planted fault write_device_lvt changes the cell's schematic and its layout together, as a
+designer who wanted the lower written 0 would, so LVS matches and only the model's rows can see it.
+
+## Sequencer
+
+### The pause counter missed setup at the slow corner
+
+Cause: a 20-bit decrement built from half adders missed setup by 3.6 ns at ss_100C_1v60.
+Fix: a counter in 4-bit parts whose borrows are registered a clock ahead, and `ADDER_MAP_FILE` left empty
+so that synthesis keeps it.
+
+### WA and D had half a clock
+
+Cause: launched on the falling edge before the clock that raises WE, WA and D missed by 1.46 ns.
+Fix: they are launched one clock earlier, timed against the falling edge, from values prepared in
+rising-edge registers, so the falling-edge registers only copy (with a multiplexer there they missed by
+0.18 ns).
+
+### The tap and pass decision missed setup
+
+Cause: the pass_enable multiplexer and the tap range comparison fed the data path and missed by 0.38 ns.
+Fix: the decision is registered, with registered flags for the last count and for each load.
+
+### Icarus 13 reads a known concatenation as unknown
+
+Cause: `$isunknown` on a concatenation returned 1 for known values in Icarus 13.
+Fix: the reset test takes the reduction `^value === 1'bx` instead.
+
+### The behavioural macro left out terms of the model
+
+Cause: the first behavioural macro of the sequencer's bench used the reduced leakage and read forms,
+without the junction's conductance, which at tt sets the leakage, the write bitline's and read wordline's
+coupling, the charge-back floor and the sequencer's own write levels, so its cells barely moved against the
+model's.
+Fix: `logic/tb/equations.svh` holds one SystemVerilog function for each function of `model/equations.py`
+that the bench uses, shared by the macro and the bench's expectation path; against the Python model it
+agrees within 0.1 mV on V_SN and RBL (throwaway comparison program, not kept). One planted weak bit was
+moved because the new floor hid it at ss_cold, and the integrator settles onto an equilibrium
+exponentially, since plain midpoint steps oscillated there.
+
+### The bench time table stopped on the logic benches
+
+Cause: `make times` needs "Total elapsed time" from every run, and the logic's Icarus bench and flow run no
+ngspice, so the CI run of 775371c failed in its time table after signoff had finished.
+Fix: both logic targets print "Command wall time (seconds)", which the table reads as well.
+
+## Transistor run of the screen
+
+### ngspice's stop report landed inside a Verilog line
+
+Cause: the run stops when done rises, and ngspice's report of the stop was written into the middle of a
+line that the Icarus wrapper was printing, since both streams shared one log, so the results could not
+be read.
+Fix: ngspice's errors go to their own file, the wrapper flushes each line, and the reader removes that
+report.
+
+### d_cosim starts every output at 0
+
+Cause: at the operating point d_cosim holds every sequencer output at 0 and applies the reset values about
+1 ps later, so TAP starts at code 0 and VREF at half the supply.
+Fix: none needed: VREF settles during the first writes and the pause, which the 128-clock minimum wait
+covers.
+
+### array_rw's runs doubled
+
+Cause: the control block added to array_rw to write column 0's waveforms for the datasheet runs the
+transient, and ngspice in batch mode runs the deck's `.tran` again after it: 818 s a run in CI 0669cca
+against 410 s in CI 21ad411, with the waveforms written halfway through.
+Fix: the block ends with `rusage everything` and `quit` (a small deck confirmed that batch mode runs the
+transient again without it and that the `.meas` results are still printed with it).

@@ -13,14 +13,14 @@ review of the first landing, and each row below states its failing case in short
 | F3, charge-back is a DC current | bench `read_energy` (all 256 bits at 1; then row 0 at zeros), its `rwl_rise_mv` and `rwl_data_mv`; RE falls t_latch after SAE in `benches/timing.spice` | energy shown (5.54 pJ at tt); the far-end RWL stands 39 mV above the idle level at tt and 68 mV at ff_hot against the plan's 30 mV, open (R2, rows read_level_rise and read_level_data) |
 | F4, lopsided kickback | `ref_sample` in every column with C_REF drawn as a replica of the bitline; margin bench takes the offset in situ on the floating nodes; `blk_sense_amp` prints `kick_mv` on the column's extracted input wire | shown (CI 21ad411): kick 4.97 mV at worst (ff_hot, row sense_kick, schematic leaves with the extracted wire); C_REF/C_RBL 1.02 to 1.06 over the five corners on the extracted column (row cref_tracking) |
 | F5, the locked margin row hides the failing side | rows half_margin_zero and half_margin_one (30 samples, every corner) | rows run in CI; figures in the README |
-| F6, VREF settling, dead zone, strobe edge | low-Vt tap gates; `blk_tap_mux` prints t_vref_step_ns and t_vref_full_ns; all timing referred to the pins | shown for the mux (every tap conducts at ss_cold; 176 ns one step, 477 ns full scale at ss_cold); the sequencer's part waits for the sequencer |
+| F6, VREF settling, dead zone, strobe edge | low-Vt tap gates; `blk_tap_mux` prints t_vref_step_ns and t_vref_full_ns; all timing referred to the pins | shown for the mux (every tap conducts at ss_cold; 176 ns one step, 477 ns full scale at ss_cold); the sequencer waits at least 128 clocks (512 ns at 250 MHz) after every tap change and holds busy 128 clocks after restoring K_PIN, and its bench's macro settles VREF through the model's RC |
 | F7, pin timing corrupted writes | bench `pin_timing`: address and data change at the write hold limit; row pin_timing at ss_cold and ff_hot; a VSS shield track between WBL and RBL in the drawn column | shown (CI 21ad411, extracted columns): 0 bit errors at ss_cold and ff_hot |
 | F8, leakage budget | bench `cell` prints ioff_pa; MW length 0.35 um chosen from it | shown: 6.5 pA at ff_hot, 17 pA at fs_hot |
 | F9, CI did not fit | CPU time per bench in the README; the margin bench reads the sixteen-column array with compact re-reads | not met: CI 21ad411 took 254 CPU-minutes against 150, listed as ci_cpu_time |
 | F10, retention resolution | bench `retention`: staggered writes, write bitlines opposite, coarse ladder then a fine ladder of ratio 1.05; a failure outside the ladder fails the bench | bench in place; figure in the README |
-| R1, D undefined during the screen's pause | the retention bench drives every WBL opposite its data; the sequencer is not built | not built yet: the rule stands in the sequencer's pending row |
+| R1, D undefined during the screen's pause | the retention bench drives every WBL opposite its data; the sequencer `logic/kiskadee_screen.sv` drives D from the pause value through the pause and the reads and runs the checkerboard and its inverse each at D all 0 and all 1; row logic_bench (`logic_sim`), whose behavioural macro leaks each cell by its WBL's level with the model's equations | shown in the CI run (figures in the README): the bench checks D during every pause and read, and planted weak bits that fail only with their WBL opposite |
 | R2, read_level cannot hold V_RL | `read_level` now regulates its rail (error amplifier on the sensed rail, NMOS sink); rows read_level_data and read_level_rise on `read_energy`, read_level_phase_margin and read_level_start on `blk_read_level_loop` | still open and listed: the bitlines' charge no longer moves the rail (6 mV of data dependence at ff_hot in `blk_read_level`), phase margin 54.35 degrees or more at every corner from no load to 400 uA (CI 21ad411), power-up under 2.5 us; in the whole macro the steady current of unselected rows at 1 leaves 71 mV of data dependence at ff_hot and 81 mV at fs_hot on the extracted columns (CI 21ad411) (161 mV at ff_hot before, trial run) |
-| R3, one first failing tap per column | the sequencer is not built | not built yet: the rule stands in the sequencer's pending row |
+| R3, one first failing tap per column | the sequencer records for each column the first failing tap above K_PIN and the first below, 16 for none, a failure at K_PIN counting in both; row logic_bench with planted weak bits above, below and at K_PIN and one column failing on both sides; planted fault screen_one_side (a failure at K_PIN recorded above only) | shown in the CI run: logic_bench 0 failures, and the planted fault caught by logic_bench |
 | L1, the sense amplifier's block bench could not finish | `blk_sense_amp` takes every time from `benches/timing.spice` (edge times reach the control block through sources), strobes both inputs on the wire that the column's extraction puts on RBL and CREF (19.4 fF each), bisects the offset over +-160 mV in nine reads; `benches/post/sense.py` fails a search that does not bracket; rows sense_time, sense_kick, sense_offset and sense_offset_sigma | shown in CI (schematic, figures in the README): t_SA, kick and offset at the five corners, the offset's sigma over 30 samples at tt, and the kick at two crossings; the planted fault tail_length fails sense_time |
 | L2, the read energy left out the pins | PRE and SAE buffered inside the macro from VDD (`cells/control_buffer.spice`, two inverters a line); `read_energy` integrates the charge of the supply and of every pin source | shown at tt in the CI run (figures in the README): every pin's energy is printed; RE's driver is the largest pin term (0.09 pJ at tt, `signoff sim ... read_energy --corner tt` on the extracted columns) |
 | L3, mismatch sampled one sense amplifier and one cell | `margin` reads all sixteen columns of the array and searches each column's offset in situ at both common modes by re-reading row 0 with its VREF forced; the worst column of each sample is printed; rows read_margin, half_margin_zero and half_margin_one judge 30 samples at five corners | shown by the CI run (figures in the README); the first landing's one-column figures stand beside the new ones in the design notes |
