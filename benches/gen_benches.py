@@ -24,14 +24,19 @@ LEVELS = ("array", "kiskadee")
 # the margin bench takes Q as SAE falls, 3.5 ns after it rose, an edge that the transient already
 # steps on; a read close to its flip needs more than t_SA to decide. Its reads are compact (RE and SAE
 # fall and PRE rises at once), so a re-read costs four edges.
-# margin: one search a side over RBL - CREF, bisecting a window that holds every flip seen across the
-# corners and samples: a read of 0 flips within a few tens of mV of RBL = CREF (0.6 to 2.7 mV nominal),
-# a read of 1 from -63 mV (tt, ff_hot, fs_hot) to +200 mV (ss_cold, where RBL goes on falling while the
-# slow pair decides). Four reads bracket the first to 8 mV and five the second to 12 mV when every aim
-# lands; but a read of 1 lands up to 20 mV off its aim, since RBL at the strobe moves that much from one
-# re-read to the next, so more reads narrow little. The post script takes each bracket's worse end, so
-# the margins printed are bounds. Each re-read of the array costs about 3.5 s of a run.
-SEARCH = {0: (4, -0.064, 0.064), 1: (5, -0.128, 0.256)}
+# margin: one search a side over RBL - CREF, bisecting a window that holds the flips seen across the
+# corners and samples: a read of 1 flips from -100 mV (tt, ff_hot, fs_hot) to +220 mV (ss_cold, where
+# RBL goes on falling while the slow pair decides), a read of 0 from -25 to +45 mV. Three reads bracket
+# the first to 52 mV and two the second to 32 mV when every aim lands; a read of 1 lands up to 20 mV off
+# its aim, since RBL at the strobe moves that much from one re-read to the next. The post script takes
+# each bracket's worse end, so the margins printed are bounds from below, pessimistic by up to the
+# bracket's width. Each re-read of the array costs about 3.5 s of a run, and the 150 locked runs make
+# the margin most of CI's CPU time, so the searches stop there. The reads of 1 come first; the reads of
+# 0 end the searches, and reserve reads follow, which run only where a column's search found no read of
+# its stored bit (its flip beyond the reads), aimed RESCUE past its reads, and are otherwise never
+# simulated.
+SEARCH = {1: (3, -0.160, 0.256), 0: (2, -0.048, 0.080)}
+RESCUE = 0.032
 # margin: bench resistor from the multiplexer's VREF to each column, and the forcing source's resistance
 TIE_OHMS = 1
 FORCE_OHMS = 10
@@ -86,8 +91,9 @@ def array_rw(timing):
         for row in range(ROWS):
             sequence.read(row, checkerboard(row, inverse))
     lines = header("array_rw: checkerboard and its inverse through the whole macro", sequence)
+    # a 2 ns step cap, as in the margin bench: the read and write edges step on their own breakpoints
     lines += ["", "* simulation", ".options klu", q_saves() + " " + " ".join(WAVE_NODES[:2]),
-              f".tran 0.5n {at(sequence.now)}"]
+              f".tran 2n {at(sequence.now)}"]
     lines += sample_lines(sequence)
     first, second = sequence.reads[:2]
     lines += wave_window(first["start"], second["start"] + timing["t_cycle"]) + [".end"]
@@ -136,7 +142,7 @@ def pin_timing(timing):
     for index, row in enumerate(rows):
         sequence.read(row, checkerboard(index))
     lines = header("pin_timing: address and data change at the write hold limit", sequence)
-    lines += ["", "* simulation", ".options klu", q_saves(), f".tran 0.5n {at(sequence.now)}"]
+    lines += ["", "* simulation", ".options klu", q_saves(), f".tran 2n {at(sequence.now)}"]
     lines += sample_lines(sequence) + [".end"]
     return lines
 
@@ -330,7 +336,7 @@ def decided(read):
     return read["sae_fall"]
 
 
-def margin_control(reads, reconnect, end):
+def margin_control(reads, reconnect, rescue_reads, end):
     """The .control of the margin bench: one transient, stopped once in each read when Q is decided."""
     columns = " ".join(str(c) for c in range(COLUMNS))
     # ngspice reads $c.rbl as a variable named c.rbl, so node paths take {$c}; vector names take $c,
@@ -366,57 +372,90 @@ def margin_control(reads, reconnect, end):
         block += [f'  echo "{label} column {c} {show}"', "end"]
         return block
 
-    # Each column keeps its bracket in RBL - CREF as measured at the strobe: below, the largest that
-    # read 1, and above, the smallest that read 0 (at first the ends of the window, not yet read).
-    # RBL - CREF falls a little faster than the forced level rises, since CREF pulls a falling RBL
-    # through the sense amplifier's input pair, and RBL drifts by some mV over a search; so the next
-    # forced level moves from the last by the last read's miss over the slope of the last two reads,
-    # kept between 0.7 and 1.5. The first aims from the ordinary read's RBL and CREF - VREF step.
-    first_aim = [f"  let target_{c} = (below_{c} + above_{c}) / 2",
-                 f"  let forced_{c} = rbl_{c} - target_{c} - (cref_{c} - v(vref)[length(time) - 1])",
-                 f"  alter vforce{c} = forced_{c}"]
-    slope = [f"  let slope_{c} = 1",
-             f"  if abs(forced_{c} - last_forced_{c}) > 0.0005",
-             f"    let slope_{c} = (last_seen_{c} - seen_{c}) / (forced_{c} - last_forced_{c})",
-             "  end",
-             f"  if slope_{c} < 0.7", f"    let slope_{c} = 0.7", "  end",
-             f"  if slope_{c} > 1.5", f"    let slope_{c} = 1.5", "  end"]
+    # Each column keeps its bracket in RBL - CREF as measured at the strobe, a side each: below, the
+    # largest that read 1, and above, the smallest that read 0 (at first the ends of the window, not
+    # yet read), and found, whether a read gave the stored bit. RBL - CREF falls a little faster than
+    # the forced level rises, since CREF pulls a falling RBL through the sense amplifier's input pair,
+    # and RBL drifts by some mV over a search; so the next forced level moves from the last by the last
+    # read's miss over the slope of the last two reads, kept between 0.7 and 1.5. The first aims from
+    # the ordinary read's RBL and CREF - VREF step.
+    def narrow(side):
+        """Take the last read into the side's bracket; a read that did not give its stored bit by SAE
+        falling failed, and the latch would have kept the last read's Q, so a failed read of 0 counts
+        with the reads of 1, and a read of 1 counts as a 1 only if it gave one."""
+        failed = f"q_{c} > 0.2 * supply" if side == 0 else f"q_{c} > 0.8 * supply"
+        return [f"  let seen{side}_{c} = rbl_{c} - cref_{c}",
+                f"  if {failed}",
+                f"    if seen{side}_{c} > below{side}_{c}", f"      let below{side}_{c} = seen{side}_{c}", "    end",
+                f"    let found{side}_{c} = found{side}_{c} + {int(side == 1)}",
+                "  else",
+                f"    if seen{side}_{c} < above{side}_{c}", f"      let above{side}_{c} = seen{side}_{c}", "    end",
+                f"    let found{side}_{c} = found{side}_{c} + {int(side == 0)}",
+                "  end",
+                f"  let target{side}_{c} = (below{side}_{c} + above{side}_{c}) / 2"]
+
+    def aim(side, secant):
+        block = [f"  let slope{side}_{c} = 1"]
+        if secant:
+            block += [f"  if abs(forced{side}_{c} - last_forced{side}_{c}) > 0.0005",
+                      f"    let slope{side}_{c} = (last_seen{side}_{c} - seen{side}_{c}) / (forced{side}_{c} - last_forced{side}_{c})",
+                      "  end",
+                      f"  if slope{side}_{c} < 0.7", f"    let slope{side}_{c} = 0.7", "  end",
+                      f"  if slope{side}_{c} > 1.5", f"    let slope{side}_{c} = 1.5", "  end"]
+        return block + [f"  let last_seen{side}_{c} = seen{side}_{c}",
+                        f"  let last_forced{side}_{c} = forced{side}_{c}",
+                        f"  let forced{side}_{c} = forced{side}_{c} + (seen{side}_{c} - target{side}_{c}) / slope{side}_{c}",
+                        f"  let forced_{c} = forced{side}_{c}",
+                        f"  alter vforce{c} = forced{side}_{c}"]
+
     for side, ordinary, searches in reads:
         lines += record(f"ordinary{side}", ordinary, False)
         lines += ["* open the ties; the first read aims at the middle of the window",
                   f"foreach c {columns}",
                   f"  alter rtie{c} = {OPEN_OHMS:g}",
                   f"  alter rforce{c} = {FORCE_OHMS}",
-                  f"  let below_{c} = {SEARCH[side][1]:g}",
-                  f"  let above_{c} = {SEARCH[side][2]:g}"] + first_aim + ["end"]
+                  f"  let below{side}_{c} = {SEARCH[side][1]:g}",
+                  f"  let above{side}_{c} = {SEARCH[side][2]:g}",
+                  f"  let found{side}_{c} = 0",
+                  f"  let target{side}_{c} = (below{side}_{c} + above{side}_{c}) / 2",
+                  f"  let forced{side}_{c} = rbl_{c} - target{side}_{c} - (cref_{c} - v(vref)[length(time) - 1])",
+                  f"  let forced_{c} = forced{side}_{c}",
+                  f"  alter vforce{c} = forced{side}_{c}",
+                  "end"]
         for index, read in enumerate(searches):
             lines += record(f"search{side} step {index}", read, True)
             if index == len(searches) - 1:
+                lines += ["* take the last read into the bracket", f"foreach c {columns}"] + narrow(side) + ["end"]
                 break
-            # a read that did not give its stored bit by SAE falling failed, and the latch would have
-            # kept the last read's Q; a failed read of 0 counts with the reads of 1, and a read of 1
-            # counts as a 1 only if it gave one
-            failed = f"q_{c} > 0.2 * supply" if side == 0 else f"q_{c} > 0.8 * supply"
-            lines += ["* narrow each column's bracket and aim at its middle", f"foreach c {columns}",
-                      f"  let seen_{c} = rbl_{c} - cref_{c}",
-                      f"  if {failed}",
-                      f"    if seen_{c} > below_{c}", f"      let below_{c} = seen_{c}", "    end",
-                      "  else",
-                      f"    if seen_{c} < above_{c}", f"      let above_{c} = seen_{c}", "    end",
-                      "  end",
-                      f"  let target_{c} = (below_{c} + above_{c}) / 2"]
-            lines += slope if index > 0 else [f"  let slope_{c} = 1"]
-            lines += [f"  let last_seen_{c} = seen_{c}",
-                      f"  let last_forced_{c} = forced_{c}",
-                      f"  let forced_{c} = forced_{c} + (seen_{c} - target_{c}) / slope_{c}",
-                      f"  alter vforce{c} = forced_{c}",
-                      "end"]
-        if side == 0:
+            lines += ["* narrow each column's bracket and aim at its middle", f"foreach c {columns}"]
+            lines += narrow(side) + aim(side, index > 0) + ["end"]
+        if (side, ordinary, searches) == reads[0]:
             lines += ["", "* bring every column back to VREF while PRE is high, then close the ties",
                       f"foreach c {columns}", f"  alter vforce{c} = v(vref)[length(time) - 1]", "end",
                       f"stop when time = {at(reconnect)}", "resume",
                       f"foreach c {columns}", f"  alter rforce{c} = {OPEN_OHMS:g}", f"  alter rtie{c} = {TIE_OHMS}",
                       "end"]
+
+    # The reserve reads: a read of 0, a write of 1 and a read of 1 after the searches, which the
+    # transient goes on into only where a search found no read of its stored bit (its flip beyond its
+    # reads). A column that needs one aims RESCUE past its reads, the others at their bracket's middle.
+    # The read of 0 comes first, so a run that needs only it stops there.
+    if [side for side, _, _ in reads] != [1, 0]:
+        raise SystemExit("gen_benches: the margin bench's reserve reads follow the searches of 1, then of 0")
+    steps = {side: len(searches) for side, _, searches in reads}
+    lines += ["", "* the reserve reads, only where a search found no read of its stored bit",
+              "let need0 = 0", "let need1 = 0", f"foreach c {columns}"]
+    for side in (0, 1):
+        lines += [f"  if found{side}_{c} < 0.5", f"    let need{side} = 1", "  end"]
+    lines += ["end", "if need0 + need1 > 0", f"  foreach c {columns}",
+              f"    if found0_{c} < 0.5", f"      let target0_{c} = below0_{c} + {RESCUE:g}", "    end"]
+    lines += ["  " + line for line in aim(0, False)] + ["  end"]
+    lines += ["  " + line for line in record(f"search0 step {steps[0]}", rescue_reads[0], True)]
+    lines += ["  if need1 > 0", f"    foreach c {columns}",
+              f"      if found1_{c} < 0.5", f"        let target1_{c} = above1_{c} - {RESCUE:g}", "      end"]
+    lines += ["    " + line for line in aim(1, False)] + ["    end"]
+    lines += ["    " + line for line in record(f"search1 step {steps[1]}", rescue_reads[1], True)]
+    lines += ["  end", "end"]
     lines += ["", "rusage everything", "quit", ".endc"]
     return lines
 
@@ -426,10 +465,10 @@ def margin(timing):
     sequence = Sequence(timing, settle=1e-9)
     sides = []
     reconnect = None
-    for side, data in ((0, 0), (1, ALL)):
+    for side, data in ((1, ALL), (0, 0)):
         # one write fills the array: WE selects every write driver
         sequence.write(0, data, tight=True)
-        if side == 1:
+        if side == 0:
             reconnect = sequence.writes[-1][0] + timing["t_su"]
         sequence.read(0, data, compact=True)
         ordinary = sequence.reads[-1]
@@ -437,8 +476,12 @@ def margin(timing):
         for _ in range(steps):
             sequence.read(0, data, compact=True)
         sides.append((side, ordinary, sequence.reads[-steps:]))
-    last = sequence.reads[-1]
-    end = decided(last) + 0.1e-9
+    # the reserve reads: a read of 0, then a write of 1 and a read of 1
+    sequence.read(0, 0, compact=True)
+    sequence.write(0, ALL, tight=True)
+    sequence.read(0, ALL, compact=True)
+    rescue_reads = {0: sequence.reads[-2], 1: sequence.reads[-1]}
+    end = decided(rescue_reads[1]) + 0.1e-9
 
     pins = ["WE"] + [f"D{c}" for c in range(COLUMNS)] + ["RE", "PRE", "SAE"]
     lines = ["* margin: every column's read margin and sense offset, on the array with the macro's drivers",
@@ -469,7 +512,7 @@ def margin(timing):
     saves = ["v(vdd)", "v(vref)"] + [f"v(q{c})" for c in range(COLUMNS)]
     saves += [f"v(xcol{c}.{node})" for c in range(COLUMNS) for node in ("rbl", "cref")]
     lines += ["", "* simulation", ".options klu", ".save " + " ".join(saves)]
-    lines += margin_control(sides, reconnect, end) + [".end"]
+    lines += margin_control(sides, reconnect, rescue_reads, end) + [".end"]
     return lines
 
 

@@ -51,6 +51,15 @@ def test_searches_of_different_lengths(tmp_path):
     assert 50.0 <= got["vx0_mv_c15"] <= 54.5
 
 
+def test_wide_bracket_gives_its_worse_end(tmp_path):
+    # vx1 -20 mV (-70 mV in column 0) inside a 32 mV bracket: half1 = CREF - RBL(1) + vx1 is 230 mV at
+    # column 0, printed as a bound at most one bracket below it
+    got = figures(run(tmp_path, "wide_one.log"))
+    assert below(got["half1_mv"], 230.0, width=32.5)
+    assert got["half1_mv"] < 230.0 - 2.5
+    assert below(got["half0_mv"], 150.0)
+
+
 def test_offset_sign_moves_the_half_margins(tmp_path):
     # vx0 -30 mV widens the 0 side, vx1 +25 mV widens the 1 side, and the margin by both: 500 + 30 + 25
     got = figures(run(tmp_path, "negative_offset.log"))

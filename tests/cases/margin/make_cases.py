@@ -75,7 +75,10 @@ def main():
         "undecided_at_flip.log": log_text(vx0, vx1, stuck=((0, 6), ({3}, 0.0))),
         "undecided_one.log": log_text(vx0, vx1, stuck=((1, 3), ({1}, -0.003))),
         "never_decided.log": log_text(vx0, vx1, stuck=((1, 2), (set(range(STEPS)), 0.0))),
-        "coarse.log": log_text(vx0, vx1, steps=3),
+        # two reads leave a 128 mV bracket, wider than any the bench's searches leave
+        "coarse.log": log_text(vx0, vx1, steps=2),
+        # four reads of 1 leave a 32 mV bracket, as wide as the bench's window of 0 over two reads
+        "wide_one.log": log_text(vx0, vx1, steps=(8, 4)),
         # the bench's searches differ in length: the 0 side's window is narrower
         "sides_differ.log": log_text(vx0, vx1, steps=(7, 8)),
         "missing.log": log_text(vx0, vx1, drop="ordinary1 column 9 "),

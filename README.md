@@ -318,9 +318,10 @@ crossings of the supply and temperature ranges (outside CI; its table is `doc/cr
   internal nodes swing rail to rail every read on the drawn wiring); their attempts are in `doc/attempts/`;
 - CI's time, over the 150 CPU-minutes it must stay within (see CPU time per bench, and the attempts in
   `doc/attempts/ci_cpu_time.md`);
-- the margin bench's offset resolution: each column's offset is bracketed to 8 to 32 mV, not the 2 mV
-  first aimed at, since each re-read of the sixteen-column array costs about 3.5 s of CPU, and every margin
-  printed is the bracket's worse end, a bound from below;
+- the margin bench's offset resolution: each column's offset is bracketed to 32 mV for a stored 0 and
+  52 mV for a stored 1 when every aim lands, not the 2 mV first aimed at, since each re-read of the
+  sixteen-column array costs about 450 Newton iterations against CI's CPU budget, and every margin printed
+  is the bracket's worse end, a bound from below;
 - the model's read of a 1 at the lowest taps, two taps better than the transistor run of the screen
   (`doc/screen-run.md`);
 - the cases mended at the crossings with the kit's low or high passives, which a project row cannot hold

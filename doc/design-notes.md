@@ -146,6 +146,24 @@ alter (trial runs on a copy of the deck). Bypass had saved no time (188 s with i
 trial runs at tt, six at once).
 Fix: the margin deck runs without bypass.
 
+### Margin runs kept CI over its CPU budget
+
+Cause: with nine search re-reads a run (four for a 0, five for a 1) the 150 locked margin runs were 66 %
+of CI's 286 CPU-minutes (CI 6f78b35): each run took about 5200 Newton iterations of the sixteen-column
+array, about 450 a re-read, and a trial cut to two plus three re-reads left one search in ten with no read
+of its stored bit (ff_hot sample 2, column 6, both reads of 0 gave 1) or a bracket 75 mV wide (trial runs
+with `signoff sim ... margin --samples 2` and `--samples 8`, tt and the five corners).
+Fix: the reads of 1 come first, three re-reads over a window of -160 to +256 mV, then the reads of 0, two
+over -48 to +80 mV; two reserve reads follow (a read of 0, a write of 1 and a read of 1), which the
+transient goes on into only where a column's search found no read of its stored bit, aimed 32 mV past
+its reads. The post script accepts brackets up to 96 mV (the 52 mV nominal bracket of the reads of 1 and
+twice their 20 mV landing spread) and still takes each bracket's worse end. A run now takes 3000 to 4000
+iterations; 15 trial runs at the five corners needed no reserve read and gave read_margin 488.1 mV
+(ss_cold), half_margin_zero 142.0 mV (sf_cold) and half_margin_one 320.4 mV (sf_cold), against 381.9,
+146.7 and 229.2 mV over 150 runs with the old search (CI 0669cca); a trial with windows set so that no
+read gave its stored bit ran both reserve reads and moved each aim by 32 mV. The figures are bounds from
+below, now up to about 70 mV under the flip on the side of 1.
+
 ### Sense kick measured on a bare sampler
 
 Cause: once C_REF became mostly the replica line's wire, drawn in the column, the ref_sample schematic
