@@ -25,17 +25,23 @@ LEVELS = ("array", "kiskadee")
 # steps on; a read close to its flip needs more than t_SA to decide. Its reads are compact (RE and SAE
 # fall and PRE rises at once), so a re-read costs four edges.
 # margin: one search a side over RBL - CREF, bisecting a window that holds the flips seen across the
-# corners and samples: a read of 1 flips from -100 mV (tt, ff_hot, fs_hot) to +220 mV (ss_cold, where
-# RBL goes on falling while the slow pair decides), a read of 0 from -25 to +45 mV. Three reads bracket
-# the first to 52 mV and two the second to 32 mV when every aim lands; a read of 1 lands up to 20 mV off
-# its aim, since RBL at the strobe moves that much from one re-read to the next. The post script takes
-# each bracket's worse end, so the margins printed are bounds from below, pessimistic by up to the
-# bracket's width. Each re-read of the array costs about 3.5 s of a run, and the 150 locked runs make
-# the margin most of CI's CPU time, so the searches stop there. The reads of 1 come first; the reads of
-# 0 end the searches, and reserve reads follow, which run only where a column's search found no read of
-# its stored bit (its flip beyond the reads), aimed RESCUE past its reads, and are otherwise never
-# simulated.
-SEARCH = {1: (3, -0.160, 0.256), 0: (2, -0.048, 0.080)}
+# corners and samples. A read of 0 flips from -30 to +50 mV at every corner. A read of 1 flips from
+# -125 to -45 mV at 27 and 105 C, and from -55 mV (sf_cold) to +220 mV (ss_cold) at -40 C, where RBL
+# goes on falling while the slow pair decides; so its window and number of reads follow the deck's
+# temperature. Two reads bracket a read of 0 to 32 mV, two a warm read of 1 to 48 mV and three a cold
+# one to 52 mV when every aim lands; a read of 1 lands up to 20 mV off its aim, since RBL at the strobe
+# moves that much from one re-read to the next. The post script takes each bracket's worse end, so the
+# margins printed are bounds from below, pessimistic by up to the bracket's width. Each re-read of the
+# array costs about 3.5 s of a run, and the 150 locked runs make the margin most of CI's CPU time, so
+# the searches stop there. The reads of 0 come first, then those of 1 in four slots: the searches, and
+# after them a reserve read of 1; a write of 0 and a reserve read of 0 end the deck. A reserve read runs
+# only where a column's search found no read of its stored bit (its flip beyond the reads), aimed RESCUE
+# past its reads; a warm run's unused slots and the reserve reads are otherwise never simulated.
+# SEARCH: side -> (reads, window low, window high) in V, at or above COLD_C; SEARCH_COLD below it
+SEARCH = {1: (2, -0.176, 0.016), 0: (2, -0.048, 0.080)}
+SEARCH_COLD = {1: (3, -0.160, 0.256), 0: SEARCH[0]}
+COLD_C = 0
+SLOTS = {side: max(SEARCH[side][0], SEARCH_COLD[side][0]) + (side == 1) for side in (0, 1)}
 RESCUE = 0.032
 # margin: bench resistor from the multiplexer's VREF to each column, and the forcing source's resistance
 TIE_OHMS = 1
@@ -336,7 +342,7 @@ def decided(read):
     return read["sae_fall"]
 
 
-def margin_control(reads, reconnect, rescue_reads, end):
+def margin_control(reads, reconnect, rescue_read, end):
     """The .control of the margin bench: one transient, stopped once in each read when Q is decided."""
     columns = " ".join(str(c) for c in range(COLUMNS))
     # ngspice reads $c.rbl as a variable named c.rbl, so node paths take {$c}; vector names take $c,
@@ -408,55 +414,80 @@ def margin_control(reads, reconnect, rescue_reads, end):
                         f"  let forced_{c} = forced{side}_{c}",
                         f"  alter vforce{c} = forced{side}_{c}"]
 
-    for side, ordinary, searches in reads:
+    def indent(block, depth=1):
+        return [("  " * depth + line).rstrip() for line in block]
+
+    def window(side, search):
+        low, high = search[side][1:]
+        return [f"  let below{side}_{c} = {low:g}", f"  let above{side}_{c} = {high:g}"]
+
+    def steps(side, first, last, slots):
+        """Reads first to last - 1 of a side's search: each aimed from the last, then taken in."""
+        block = []
+        for index in range(first, last):
+            if index > 0:
+                block += ["* aim each column at its bracket's middle", f"foreach c {columns}"]
+                block += aim(side, index > 1) + ["end"]
+            block += record(f"search{side} step {index}", slots[index], True)
+            block += ["* take the read into the bracket", f"foreach c {columns}"] + narrow(side) + ["end"]
+        return block
+
+    if [side for side, _, _ in reads] != [0, 1]:
+        raise SystemExit("gen_benches: the margin bench searches the reads of 0, then of 1")
+    lines += ["", "* the deck's temperature picks the window and number of the reads of 1",
+              "let celsius = v(celsius)[0]", "let cold = 0", f"if celsius < {COLD_C:g}", "  let cold = 1", "end"]
+    warm, cold = SEARCH, SEARCH_COLD
+    for side, ordinary, slots in reads:
         lines += record(f"ordinary{side}", ordinary, False)
         lines += ["* open the ties; the first read aims at the middle of the window",
                   f"foreach c {columns}",
                   f"  alter rtie{c} = {OPEN_OHMS:g}",
-                  f"  alter rforce{c} = {FORCE_OHMS}",
-                  f"  let below{side}_{c} = {SEARCH[side][1]:g}",
-                  f"  let above{side}_{c} = {SEARCH[side][2]:g}",
-                  f"  let found{side}_{c} = 0",
+                  f"  alter rforce{c} = {FORCE_OHMS}"]
+        if warm[side][1:] == cold[side][1:]:
+            lines += window(side, warm)
+        else:
+            lines += ["  if cold > 0.5"] + indent(window(side, cold)) + ["  else"]
+            lines += indent(window(side, warm)) + ["  end"]
+        lines += [f"  let found{side}_{c} = 0",
                   f"  let target{side}_{c} = (below{side}_{c} + above{side}_{c}) / 2",
                   f"  let forced{side}_{c} = rbl_{c} - target{side}_{c} - (cref_{c} - v(vref)[length(time) - 1])",
                   f"  let forced_{c} = forced{side}_{c}",
                   f"  alter vforce{c} = forced{side}_{c}",
                   "end"]
-        for index, read in enumerate(searches):
-            lines += record(f"search{side} step {index}", read, True)
-            if index == len(searches) - 1:
-                lines += ["* take the last read into the bracket", f"foreach c {columns}"] + narrow(side) + ["end"]
-                break
-            lines += ["* narrow each column's bracket and aim at its middle", f"foreach c {columns}"]
-            lines += narrow(side) + aim(side, index > 0) + ["end"]
-        if (side, ordinary, searches) == reads[0]:
+        both = min(warm[side][0], cold[side][0])
+        lines += steps(side, 0, both, slots)
+        if cold[side][0] > both:
+            lines += ["if cold > 0.5"] + indent(steps(side, both, cold[side][0], slots)) + ["end"]
+        if warm[side][0] > both:
+            lines += ["if cold < 0.5"] + indent(steps(side, both, warm[side][0], slots)) + ["end"]
+        if side == 0:
             lines += ["", "* bring every column back to VREF while PRE is high, then close the ties",
                       f"foreach c {columns}", f"  alter vforce{c} = v(vref)[length(time) - 1]", "end",
                       f"stop when time = {at(reconnect)}", "resume",
                       f"foreach c {columns}", f"  alter rforce{c} = {OPEN_OHMS:g}", f"  alter rtie{c} = {TIE_OHMS}",
                       "end"]
 
-    # The reserve reads: a read of 0, a write of 1 and a read of 1 after the searches, which the
-    # transient goes on into only where a search found no read of its stored bit (its flip beyond its
-    # reads). A column that needs one aims RESCUE past its reads, the others at their bracket's middle.
-    # The read of 0 comes first, so a run that needs only it stops there.
-    if [side for side, _, _ in reads] != [1, 0]:
-        raise SystemExit("gen_benches: the margin bench's reserve reads follow the searches of 1, then of 0")
-    steps = {side: len(searches) for side, _, searches in reads}
+    # The reserve reads, which the transient goes on into only where a search found no read of its
+    # stored bit (its flip beyond its reads): a read of 1 in the slot after the searches of 1, then a
+    # write of 0 and a read of 0. A column that needs one aims RESCUE past its reads, the others at
+    # their bracket's middle.
+    slots1 = reads[1][2]
     lines += ["", "* the reserve reads, only where a search found no read of its stored bit",
               "let need0 = 0", "let need1 = 0", f"foreach c {columns}"]
     for side in (0, 1):
         lines += [f"  if found{side}_{c} < 0.5", f"    let need{side} = 1", "  end"]
-    lines += ["end", "if need0 + need1 > 0", f"  foreach c {columns}",
+    lines += ["end", "if need1 > 0", f"  foreach c {columns}",
+              f"    if found1_{c} < 0.5", f"      let target1_{c} = above1_{c} - {RESCUE:g}", "    end"]
+    lines += indent(aim(1, False)) + ["  end"]
+    for flag, search in (("cold > 0.5", cold), ("cold < 0.5", warm)):
+        lines += [f"  if {flag}"]
+        lines += indent(record(f"search1 step {search[1][0]}", slots1[search[1][0]], True), 2)
+        lines += ["  end"]
+    lines += ["end", "if need0 > 0", f"  foreach c {columns}",
               f"    if found0_{c} < 0.5", f"      let target0_{c} = below0_{c} + {RESCUE:g}", "    end"]
-    lines += ["  " + line for line in aim(0, False)] + ["  end"]
-    lines += ["  " + line for line in record(f"search0 step {steps[0]}", rescue_reads[0], True)]
-    lines += ["  if need1 > 0", f"    foreach c {columns}",
-              f"      if found1_{c} < 0.5", f"        let target1_{c} = above1_{c} - {RESCUE:g}", "      end"]
-    lines += ["    " + line for line in aim(1, False)] + ["    end"]
-    lines += ["    " + line for line in record(f"search1 step {steps[1]}", rescue_reads[1], True)]
-    lines += ["  end", "end"]
-    lines += ["", "rusage everything", "quit", ".endc"]
+    lines += indent(aim(0, False)) + ["  end"]
+    lines += indent(record(f"search0 step {warm[0][0]}", rescue_read, True))
+    lines += ["end", "", "rusage everything", "quit", ".endc"]
     return lines
 
 
@@ -465,23 +496,21 @@ def margin(timing):
     sequence = Sequence(timing, settle=1e-9)
     sides = []
     reconnect = None
-    for side, data in ((1, ALL), (0, 0)):
+    for side, data in ((0, 0), (1, ALL)):
         # one write fills the array: WE selects every write driver
         sequence.write(0, data, tight=True)
-        if side == 0:
+        if side == 1:
             reconnect = sequence.writes[-1][0] + timing["t_su"]
         sequence.read(0, data, compact=True)
         ordinary = sequence.reads[-1]
-        steps = SEARCH[side][0]
-        for _ in range(steps):
+        for _ in range(SLOTS[side]):
             sequence.read(0, data, compact=True)
-        sides.append((side, ordinary, sequence.reads[-steps:]))
-    # the reserve reads: a read of 0, then a write of 1 and a read of 1
+        sides.append((side, ordinary, sequence.reads[-SLOTS[side]:]))
+    # the reserve read of 0, after a write of 0
+    sequence.write(0, 0, tight=True)
     sequence.read(0, 0, compact=True)
-    sequence.write(0, ALL, tight=True)
-    sequence.read(0, ALL, compact=True)
-    rescue_reads = {0: sequence.reads[-2], 1: sequence.reads[-1]}
-    end = decided(rescue_reads[1]) + 0.1e-9
+    rescue_read = sequence.reads[-1]
+    end = decided(rescue_read) + 0.1e-9
 
     pins = ["WE"] + [f"D{c}" for c in range(COLUMNS)] + ["RE", "PRE", "SAE"]
     lines = ["* margin: every column's read margin and sense offset, on the array with the macro's drivers",
@@ -490,7 +519,9 @@ def margin(timing):
              "* the array and each read sees the other rows at the same data. Each column's VREF is its",
              "* own net, so the offset search can force it column by column.",
              *includes(levels=(), cells=tuple(name for name in LEAF_CELLS if name != "decoder4")),
-             "", "* supply and pins", "vdd vdd 0 {vdd}"]
+             "", "* supply and pins", "vdd vdd 0 {vdd}",
+             "* the deck's temperature in C, which picks the search windows of the reads of 1",
+             "Bcelsius celsius 0 V=temper"]
     lines += sequence.sources(pins)
     lines += ["", "* write and read drivers, read level"]
     lines += [f"Xwwl{r} we wwl{r} vdd 0 wwl_driver" for r in range(ROWS)]
@@ -509,10 +540,10 @@ def margin(timing):
               "Xbuffer_sae sae sae_line vdd 0 control_buffer"]
     lines += margin_array()
     lines += q_loads()
-    saves = ["v(vdd)", "v(vref)"] + [f"v(q{c})" for c in range(COLUMNS)]
+    saves = ["v(vdd)", "v(vref)", "v(celsius)"] + [f"v(q{c})" for c in range(COLUMNS)]
     saves += [f"v(xcol{c}.{node})" for c in range(COLUMNS) for node in ("rbl", "cref")]
     lines += ["", "* simulation", ".options klu", ".save " + " ".join(saves)]
-    lines += margin_control(sides, reconnect, rescue_reads, end) + [".end"]
+    lines += margin_control(sides, reconnect, rescue_read, end) + [".end"]
     return lines
 
 
