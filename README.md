@@ -47,8 +47,11 @@ drives the transistor-level macro through ngspice's d_cosim. The datasheet for u
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 0669cca with an empty HOME
-on 2026-12-26 (named "CI 0669cca" below); the circuit rows gave the same figures as in CI 21ad411. The macro's rows run on sixteen C-extracted columns with every
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 30c3fb8 with an empty HOME
+on 2026-12-26 (named "CI 30c3fb8" below). Against the figures this table gave from CI 0669cca, only the
+margin rows moved, with the margin bench's search (design notes, Margin runs kept CI over its CPU
+budget), and cref_tracking is now given at its value nearest a limit (its five values span 1.022 to
+1.064). The macro's rows run on sixteen C-extracted columns with every
 other block as its schematic; block rows run on the block's schematic (the sense amplifier, precharge and
 reference sampler are the column's leaves, simulated alone from their schematics). "Where" is the corner
 of the worst figure over the row's corners; rows with samples take the worst of 30 fixed-seed mismatch
@@ -57,67 +60,68 @@ from below: each column's offset is taken at the worse end of its search bracket
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| function_typical | at most 0 | 0  | tt | extracted columns, CI 0669cca | met |
-| checkerboard | at most 0 | 0  | tt | extracted columns, CI 0669cca | met |
-| read_access | at most 10 ns | 5.323 ns | ss_cold | extracted columns, CI 0669cca | met |
-| read_access_stretch (stretch) | at most 6 ns | 5.323 ns | ss_cold | extracted columns, CI 0669cca | met (stretch) |
-| write_5ns | at most 0 | 0  | ss_cold | extracted columns, CI 0669cca | met |
-| retention | at least 5 us | 1686 us | ff_hot | extracted columns, CI 0669cca | met |
-| retention_stretch (stretch) | at least 20 us | 1686 us | ff_hot | extracted columns, CI 0669cca | met (stretch) |
-| read_margin | at least 100 mV | 381.9 mV | ss_cold sample 4 | extracted columns, CI 0669cca | met |
-| tap_monotonic | at most 0 | 0  | tt | extracted columns, CI 0669cca | met |
-| tap_steps | at most 25 % | 0.3051 % | fs_hot | extracted columns, CI 0669cca | met |
-| read_energy | at most 6 pJ | 6.6 pJ | tt | extracted columns, CI 0669cca | missed, pending |
-| read_level_phase_margin | at least 45 deg | 54.35 deg | sf_cold | schematic, CI 0669cca | met |
-| retention_model (stretch) | printed, gates nothing | 1714 us | ff_hot | model from block runs of the extracted column, CI 0669cca | printed; goal model_retention_error_pct 1.61 % against 25 %, met |
-| logic_bench | at most 0 | 0 | tt (no analog corner) | Icarus, behavioural macro, CI 0669cca | met |
-| logic_reset | at most 0 | 0 | tt (no analog corner) | Icarus, CI 0669cca | met |
-| logic_routed | at most 0 | 0 | slow and fast Liberty | stock flow, CI 0669cca | met |
-| logic_setup_slack | at least 0 ns | 0.1693 ns | worst of slow and fast, 5 % derate | stock flow, CI 0669cca | met |
-| logic_hold_slack | at least 0 ns | 0.1347 ns | worst of slow and fast, 5 % derate | stock flow, CI 0669cca | met |
-| cell_window (project) | at least 300 mV | 451.7 mV | sf_cold | schematic, CI 0669cca | met |
-| cell_zero_off (project) | at least 0 mV | 66.61 mV | sf_cold | schematic, CI 0669cca | met |
-| cell_one_on (project) | at least 0 mV | 115.8 mV | ss_cold | schematic, CI 0669cca | met |
-| weak_zero_sf (project) | at least 0 mV | 66.61 mV | sf_cold temp=-40 vdd=1.62 | schematic, CI 0669cca | met |
-| half_margin_zero (project) | at least 100 mV | 146.7 mV | sf_cold sample 20 | extracted columns, CI 0669cca | met |
-| half_margin_one (project) | at least 100 mV | 229.2 mV | ss_cold sample 4 | extracted columns, CI 0669cca | met |
-| pin_timing (project) | at most 0 | 0  | ss_cold | extracted columns, CI 0669cca | met |
-| read_level_data (project) | at most 30 mV | 81.46 mV | fs_hot | extracted columns, CI 0669cca | missed, pending |
-| read_level_rise (project) | at most 30 mV | 85.58 mV | fs_hot | extracted columns, CI 0669cca | missed, pending |
-| read_level_start (project) | at most 2500 ns | 1802 ns | sf_cold | schematic, CI 0669cca | met |
-| retention_fs_hot (project) | at least 5 us | 762.2 us | fs_hot | extracted columns, CI 0669cca | met |
-| retention_model_floor (project) | at least 5 us | 1714 us | ff_hot | model, CI 0669cca | met |
-| retention_model_corners (project) | at least 5 us | 801.6 us | fs_hot (tt 20.6 ms, ss_cold 37.0 ms, sf_cold 30.0 ms) | model, CI 0669cca | met |
-| model_leakage_fit (project) | at most 10 % | 1.06 % | fs_hot | model against its DC sweeps, CI 0669cca | met |
-| model_read_fit (project) | at most 5 mV | 0.45 mV | fs_hot | model against its read runs, CI 0669cca | met |
-| model_floor_fit (project) | at most 30 mV | 7.1 mV | ff_hot | model against its read runs, CI 0669cca | met |
-| sense_time (project) | at most 1.5 ns | 0.9186 ns | ss_cold | schematic (column leaves), CI 0669cca | met |
-| sense_kick (project) | at most 10 mV | 4.97 mV | ff_hot | schematic (column leaves), CI 0669cca | met |
-| sense_kick_sf_hot (project) | at most 10 mV | 4.877 mV | sf_cold temp=105 vdd=1.98 | schematic (column leaves), CI 0669cca | met |
-| sense_kick_fs_cold (project) | at most 10 mV | 4.575 mV | fs_hot temp=-40 vdd=1.62 | schematic (column leaves), CI 0669cca | met |
-| sense_offset (project) | at most 5 mV | 0.3125 mV | tt | schematic (column leaves), CI 0669cca | met |
-| sense_offset_sigma (project) | at most 13 mV | 5.406 mV | tt, sigma of 30 samples | schematic (column leaves), CI 0669cca | met |
-| cref_tracking (project) | at least 0.9 and at most 1.1 | 1.022  | ff_hot | extracted column, CI 0669cca | met |
-| rwl_delay (project) | at most 0.7 ns | 0.3348 ns | ss_cold | schematic, CI 0669cca | met |
-| rwl_release (project) | at most 1 ns | 0.399 ns | ss_cold | schematic, CI 0669cca | met |
-| wwl_edge (project) | at most 0.5 ns | 0.1213 ns | ss_cold | schematic, CI 0669cca | met |
-| wwl_release (project) | at most 1 ns | 0.363 ns | ss_cold | schematic, CI 0669cca | met |
-| read_level_block_data (project) | at most 30 mV | 20.13 mV | ss_cold | schematic, CI 0669cca | met |
-| read_level_block_rise (project) | at most 30 mV | 21.59 mV | ss_cold | schematic, CI 0669cca | met |
-| vref_power_up (project) | at most 2500 ns | 268 ns | ss_cold | schematic, CI 0669cca | met |
-| ladder_resistance (project) | at least 150 kOhm and at most 300 kOhm | 197.2 kOhm | ff_hot | schematic, CI 0669cca | met |
-| decoder_one_hot (project) | at most 0 | 0  | tt | schematic, CI 0669cca | met |
-| precharge_restore (project) | at most 2 ns | 0.8501 ns | sf_cold | schematic (column leaves), CI 0669cca | met |
-| ref_tracking (project) | at most 1 mV | 0.069 mV | fs_hot | schematic (column leaves), CI 0669cca | met |
-| wbl_rise (project) | at most 0.5 ns | 0.1709 ns | sf_cold | schematic, CI 0669cca | met |
-| wbl_fall (project) | at most 0.5 ns | 0.09024 ns | ss_cold | schematic, CI 0669cca | met |
-| pre_release (project) | at most 0.5 ns | 0.2024 ns | ss_cold | schematic, CI 0669cca | met |
-| pre_edge (project) | at most 0.5 ns | 0.25 ns | ss_cold | schematic, CI 0669cca | met |
-| sae_edge (project) | at most 0.5 ns | 0.2737 ns | sf_cold | schematic, CI 0669cca | met |
+| function_typical | at most 0 | 0  | tt | extracted columns, CI 30c3fb8 | met |
+| checkerboard | at most 0 | 0  | tt | extracted columns, CI 30c3fb8 | met |
+| read_access | at most 10 ns | 5.323 ns | ss_cold | extracted columns, CI 30c3fb8 | met |
+| read_access_stretch (stretch) | at most 6 ns | 5.323 ns | ss_cold | extracted columns, CI 30c3fb8 | met (stretch) |
+| write_5ns | at most 0 | 0  | ss_cold | extracted columns, CI 30c3fb8 | met |
+| retention | at least 5 us | 1686 us | ff_hot | extracted columns, CI 30c3fb8 | met |
+| retention_stretch (stretch) | at least 20 us | 1686 us | ff_hot | extracted columns, CI 30c3fb8 | met (stretch) |
+| read_margin | at least 100 mV | 338.2 mV | ss_cold sample 4 | extracted columns, CI 30c3fb8 | met |
+| tap_monotonic | at most 0 | 0  | tt | extracted columns, CI 30c3fb8 | met |
+| tap_steps | at most 25 % | 0.3051 % | fs_hot | extracted columns, CI 30c3fb8 | met |
+| read_energy | at most 6 pJ | 6.6 pJ | tt | extracted columns, CI 30c3fb8 | missed, pending |
+| read_level_phase_margin | at least 45 deg | 54.35 deg | sf_cold | schematic, CI 30c3fb8 | met |
+| retention_model (stretch) | printed, gates nothing | 1714 us | ff_hot | model from block runs of the extracted column, CI 30c3fb8 | printed; goal model_retention_error_pct 1.61 % against 25 %, met |
+| logic_bench | at most 0 | 0 | tt (no analog corner) | Icarus, behavioural macro, CI 30c3fb8 | met |
+| logic_reset | at most 0 | 0 | tt (no analog corner) | Icarus, CI 30c3fb8 | met |
+| logic_routed | at most 0 | 0 | slow and fast Liberty | stock flow, CI 30c3fb8 | met |
+| logic_setup_slack | at least 0 ns | 0.1693 ns | worst of slow and fast, 5 % derate | stock flow, CI 30c3fb8 | met |
+| logic_hold_slack | at least 0 ns | 0.1347 ns | worst of slow and fast, 5 % derate | stock flow, CI 30c3fb8 | met |
+| cell_window (project) | at least 300 mV | 451.7 mV | sf_cold | schematic, CI 30c3fb8 | met |
+| cell_zero_off (project) | at least 0 mV | 66.61 mV | sf_cold | schematic, CI 30c3fb8 | met |
+| cell_one_on (project) | at least 0 mV | 115.8 mV | ss_cold | schematic, CI 30c3fb8 | met |
+| weak_zero_sf (project) | at least 0 mV | 66.61 mV | sf_cold temp=-40 vdd=1.62 | schematic, CI 30c3fb8 | met |
+| half_margin_zero (project) | at least 100 mV | 137.2 mV | ss_cold sample 9 | extracted columns, CI 30c3fb8 | met |
+| half_margin_one (project) | at least 100 mV | 209.8 mV | ss_cold sample 4 | extracted columns, CI 30c3fb8 | met |
+| pin_timing (project) | at most 0 | 0  | ss_cold | extracted columns, CI 30c3fb8 | met |
+| read_level_data (project) | at most 30 mV | 81.46 mV | fs_hot | extracted columns, CI 30c3fb8 | missed, pending |
+| read_level_rise (project) | at most 30 mV | 85.58 mV | fs_hot | extracted columns, CI 30c3fb8 | missed, pending |
+| read_level_start (project) | at most 2500 ns | 1802 ns | sf_cold | schematic, CI 30c3fb8 | met |
+| retention_fs_hot (project) | at least 5 us | 762.2 us | fs_hot | extracted columns, CI 30c3fb8 | met |
+| retention_model_floor (project) | at least 5 us | 1714 us | ff_hot | model, CI 30c3fb8 | met |
+| retention_model_corners (project) | at least 5 us | 801.6 us | fs_hot (tt 20.6 ms, ss_cold 37.0 ms, sf_cold 30.0 ms) | model, CI 30c3fb8 | met |
+| model_leakage_fit (project) | at most 10 % | 1.06 % | fs_hot | model against its DC sweeps, CI 30c3fb8 | met |
+| model_read_fit (project) | at most 5 mV | 0.4512 mV | fs_hot | model against its read runs, CI 30c3fb8 | met |
+| model_floor_fit (project) | at most 30 mV | 7.1 mV | ff_hot | model against its read runs, CI 30c3fb8 | met |
+| sense_time (project) | at most 1.5 ns | 0.9186 ns | ss_cold | schematic (column leaves), CI 30c3fb8 | met |
+| sense_kick (project) | at most 10 mV | 4.97 mV | ff_hot | schematic (column leaves), CI 30c3fb8 | met |
+| sense_kick_sf_hot (project) | at most 10 mV | 4.877 mV | sf_cold temp=105 vdd=1.98 | schematic (column leaves), CI 30c3fb8 | met |
+| sense_kick_fs_cold (project) | at most 10 mV | 4.575 mV | fs_hot temp=-40 vdd=1.62 | schematic (column leaves), CI 30c3fb8 | met |
+| sense_offset (project) | at most 5 mV | 0.3125 mV | tt | schematic (column leaves), CI 30c3fb8 | met |
+| sense_offset_sigma (project) | at most 13 mV | 5.406 mV | tt, sigma of 30 samples | schematic (column leaves), CI 30c3fb8 | met |
+| cref_tracking (project) | at least 0.9 and at most 1.1 | 1.064  | ss_cold | extracted column, CI 30c3fb8 | met |
+| rwl_delay (project) | at most 0.7 ns | 0.3348 ns | ss_cold | schematic, CI 30c3fb8 | met |
+| rwl_release (project) | at most 1 ns | 0.399 ns | ss_cold | schematic, CI 30c3fb8 | met |
+| wwl_edge (project) | at most 0.5 ns | 0.1213 ns | ss_cold | schematic, CI 30c3fb8 | met |
+| wwl_release (project) | at most 1 ns | 0.363 ns | ss_cold | schematic, CI 30c3fb8 | met |
+| read_level_block_data (project) | at most 30 mV | 20.13 mV | ss_cold | schematic, CI 30c3fb8 | met |
+| read_level_block_rise (project) | at most 30 mV | 21.59 mV | ss_cold | schematic, CI 30c3fb8 | met |
+| vref_power_up (project) | at most 2500 ns | 268 ns | ss_cold | schematic, CI 30c3fb8 | met |
+| ladder_resistance (project) | at least 150 kOhm and at most 300 kOhm | 197.2 kOhm | ff_hot | schematic, CI 30c3fb8 | met |
+| decoder_one_hot (project) | at most 0 | 0  | tt | schematic, CI 30c3fb8 | met |
+| precharge_restore (project) | at most 2 ns | 0.8501 ns | sf_cold | schematic (column leaves), CI 30c3fb8 | met |
+| ref_tracking (project) | at most 1 mV | 0.069 mV | fs_hot | schematic (column leaves), CI 30c3fb8 | met |
+| wbl_rise (project) | at most 0.5 ns | 0.1709 ns | sf_cold | schematic, CI 30c3fb8 | met |
+| wbl_fall (project) | at most 0.5 ns | 0.09024 ns | ss_cold | schematic, CI 30c3fb8 | met |
+| pre_release (project) | at most 0.5 ns | 0.2024 ns | ss_cold | schematic, CI 30c3fb8 | met |
+| pre_edge (project) | at most 0.5 ns | 0.25 ns | ss_cold | schematic, CI 30c3fb8 | met |
+| sae_edge (project) | at most 0.5 ns | 0.2737 ns | sf_cold | schematic, CI 30c3fb8 | met |
 
 The first landing's margin figures, on one column of the schematic (CI 41d15f0): read_margin 359.3 mV,
 half_margin_zero 141.5 mV, half_margin_one 215.8 mV. On sixteen extracted columns the worst of 480
-columns a corner is 381.9 mV, 146.7 mV and 229.2 mV; the read margin is now the CREF window's width,
+columns a corner is 338.2 mV, 137.2 mV and 209.8 mV (CI 30c3fb8; 381.9, 146.7 and 229.2 mV in CI 0669cca,
+whose searches took five reads of 1 and four of 0 and so bracketed finer; each is a bound from below); the read margin is now the CREF window's width,
 RBL(0) - RBL(1) - (vx0 - vx1), with each read's offset at its own common mode (see the design notes).
 
 At the eight crossings of the supply, temperature and passive ranges that the five corners leave out,
@@ -134,7 +138,7 @@ planted faults of the circuit and layout are caught: a via left out of RBL in th
 that came with the model and the sequencer: the write device changed to the low-Vt PMOS in the cell and
 drawn under the low-Vt implant, which LVS cannot see, drops the model's retention at ff_hot to 0.064 us
 (row retention_model_floor), and a sequencer that records a failure at K_PIN above only fails logic_bench.
-In CI 0669cca `signoff run` ended SIGNOFF PASS on `column.toml` and SIGNOFF OPEN on `kiskadee.toml`, where
+In CI 30c3fb8 `signoff run` ended SIGNOFF PASS on `column.toml` and SIGNOFF OPEN on `kiskadee.toml`, where
 every miss is on the pending list, with the goal and all three faults of `kiskadee.toml` passed.
 
 ## Model
@@ -316,10 +320,9 @@ crossings of the supply and temperature ranges (outside CI; its table is `doc/cr
   unselected rows feed a steady current into the falling bitlines, which drops across the read-level
   rail, the driver and the wordline), and read_energy (6.60 pJ at tt against 6 pJ: the sense amplifiers'
   internal nodes swing rail to rail every read on the drawn wiring); their attempts are in `doc/attempts/`;
-- CI's time, over the 150 CPU-minutes it must stay within (see CPU time per bench, and the attempts in
-  `doc/attempts/ci_cpu_time.md`);
-- the margin bench's offset resolution: each column's offset is bracketed to 32 mV for a stored 0 and
-  52 mV for a stored 1 when every aim lands, not the 2 mV first aimed at, since each re-read of the
+- the margin bench's offset resolution: each column's offset is bracketed to 32 mV for a stored 0, and
+  for a stored 1 to 48 mV at 27 and 105 C and 52 mV at -40 C, when every aim lands, not the 2 mV first
+  aimed at, since each re-read of the
   sixteen-column array costs about 450 Newton iterations against CI's CPU budget, and every margin printed
   is the bracket's worse end, a bound from below;
 - the model's read of a 1 at the lowest taps, two taps better than the transistor run of the screen
@@ -334,46 +337,48 @@ seconds, about 4.5 CPU-hours, at tt. Its last record is `doc/screen-run.md`.
 
 ## CPU time per bench
 
-CI 6f78b35 (`.ci/run` on a clean clone of commit 6f78b35 with an empty HOME, the last run) took 43.4
-minutes on this machine's eight cores and 286 CPU-minutes (user and system time of `.ci/run` and all it
-started, from `/usr/bin/time`), against the 150 CPU-minutes that CI must stay within; this is open
-(`ci_cpu_time` in `signoff/pending`). The table gives the wall seconds of each bench's runs in the same
-run, read by `make times` (`scripts/run_times.py`) from "Total elapsed time" in each ngspice log, or from
-the wall time that the logic's commands print; signoff ran eight at once, one ngspice thread each, and
-the flow on two threads. The faults' reruns (62 s) and the column's configuration are not in the table.
-Its circuit figures are those of CI 0669cca quoted above; the commits between change only documents and
-array_rw's waveform block.
+CI 30c3fb8 (`.ci/run` on a clean clone of commit 30c3fb8 with an empty HOME) took 23.0
+minutes on this machine's eight cores and 141.7 CPU-minutes (user and system time of `.ci/run` and all it
+started, from `/usr/bin/time`), within the 150 CPU-minutes that CI must stay within. The run before it,
+CI f2b0423, took 158.4 CPU-minutes: its margin search spent a third read of 1 at every corner, and
+array_rw, retention, read_energy, model, pin_timing, read_access and write, unchanged between the two,
+ran 5 to 21 % slower in it (array_rw 316 s a run against 269 s, read_access 122 s against 100 s), so the
+host's speed on the day moves CI's CPU time by about a tenth and the budget holds with about 6 % to spare
+at this run's speed. The table gives the wall seconds of each bench's runs in CI 30c3fb8, read by `make
+times` (`scripts/run_times.py`) from "Total elapsed time" in each ngspice log, or from the wall time that
+the logic's commands print; signoff ran eight at once, one ngspice thread each, and the flow on two
+threads. The faults' reruns (57 s) and the column's configuration (about 2 minutes) are not in the table.
 
 | bench | runs | seconds | seconds a run |
 |---|---|---|---|
-| margin | 150 | 11057 | 73.7 |
-| array_rw | 5 | 2149 | 429.9 |
-| retention | 2 | 963 | 481.7 |
-| read_energy | 5 | 600 | 120.1 |
-| blk_sense_amp | 37 | 427 | 11.5 |
-| model | 5 | 394 | 78.7 |
-| logic_flow | 1 | 264 | 264.1 |
-| pin_timing | 2 | 243 | 121.6 |
-| read_access | 1 | 169 | 169.4 |
-| blk_decoder4 | 5 | 125 | 25.0 |
-| blk_control_buffer | 5 | 87 | 17.4 |
-| blk_tap_mux | 5 | 58 | 11.6 |
-| write | 1 | 51 | 51.0 |
-| blk_read_level_loop | 5 | 37 | 7.5 |
-| logic_sim | 1 | 28 | 27.9 |
-| blk_read_level | 5 | 23 | 4.5 |
-| blk_rwl_driver | 5 | 19 | 3.8 |
-| blk_wwl_driver | 5 | 18 | 3.7 |
-| cell | 9 | 17 | 1.9 |
-| column_caps | 5 | 13 | 2.7 |
-| blk_ref_sample | 5 | 11 | 2.1 |
-| taps | 5 | 8 | 1.6 |
-| blk_wbl_driver | 5 | 3 | 0.6 |
-| blk_precharge | 5 | 1 | 0.3 |
+| margin | 150 | 4403 | 29.4 |
+| array_rw | 5 | 1344 | 268.9 |
+| retention | 2 | 642 | 321.1 |
+| read_energy | 5 | 377 | 75.3 |
+| blk_sense_amp | 37 | 329 | 8.9 |
+| model | 5 | 294 | 58.7 |
+| logic_flow | 1 | 191 | 190.8 |
+| pin_timing | 2 | 147 | 73.3 |
+| read_access | 1 | 100 | 100.3 |
+| blk_decoder4 | 5 | 83 | 16.6 |
+| blk_control_buffer | 5 | 42 | 8.4 |
+| blk_tap_mux | 5 | 38 | 7.7 |
+| write | 1 | 32 | 31.6 |
+| blk_read_level_loop | 5 | 26 | 5.2 |
+| logic_sim | 1 | 18 | 18.5 |
+| blk_read_level | 5 | 18 | 3.7 |
+| blk_rwl_driver | 5 | 18 | 3.5 |
+| blk_wwl_driver | 5 | 16 | 3.1 |
+| column_caps | 5 | 12 | 2.3 |
+| cell | 9 | 11 | 1.2 |
+| blk_ref_sample | 5 | 8 | 1.6 |
+| taps | 5 | 6 | 1.3 |
+| blk_wbl_driver | 5 | 2 | 0.4 |
+| blk_precharge | 5 | 1 | 0.2 |
 | blk_ref_ladder | 5 | 1 | 0.2 |
-| all | 284 | 16768 | |
+| all | 284 | 8158 | |
 
-The margin runs are 66 % of it: 150 locked runs (30 samples at five corners) of the sixteen-column array,
-each two writes, two reads at K_PIN and nine compact re-reads. In CI 0669cca array_rw's runs took 818 s
-each, because the control block that writes column 0's waveforms ran the transient and batch mode then
-ran the deck's `.tran` again; the block now ends with `quit`, and they take 430 s.
+The margin runs are 54 % of the table's total: 150 locked runs (30 samples at five corners) of the sixteen-column array,
+each two writes, two reads at K_PIN, two search re-reads of 0 and two of 1, or three of 1 at -40 C. In CI
+0669cca array_rw's runs took 818 s each, because the control block that writes column 0's waveforms ran
+the transient and batch mode then ran the deck's `.tran` again; the block now ends with `quit`.

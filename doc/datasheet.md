@@ -130,9 +130,9 @@ named, figures come from CI 0669cca (`.ci/run` on a clean clone of commit 0669cc
 | retention, WBL opposite, at K_PIN | 762 us (fs_hot) | | | extracted, at ff_hot (1686 us) and fs_hot only |
 | retention predicted by the model | 0.80 ms (fs_hot) | 20.6 ms | 37.0 ms (ss_cold) | model |
 | read access, RWL to Q, other rows at the worst data | | | 5.32 ns (ss_cold) | extracted, at ss_cold only |
-| read margin, worst of 30 samples and 16 columns | 381.9 mV (ss_cold) | 698.7 mV | | extracted |
-| half-margin of a 0 | 146.7 mV (sf_cold) | 180.4 mV | | extracted |
-| half-margin of a 1 | 229.2 mV (ss_cold) | 490.9 mV | | extracted |
+| read margin, worst of 30 samples and 16 columns | 338.2 mV (ss_cold) | 626.7 mV | | extracted, CI 30c3fb8 |
+| half-margin of a 0 | 137.2 mV (ss_cold) | 167.6 mV | | extracted, CI 30c3fb8 |
+| half-margin of a 1 | 209.8 mV (ss_cold) | 458.0 mV | | extracted, CI 30c3fb8 |
 | energy per 16-bit read, all bits 1 | 4.52 pJ (sf_cold) | 6.60 pJ | 10.61 pJ (ff_hot) | extracted |
 | energy per 16-bit write, 16 ones over 16 zeros | 1.24 pJ (sf_cold) | 1.85 pJ | 3.07 pJ (ff_hot) | extracted |
 | standby current, idle, D at all 1 | 22.1 uA (ss_cold) | 34.5 uA | 75.8 uA (ff_hot) | extracted |
@@ -144,12 +144,14 @@ named, figures come from CI 0669cca (`.ci/run` on a clean clone of commit 0669cc
 | tap step error, against the ideal 0.03 VDD | | 0.0003 % | 0.31 % (fs_hot) | extracted |
 | column area | | 614.74 um2 (7.00 x 87.82 um) | | layout |
 
-The read energy is over the specification's 6 pJ at tt. Energies count the supply's charge over the
-cycle and the charge each pin's source sends while it pulls its pin up, times VDD (bench `read_energy`).
-The standby current is the supply's mean current over 20 ns of idle, 20 ns after a write, with every pin
-static (same bench). The array of sixteen columns side by side covers
-9836 um2 (112.0 x 87.82 um); the row decoders, drivers, read level and reference are not drawn, so the
-macro's whole area is not given.
+The margins are bounds from below: each column's sense offset is found in situ by re-reading the array
+with that column's VREF forced, and taken at the worse end of its bracket, 32 mV wide for a 0 and 48 mV
+(52 mV at -40 C) for a 1 when every re-read lands on its aim. The read energy is over the specification's
+6 pJ at tt. Energies count the supply's charge over the cycle and the charge each pin's source sends
+while it pulls its pin up, times VDD (bench `read_energy`). The standby current is the supply's mean
+current over 20 ns of idle, 20 ns after a write, with every pin static (same bench). The array of sixteen
+columns side by side covers 9836 um2 (112.0 x 87.82 um); the row decoders, drivers, read level and
+reference are not drawn, so the macro's whole area is not given.
 
 ## Curves
 

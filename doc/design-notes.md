@@ -110,7 +110,8 @@ over 384 mV); a 2 ns step cap bounds the idle stretches. A run then takes 70 s a
 (CI 21ad411), 57 s alone with four more re-reads (trial run, tt). The offsets are bracketed to 8 to 32
 mV, not the 2 mV first aimed at, since a read of 1 lands up to 20 mV off its aim (RBL at the strobe
 moves that much between re-reads), and the margins are bounds (see above). CI still takes 254
-CPU-minutes against 150, listed as ci_cpu_time.
+CPU-minutes against 150, listed as ci_cpu_time (met from CI 30c3fb8 on; see Margin runs kept CI over its
+CPU budget).
 
 ### Compact re-reads taken at t_latch never read 0 at the cold corners
 
@@ -163,6 +164,21 @@ iterations; 15 trial runs at the five corners needed no reserve read and gave re
 146.7 and 229.2 mV over 150 runs with the old search (CI 0669cca); a trial with windows set so that no
 read gave its stored bit ran both reserve reads and moved each aim by 32 mV. The figures are bounds from
 below, now up to about 70 mV under the flip on the side of 1.
+
+That left CI at 158.4 CPU-minutes (CI f2b0423), the margin runs 84 of them at 34 s a run. Over its 150
+runs the reads of 1 flipped between -124 and -44 mV at tt, ff_hot and fs_hot, but between -54 mV
+(sf_cold) and +219 mV (ss_cold) at -40 C, so two thirds of the runs spent their third read of 1 on a
+window that only the cold corners need.
+Fix: the reads of 0 come first; the reads of 1 take their window and number from the deck's temperature
+(a B-source reads `temper`): two reads over -176 to +16 mV at 27 and 105 C (a 48 mV bracket), three
+over -160 to +256 mV at -40 C as before. The reserve read of 1 takes the slot after the last search
+read, and a write of 0 and the reserve read of 0 end the deck; a warm run stops after its second read
+of 1 unless a reserve read is needed. 40 trial runs (`signoff sim signoff/kiskadee.toml margin --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 8`, extracted columns) needed no reserve read, took 10 to
+17 % fewer iterations at the warm corners and as many at the cold ones, and gave read_margin 338.2 mV
+(ss_cold), half_margin_zero 137.9 mV (sf_cold) and half_margin_one 209.8 mV (ss_cold).
+In CI 30c3fb8 the 150 runs took 29.4 s each (4403 s) and CI 141.7 CPU-minutes, with no reserve read
+run; read_margin 338.2 mV, half_margin_zero 137.2 mV and half_margin_one 209.8 mV, all three at ss_cold.
 
 ### Sense kick measured on a bare sampler
 

@@ -12,6 +12,8 @@ own mismatch) are most of it.
 | 3 | `.options bypass=1` on the margin deck | no gain (188 s with it, 192 s without, six runs at once) and a wrong search in one run of ten, so not kept | trial runs at tt on a copy of the deck |
 | 4 | as 2, with the model, the sequencer's bench and flow and their faults added, and a waveform window on array_rw | 308 CPU-minutes, 45 minutes on 8 cores; array_rw 818 s a run against 410 s | `.ci/run` on a clean clone of 0669cca |
 | 5 | as 4, array_rw's waveform block ending with `quit`, so batch mode runs its transient once | 286 CPU-minutes, 43 minutes on 8 cores; array_rw 430 s a run | `.ci/run` on a clean clone of 6f78b35 |
+| 6 | margin searches of three reads of 1 and two of 0 (was five and four) with reserve reads run only where a search found no read of its stored bit; array_rw and pin_timing with a 2 ns step cap (was 0.5 ns) | 158.4 CPU-minutes, 24.8 minutes on 8 cores; margin 33.8 s a run, array_rw 316 s | `.ci/run` on a clean clone of f2b0423 |
+| 7 | as 6, the reads of 1 taking their window and number from the deck's temperature: two at 27 and 105 C, three at -40 C | 141.7 CPU-minutes, 23.0 minutes on 8 cores; margin 29.4 s a run; met | `.ci/run` on a clean clone of 30c3fb8 |
 
 In attempt 2 a margin run spends 49 s in ngspice's transient at tt: 5281 Newton iterations over 1045 time
 points on 9176 equations, 33 s of it loading the devices (CI 21ad411, `margin/tt_sample_1/run.log`). The
@@ -23,3 +25,24 @@ Attempt 4 is not a cut: it shows what the model (80 s a corner), the sequencer's
 threads) and the doubled array_rw runs added. The array_rw deck's control block that writes column 0's
 waveforms appears to make ngspice run the transient twice in batch mode (the tt run wrote its waveforms 7
 minutes into 14); attempt 5 ends the block with `quit`.
+
+Trials on copies of CI f2b0423's run folders, with signoff's start-up file, before attempt 7:
+- Eight margin runs at once took 31 to 34 s of user time each, one alone 37 s: running eight at once
+  does not inflate the CPU time.
+- The step caps no longer bind: array_rw at tt with a 2, 5 or 10 ns cap took 5929, 5926 and 5926 time
+  points; read_energy (tt) and read_access (ss_cold) with a 2 ns cap in place of 0.5 ns took as long; the
+  margin deck with a 5 ns cap took 3 % fewer iterations.
+- In array_rw a read costs about 530 Newton iterations and a write about 260, so its 32 reads are two
+  thirds of a run (rusage at stops on a copy of the tt deck).
+- The model's read runs with a 0.2 ns cap in place of 20 ps took half the time (18.8 s against 38.4 s at
+  tt) but moved CREF at the decision by up to 4.6 mV, as much as the kick they measure; blk_sense_amp
+  with the same cap moved t_SA by 29 ps (0.702 to 0.731 ns). Neither was kept.
+- blk_sense_amp with a 0.2 ns cap on its threshold search alone moved sense_offset_sigma from 5.41 to
+  5.76 mV over the 30 samples at tt (`signoff sim ... blk_sense_amp --corner tt`); not kept.
+- `.options noopiter` on the margin deck saved the 101 iterations of a failed direct operating point in
+  runs that needed gmin stepping (85 of 150) with the same results; not kept, for about a minute of CI.
+
+Attempt 7 meets the budget in its run. The benches that attempts 6 and 7 share unchanged (array_rw,
+retention, read_energy, model, pin_timing, read_access, write) ran 5 to 21 % slower in attempt 6's run,
+so this machine's speed on the day moves CI's CPU time by about a tenth; attempt 7 holds with about 6 %
+to spare at its run's speed.
