@@ -48,15 +48,16 @@ drives the transistor-level macro through ngspice's d_cosim. The datasheet for u
 ## Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 30c3fb8 with an empty HOME
-on 2026-12-26 (named "CI 30c3fb8" below). Against the figures this table gave from CI 0669cca, only the
-margin rows moved, with the margin bench's search (design notes, Margin runs kept CI over its CPU
-budget), and cref_tracking is now given at its value nearest a limit (its five values span 1.022 to
-1.064). The macro's rows run on sixteen C-extracted columns with every
-other block as its schematic; block rows run on the block's schematic (the sense amplifier, precharge and
-reference sampler are the column's leaves, simulated alone from their schematics). "Where" is the corner
-of the worst figure over the row's corners; rows with samples take the worst of 30 fixed-seed mismatch
-runs a corner, and the margin rows the worst of the sixteen columns in each. The margin figures are bounds
-from below: each column's offset is taken at the worse end of its search bracket.
+on 2026-12-26 (named "CI 30c3fb8" below); CI 0fe3370, on the same decks, gave the same figures. Against
+the figures this table gave from CI 0669cca, only the margin rows moved, with the margin bench's search
+(design notes, Margin runs kept CI over its CPU budget), and cref_tracking is now given at its value
+nearest a limit (its five values span 1.022 to 1.064). The macro's rows run on sixteen C-extracted
+columns with every other block as its schematic; block rows run on the block's schematic (the sense
+amplifier, precharge and reference sampler are the column's leaves, simulated alone from their
+schematics). "Where" is the corner of the worst figure over the row's corners; rows with samples take the
+worst of 30 fixed-seed mismatch runs a corner, and the margin rows the worst of the sixteen columns in
+each. The margin figures are bounds from below: each column's offset is taken at the worse end of its
+search bracket.
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
@@ -320,6 +321,8 @@ crossings of the supply and temperature ranges (outside CI; its table is `doc/cr
   unselected rows feed a steady current into the falling bitlines, which drops across the read-level
   rail, the driver and the wordline), and read_energy (6.60 pJ at tt against 6 pJ: the sense amplifiers'
   internal nodes swing rail to rail every read on the drawn wiring); their attempts are in `doc/attempts/`;
+- CI's time, at the 150 CPU-minutes it must stay within: 150.7 in CI 0fe3370 and 141.7 in CI 30c3fb8
+  on the same decks (see CPU time per bench, and the attempts in `doc/attempts/ci_cpu_time.md`);
 - the margin bench's offset resolution: each column's offset is bracketed to 32 mV for a stored 0, and
   for a stored 1 to 48 mV at 27 and 105 C and 52 mV at -40 C, when every aim lands, not the 2 mV first
   aimed at, since each re-read of the
@@ -337,46 +340,45 @@ seconds, about 4.5 CPU-hours, at tt. Its last record is `doc/screen-run.md`.
 
 ## CPU time per bench
 
-CI 30c3fb8 (`.ci/run` on a clean clone of commit 30c3fb8 with an empty HOME) took 23.0
-minutes on this machine's eight cores and 141.7 CPU-minutes (user and system time of `.ci/run` and all it
-started, from `/usr/bin/time`), within the 150 CPU-minutes that CI must stay within. The run before it,
-CI f2b0423, took 158.4 CPU-minutes: its margin search spent a third read of 1 at every corner, and
-array_rw, retention, read_energy, model, pin_timing, read_access and write, unchanged between the two,
-ran 5 to 21 % slower in it (array_rw 316 s a run against 269 s, read_access 122 s against 100 s), so the
-host's speed on the day moves CI's CPU time by about a tenth and the budget holds with about 6 % to spare
-at this run's speed. The table gives the wall seconds of each bench's runs in CI 30c3fb8, read by `make
-times` (`scripts/run_times.py`) from "Total elapsed time" in each ngspice log, or from the wall time that
-the logic's commands print; signoff ran eight at once, one ngspice thread each, and the flow on two
-threads. The faults' reruns (57 s) and the column's configuration (about 2 minutes) are not in the table.
+CI 0fe3370 (`.ci/run` on a clean clone of commit 0fe3370 with an empty HOME, the last run) took 23.4
+minutes on this machine's eight cores and 150.7 CPU-minutes (user and system time of `.ci/run` and all it
+started, from `/usr/bin/time`), against the 150 CPU-minutes that CI must stay within; this is open
+(`ci_cpu_time` in `signoff/pending`). CI 30c3fb8, on the same decks, took 141.7 CPU-minutes and 23.0
+minutes: the host's speed on the day moves CI's CPU time by about a tenth (the benches of CI f2b0423 that
+are unchanged since ran 5 to 21 % slower than in CI 30c3fb8), so CI now lies at the budget, not safely
+within it. The table gives the wall seconds of each bench's runs in CI 0fe3370, read by `make times`
+(`scripts/run_times.py`) from "Total elapsed time" in each ngspice log, or from the wall time that the
+logic's commands print; signoff ran eight at once, one ngspice thread each, and the flow on two threads.
+The faults' reruns (43 s) and the column's configuration (about 2 minutes) are not in the table.
 
 | bench | runs | seconds | seconds a run |
 |---|---|---|---|
-| margin | 150 | 4403 | 29.4 |
-| array_rw | 5 | 1344 | 268.9 |
-| retention | 2 | 642 | 321.1 |
-| read_energy | 5 | 377 | 75.3 |
-| blk_sense_amp | 37 | 329 | 8.9 |
-| model | 5 | 294 | 58.7 |
-| logic_flow | 1 | 191 | 190.8 |
-| pin_timing | 2 | 147 | 73.3 |
-| read_access | 1 | 100 | 100.3 |
-| blk_decoder4 | 5 | 83 | 16.6 |
-| blk_control_buffer | 5 | 42 | 8.4 |
-| blk_tap_mux | 5 | 38 | 7.7 |
-| write | 1 | 32 | 31.6 |
-| blk_read_level_loop | 5 | 26 | 5.2 |
-| logic_sim | 1 | 18 | 18.5 |
-| blk_read_level | 5 | 18 | 3.7 |
-| blk_rwl_driver | 5 | 18 | 3.5 |
-| blk_wwl_driver | 5 | 16 | 3.1 |
-| column_caps | 5 | 12 | 2.3 |
-| cell | 9 | 11 | 1.2 |
-| blk_ref_sample | 5 | 8 | 1.6 |
-| taps | 5 | 6 | 1.3 |
+| margin | 150 | 4715 | 31.4 |
+| array_rw | 5 | 1489 | 297.9 |
+| retention | 2 | 635 | 317.5 |
+| read_energy | 5 | 421 | 84.2 |
+| blk_sense_amp | 37 | 363 | 9.8 |
+| model | 5 | 317 | 63.4 |
+| logic_flow | 1 | 208 | 208.3 |
+| pin_timing | 2 | 163 | 81.4 |
+| read_access | 1 | 111 | 111.0 |
+| blk_decoder4 | 5 | 77 | 15.4 |
+| blk_control_buffer | 5 | 37 | 7.4 |
+| blk_tap_mux | 5 | 35 | 7.0 |
+| write | 1 | 35 | 34.6 |
+| blk_read_level_loop | 5 | 27 | 5.5 |
+| logic_sim | 1 | 19 | 19.4 |
+| blk_rwl_driver | 5 | 15 | 3.0 |
+| blk_read_level | 5 | 14 | 2.9 |
+| blk_wwl_driver | 5 | 14 | 2.8 |
+| cell | 9 | 13 | 1.4 |
+| column_caps | 5 | 11 | 2.2 |
+| blk_ref_sample | 5 | 7 | 1.4 |
+| taps | 5 | 6 | 1.1 |
 | blk_wbl_driver | 5 | 2 | 0.4 |
 | blk_precharge | 5 | 1 | 0.2 |
 | blk_ref_ladder | 5 | 1 | 0.2 |
-| all | 284 | 8158 | |
+| all | 284 | 8735 | |
 
 The margin runs are 54 % of the table's total: 150 locked runs (30 samples at five corners) of the sixteen-column array,
 each two writes, two reads at K_PIN, two search re-reads of 0 and two of 1, or three of 1 at -40 C. In CI

@@ -110,8 +110,8 @@ over 384 mV); a 2 ns step cap bounds the idle stretches. A run then takes 70 s a
 (CI 21ad411), 57 s alone with four more re-reads (trial run, tt). The offsets are bracketed to 8 to 32
 mV, not the 2 mV first aimed at, since a read of 1 lands up to 20 mV off its aim (RBL at the strobe
 moves that much between re-reads), and the margins are bounds (see above). CI still takes 254
-CPU-minutes against 150, listed as ci_cpu_time (met from CI 30c3fb8 on; see Margin runs kept CI over its
-CPU budget).
+CPU-minutes against 150, listed as ci_cpu_time (141.7 CPU-minutes in CI 30c3fb8 and 150.7 in CI 0fe3370; see Margin
+runs kept CI over its CPU budget).
 
 ### Compact re-reads taken at t_latch never read 0 at the cold corners
 
@@ -178,7 +178,7 @@ tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 8`, extracted columns) needed no rese
 17 % fewer iterations at the warm corners and as many at the cold ones, and gave read_margin 338.2 mV
 (ss_cold), half_margin_zero 137.9 mV (sf_cold) and half_margin_one 209.8 mV (ss_cold).
 In CI 30c3fb8 the 150 runs took 29.4 s each (4403 s) and CI 141.7 CPU-minutes, with no reserve read
-run; read_margin 338.2 mV, half_margin_zero 137.2 mV and half_margin_one 209.8 mV, all three at ss_cold.
+run (CI 0fe3370, on the same decks: 31.4 s a run and 150.7 CPU-minutes, still over the budget); read_margin 338.2 mV, half_margin_zero 137.2 mV and half_margin_one 209.8 mV, all three at ss_cold.
 
 ### Sense kick measured on a bare sampler
 

@@ -16,7 +16,7 @@ review of the first landing, and each row below states its failing case in short
 | F6, VREF settling, dead zone, strobe edge | low-Vt tap gates; `blk_tap_mux` prints t_vref_step_ns and t_vref_full_ns; all timing referred to the pins | shown for the mux (every tap conducts at ss_cold; 176 ns one step, 477 ns full scale at ss_cold); the sequencer waits at least 128 clocks (512 ns at 250 MHz) after every tap change and holds busy 128 clocks after restoring K_PIN, and its bench's macro settles VREF through the model's RC |
 | F7, pin timing corrupted writes | bench `pin_timing`: address and data change at the write hold limit; row pin_timing at ss_cold and ff_hot; a VSS shield track between WBL and RBL in the drawn column | shown (CI 21ad411, extracted columns): 0 bit errors at ss_cold and ff_hot |
 | F8, leakage budget | bench `cell` prints ioff_pa; MW length 0.35 um chosen from it | shown: 6.5 pA at ff_hot, 17 pA at fs_hot |
-| F9, CI did not fit | CPU time per bench in the README; the margin bench reads the sixteen-column array with compact re-reads, two to three a side, the reads of 1 by the deck's temperature | shown: CI 30c3fb8 took 141.7 CPU-minutes against 150 (23.0 minutes on 8 cores); CI f2b0423 took 158.4, its shared benches 5 to 21 % slower on the day (`doc/attempts/ci_cpu_time.md`) |
+| F9, CI did not fit | CPU time per bench in the README; the margin bench reads the sixteen-column array with compact re-reads, two to three a side, the reads of 1 by the deck's temperature | not met: CI 0fe3370 took 150.7 CPU-minutes against 150 (23.4 minutes on 8 cores), CI 30c3fb8 141.7 on the same decks; listed as ci_cpu_time (`doc/attempts/ci_cpu_time.md`) |
 | F10, retention resolution | bench `retention`: staggered writes, write bitlines opposite, coarse ladder then a fine ladder of ratio 1.05; a failure outside the ladder fails the bench | bench in place; figure in the README |
 | R1, D undefined during the screen's pause | the retention bench drives every WBL opposite its data; the sequencer `logic/kiskadee_screen.sv` drives D from the pause value through the pause and the reads and runs the checkerboard and its inverse each at D all 0 and all 1; row logic_bench (`logic_sim`), whose behavioural macro leaks each cell by its WBL's level with the model's equations | shown in the CI run (figures in the README): the bench checks D during every pause and read, and planted weak bits that fail only with their WBL opposite |
 | R2, read_level cannot hold V_RL | `read_level` now regulates its rail (error amplifier on the sensed rail, NMOS sink); rows read_level_data and read_level_rise on `read_energy`, read_level_phase_margin and read_level_start on `blk_read_level_loop` | still open and listed: the bitlines' charge no longer moves the rail (6 mV of data dependence at ff_hot in `blk_read_level`), phase margin 54.35 degrees or more at every corner from no load to 400 uA (CI 21ad411), power-up under 2.5 us; in the whole macro the steady current of unselected rows at 1 leaves 71 mV of data dependence at ff_hot and 81 mV at fs_hot on the extracted columns (CI 21ad411) (161 mV at ff_hot before, trial run) |
