@@ -25,8 +25,9 @@ from logs import fail as stop, run_inputs
 
 COLUMNS = 16
 # V: widest bracket accepted around a flip: the bench's widest nominal bracket (52 mV, three reads of 1
-# over 416 mV at -40 C) and twice the 20 mV by which a read of 1 may land off its aim; vx is the bracket's worse
-# end, so a wide bracket only lowers the margin printed, and a wider one means the search went wrong
+# over 416 mV at -40 C) and twice the 20 mV by which a read of 1 may land off its aim; vx is the
+# bracket's worse end, so a wide bracket only lowers the margin printed, and a wider one means the
+# search went wrong
 RESOLUTION = 96e-3
 OVERLAP = 20e-3         # V: deepest overlap of reads of 1 and 0 accepted, from read-to-read spread
 VALID_LOW, VALID_HIGH = 0.2, 0.8
