@@ -321,8 +321,8 @@ crossings of the supply and temperature ranges (outside CI; its table is `doc/cr
   unselected rows feed a steady current into the falling bitlines, which drops across the read-level
   rail, the driver and the wordline), and read_energy (6.60 pJ at tt against 6 pJ: the sense amplifiers'
   internal nodes swing rail to rail every read on the drawn wiring); their attempts are in `doc/attempts/`;
-- CI's time, at the 150 CPU-minutes it must stay within: 150.7 in CI 0fe3370 and 141.7 in CI 30c3fb8
-  on the same decks (see CPU time per bench, and the attempts in `doc/attempts/ci_cpu_time.md`);
+- CI's time, at the 150 CPU-minutes it must stay within: 152.9 in CI 6094239, 150.7 in CI 0fe3370 and
+  141.7 in CI 30c3fb8 on the same decks (see CPU time per bench, and the attempts in `doc/attempts/ci_cpu_time.md`);
 - the margin bench's offset resolution: each column's offset is bracketed to 32 mV for a stored 0, and
   for a stored 1 to 48 mV at 27 and 105 C and 52 mV at -40 C, when every aim lands, not the 2 mV first
   aimed at, since each re-read of the
@@ -340,10 +340,11 @@ seconds, about 4.5 CPU-hours, at tt. Its last record is `doc/screen-run.md`.
 
 ## CPU time per bench
 
-CI 0fe3370 (`.ci/run` on a clean clone of commit 0fe3370 with an empty HOME, the last run) took 23.4
+CI 0fe3370 (`.ci/run` on a clean clone of commit 0fe3370 with an empty HOME) took 23.4
 minutes on this machine's eight cores and 150.7 CPU-minutes (user and system time of `.ci/run` and all it
 started, from `/usr/bin/time`), against the 150 CPU-minutes that CI must stay within; this is open
-(`ci_cpu_time` in `signoff/pending`). CI 30c3fb8, on the same decks, took 141.7 CPU-minutes and 23.0
+(`ci_cpu_time` in `signoff/pending`); CI 6094239, the last run, took 152.9 and 24.5 minutes. CI 30c3fb8,
+on the same decks, took 141.7 CPU-minutes and 23.0
 minutes: the host's speed on the day moves CI's CPU time by about a tenth (the benches of CI f2b0423 that
 are unchanged since ran 5 to 21 % slower than in CI 30c3fb8), so CI now lies at the budget, not safely
 within it. The table gives the wall seconds of each bench's runs in CI 0fe3370, read by `make times`

@@ -13,7 +13,7 @@ own mismatch) are most of it.
 | 4 | as 2, with the model, the sequencer's bench and flow and their faults added, and a waveform window on array_rw | 308 CPU-minutes, 45 minutes on 8 cores; array_rw 818 s a run against 410 s | `.ci/run` on a clean clone of 0669cca |
 | 5 | as 4, array_rw's waveform block ending with `quit`, so batch mode runs its transient once | 286 CPU-minutes, 43 minutes on 8 cores; array_rw 430 s a run | `.ci/run` on a clean clone of 6f78b35 |
 | 6 | margin searches of three reads of 1 and two of 0 (was five and four) with reserve reads run only where a search found no read of its stored bit; array_rw and pin_timing with a 2 ns step cap (was 0.5 ns) | 158.4 CPU-minutes, 24.8 minutes on 8 cores; margin 33.8 s a run, array_rw 316 s | `.ci/run` on a clean clone of f2b0423 |
-| 7 | as 6, the reads of 1 taking their window and number from the deck's temperature: two at 27 and 105 C, three at -40 C | 141.7 CPU-minutes, 23.0 minutes on 8 cores, margin 29.4 s a run (CI 30c3fb8); 150.7 CPU-minutes, 23.4 minutes, margin 31.4 s a run, on the same decks (CI 0fe3370) | `.ci/run` on clean clones of 30c3fb8 and 0fe3370 |
+| 7 | as 6, the reads of 1 taking their window and number from the deck's temperature: two at 27 and 105 C, three at -40 C | 141.7 CPU-minutes, 23.0 minutes on 8 cores, margin 29.4 s a run (CI 30c3fb8); 150.7 CPU-minutes, 23.4 minutes, margin 31.4 s a run, on the same decks (CI 0fe3370); 152.9 CPU-minutes, 24.5 minutes (CI 6094239) | `.ci/run` on clean clones of 30c3fb8, 0fe3370 and 6094239 |
 
 In attempt 2 a margin run spends 49 s in ngspice's transient at tt: 5281 Newton iterations over 1045 time
 points on 9176 equations, 33 s of it loading the devices (CI 21ad411, `margin/tt_sample_1/run.log`). The
