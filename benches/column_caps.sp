@@ -12,7 +12,7 @@ vvref vref 0 {0.89*vdd}
 * column under test
 xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ wbl pre sae vref q vdd 0 column
++ wbl pre sae vref q vdd vdd 0 column
 
 * charge probes: 1 fC (1 uA for 1 ns) from RBL at 20 ns, then from CREF at 40 ns
 irbl xdut.rbl 0 pulse(0 1u 20n 10p 10p 990p 1)

@@ -13,13 +13,21 @@ ALL = (1 << COLUMNS) - 1
 # read_energy: standby current over an idle window that starts this long after the last write
 STANDBY_SETTLE, STANDBY_WINDOW = 20e-9, 20e-9
 # array_rw: column 0's read bitline, sampled reference and output, saved over two reads
-WAVE_NODES = ("v(xdut.xarray.xcol0.rbl)", "v(xdut.xarray.xcol0.cref)", "v(q0)")
+WAVE_NODES = ("v(xdut.xcore.xarray.xcol0.rbl)", "v(xdut.xcore.xarray.xcol0.cref)", "v(q0)")
 
 # every leaf cell but the column, which signoff supplies as its schematic or its extracted layout;
 # signoff drops a deck's own copies of the cells that a configuration lists
 LEAF_CELLS = ("decoder4", "wwl_driver", "rwl_driver", "read_level", "wbl_driver", "ref_ladder", "tap_mux",
-              "control_buffer")
+              "control_buffer", "rwl_release")
 LEVELS = ("array", "kiskadee")
+
+
+def supply_groups():
+    """kiskadee_core's supply groups, in the order of its ports: VDD_COLUMN is the group column."""
+    found = re.search(r"^\.subckt kiskadee_core (.*)$", (CELLS / "kiskadee.spice").read_text(), re.MULTILINE)
+    if not found:
+        raise SystemExit("gen_benches: cells/kiskadee.spice has no kiskadee_core")
+    return tuple(port[4:].lower() for port in found.group(1).split() if port.startswith("VDD_"))
 
 # the margin bench takes Q as SAE falls, 3.5 ns after it rose, an edge that the transient already
 # steps on; a read close to its flip needs more than t_SA to decide. Its reads are compact (RE and SAE
@@ -167,32 +175,33 @@ def read_access(timing):
                 "Runs unchanged as the column's bench column_read, on the extracted column."]
     lines = header("read_access: selected read wordline to Q, the other rows at the worst data", sequence,
                    comments)
-    saves = q_saves() + " v(xdut.vrl) v(xdut.rwl0)"
+    saves = q_saves() + " v(xdut.xcore.vrl) v(xdut.xcore.rwl0)"
     # the run ends once Q has settled after the read of zeros
     end = zeros["sae_rise"] + timing["t_latch"] + timing["t_re_pre"]
     lines += ["", "* simulation", ".options klu", saves,
               "", "* access from RWL at (VDD + V_RL)/2 to Q at VDD/2, both reads, every column",
               ".control", f"tran 0.5n {at(end)}", "let q_mid = v(vdd)[0] / 2"]
     for index, read in ((1, ones), (2, zeros)):
-        lines += [f"meas tran vrl_idle{index} find v(xdut.vrl) at={at(read['start'])}",
+        lines += [f"meas tran vrl_idle{index} find v(xdut.xcore.vrl) at={at(read['start'])}",
                   f"let rwl_mid = (v(vdd)[0] + vrl_idle{index}) / 2"]
         for column in range(COLUMNS):
-            lines.append(f"meas tran acc{index}_c{column} trig v(xdut.rwl{read['row']}) val=$&rwl_mid fall=1 "
+            lines.append(f"meas tran acc{index}_c{column} trig v(xdut.xcore.rwl{read['row']}) val=$&rwl_mid fall=1 "
                          f"td={at(read['start'])} targ v(q{column}) val=$&q_mid cross=1 td={at(read['start'])}")
     lines += ["rusage everything", "quit", ".endc", ".end"]
     return lines
 
 
-def charge_integrators(names):
+def charge_integrators(names, supplies=()):
     """Each source's delivered charge on a 1 pF capacitor, so that its volts are picocoulombs.
 
     The capacitor integrates the current with the solver's own steps; a .meas integ of the sampled
     current does not, and read a 3.45 fC pin charge as 4.92 fC at the 0.5 ns print step. A source's
-    current, taken into its + node, is negative while it delivers charge.
+    current, taken into its + node, is negative while it delivers charge. Names in supplies are the
+    core's supply groups, the others pins.
     """
     lines = ["", "* charge integrators, 1 V a picocoulomb; they start after the operating point"]
     for name in names:
-        source = "vdd" if name == "vdd" else f"vpin_{name}"
+        source = f"vsupply_{name}" if name in supplies else f"vpin_{name}"
         lines += [f"Bcharge_{name} 0 charge_{name} I = time > 0 ? -i({source}) : 0",
                   f"Ccharge_{name} charge_{name} 0 1p",
                   f"Rcharge_{name} charge_{name} 0 1e12"]
@@ -228,40 +237,65 @@ def pulled_up(sequence, pin, start, end):
 
 
 def read_energy(timing):
-    """Energy of a read of 16 ones with every bit at 1; then row 0 takes zeros and is read again."""
-    sequence = Sequence(timing)
+    """Energy of a read of 16 ones with every bit at 1, by supply group; then row 0 takes zeros and is
+    read again."""
+    groups = supply_groups()
+    # A strobe of the precharged bitlines sets every Q to 0, so every Q rises in the first read of
+    # ones (the toggle phase). The second read of ones is the read's energy: every Q starts at the 1
+    # that this data gives, as in any read of an array of ones.
+    sequence = Sequence(timing, settle=1e-9)
+    sequence.read(0, None, select=False)
     fill(sequence, ALL)
     sequence.read(0, ALL)
-    ones = sequence.reads[0]
+    toggle = sequence.reads[1]
+    end_of_toggle = sequence.now
+    sequence.read(0, ALL)
+    ones = sequence.reads[2]
     end_of_ones = sequence.now
     sequence.write(0, 0, tight=True)
     sequence.read(0, 0)
-    zeros = sequence.reads[1]
+    zeros = sequence.reads[3]
     write_start = sequence.now
     sequence.write(0, ALL)
     write_end = sequence.now
     sequence.idle(STANDBY_SETTLE + STANDBY_WINDOW)
-    comments = ["Energy: the supply's charge and the charge that each pin source sends into its pin, over the",
-                "read cycle of ones and over a write of 16 ones into row 0 of zeros; the post script",
-                "multiplies each by VDD. Standby: the supply's charge over an idle window at the end."]
-    lines = header("read_energy: energy of one read cycle with all 256 bits at 1, and the read level's rise "
-                   "with ones and with zeros", sequence, comments)
-    names = ["vdd"] + [pin.lower() for pin in INPUT_PINS]
-    lines += charge_integrators(names)
+    comments = ["Energy: each supply group's charge and the charge that each pin source sends into its pin,",
+                "over the second read cycle of ones, over the first (every Q rising) and over a write of 16",
+                "ones into row 0 of zeros; the post script multiplies each by VDD. Standby: the groups'",
+                "charge over an idle window at the end.",
+                "The macro's core runs with each group of blocks on its own source at VDD (kiskadee_core)."]
+    lines = [f"* read_energy: energy of one read cycle with all 256 bits at 1 by supply group, and the read "
+             f"level's rise with ones and with zeros", BANNER] + [f"* {line}" for line in comments]
+    lines += includes() + ["", "* supply groups and pins", "vdd vdd 0 {vdd}"]
+    lines += [f"Vsupply_{group} supply_{group} 0 {{vdd}}" for group in groups]
+    lines += sequence.sources()
+    pins = " ".join(pin.lower() for pin in INPUT_PINS + [f"Q{c}" for c in range(COLUMNS)])
+    supplies = " ".join(f"supply_{group}" for group in groups)
+    lines += ["", "* macro core and its loads", f"Xdut {pins} {supplies} 0 kiskadee_core"] + q_loads()
+    names = list(groups) + [pin.lower() for pin in INPUT_PINS]
+    lines += charge_integrators(names, groups)
     lines += ["", "* simulation", ".options klu",
               ".save v(vdd) v(xdut.vrl) v(xdut.xarray.rwl_end0) " + " ".join(f"v(charge_{name})" for name in names),
               f".tran 0.5n {at(sequence.now)}"]
-    lines += ["", "* charge from the supply over the read cycle of ones, and from each pin source while it",
-              "* pulls its pin up in that cycle"]
-    lines += charge_measures("vdd", [(ones["start"], end_of_ones)])
+    lines += ["", "* charge from each supply group over the read cycle of ones, and from each pin source while",
+              "* it pulls its pin up in that cycle"]
+    for group in groups:
+        lines += charge_measures(group, [(ones["start"], end_of_ones)])
     for pin in INPUT_PINS:
         lines += charge_measures(pin.lower(), pulled_up(sequence, pin, ones["start"], end_of_ones))
+    lines += ["", "* the same over the first read of ones, in which every Q rises"]
+    for group in groups:
+        lines += charge_measures(group, [(toggle["start"], end_of_toggle)], "toggle")
+    for pin in INPUT_PINS:
+        lines += charge_measures(pin.lower(), pulled_up(sequence, pin, toggle["start"], end_of_toggle), "toggle")
     lines += ["", "* the same over the write cycle of ones"]
-    lines += charge_measures("vdd", [(write_start, write_end)], "write")
+    for group in groups:
+        lines += charge_measures(group, [(write_start, write_end)], "write")
     for pin in INPUT_PINS:
         lines += charge_measures(pin.lower(), pulled_up(sequence, pin, write_start, write_end), "write")
     lines += ["", "* supply charge over the idle window, once the write has settled"]
-    lines += charge_measures("vdd", [(sequence.now - STANDBY_WINDOW, sequence.now)], "idle")
+    for group in groups:
+        lines += charge_measures(group, [(sequence.now - STANDBY_WINDOW, sequence.now)], "idle")
     lines += ["", "* far-end RWL at the strobe, reading 16 ones (the other rows at 1) and 16 zeros",
               f".meas tran vrl_idle find v(xdut.vrl) at={at(ones['start'])}",
               f".meas tran rwl_far find v(xdut.xarray.rwl_end0) at={at(ones['sae_rise'])}",
@@ -323,7 +357,7 @@ def margin_array():
     for col in range(COLUMNS):
         wwl = " ".join(row_node("wwl", r, col + 1) for r in range(ROWS))
         rwl = " ".join(row_node("rwl", r, col + 1) for r in range(ROWS))
-        lines.append(f"Xcol{col} {wwl} {rwl} wbl{col} pre_line sae_line vref{col} q{col} vdd 0 column")
+        lines.append(f"Xcol{col} {wwl} {rwl} wbl{col} pre_line sae_line vref{col} q{col} vdd vdd 0 column")
     lines += ["", "* row wire resistance, one segment a column, as in cells/array.spice"]
     for row in range(ROWS):
         for line in ("wwl", "rwl"):
@@ -525,7 +559,8 @@ def margin(timing):
     lines += sequence.sources(pins)
     lines += ["", "* write and read drivers, read level"]
     lines += [f"Xwwl{r} we wwl{r} vdd 0 wwl_driver" for r in range(ROWS)]
-    lines += [f"Xrwl{r} {'re' if r == 0 else '0'} rwl{r} vrl vdd 0 rwl_driver" for r in range(ROWS)]
+    lines += ["Xrelease re sae_line ren vdd 0 rwl_release"]
+    lines += [f"Xrwl{r} {'ren' if r == 0 else '0'} rwl{r} vrl vdd 0 rwl_driver" for r in range(ROWS)]
     lines += ["Xread_level vrl vrl vdd 0 read_level"]
     lines += [f"Xwbl{c} d{c} wbl{c} vdd 0 wbl_driver" for c in range(COLUMNS)]
     taps = " ".join(f"t{k}" for k in range(16))
@@ -555,7 +590,7 @@ def taps(timing):
         found = re.findall(rf"^{name} .*$", text, re.MULTILINE)
         if len(found) != 1:
             raise SystemExit(f"gen_benches: cells/kiskadee.spice has {len(found)} lines of {name}")
-        instances.append(re.sub(r"\b(VDD|VSS)\b", lambda m: "vdd" if m.group(1) == "VDD" else "0", found[0]).lower())
+        instances.append(re.sub(r"\b(VDD\w*|VSS)\b", lambda m: "0" if m.group(1) == "VSS" else "vdd", found[0]).lower())
     r_pin = timing["r_pin"]
     lines = ["* taps: VREF at every code of TAP[3:0], through the macro's tap decoder",
              BANNER,

@@ -17,7 +17,7 @@ def names(prefix, count=ROWS):
 
 
 def column():
-    ports = " ".join([names("WWL"), names("RWL"), "WBL PRE SAE VREF Q VDD VSS"])
+    ports = " ".join([names("WWL"), names("RWL"), "WBL PRE SAE VREF Q VDD VDDSA VSS"])
     lines = ["* Kiskadee-hold column", BANNER.rstrip(), f".subckt column {ports}", ""]
     lines.append("* cells, row 0 farthest from the sense amplifier")
     for row in range(ROWS):
@@ -27,7 +27,7 @@ def column():
         "* periphery",
         "Xprecharge PRE RBL VDD VSS precharge",
         "Xref_sample PRE VREF CREF VDD VSS ref_sample",
-        "Xsense SAE RBL CREF Q VDD VSS sense_amp",
+        "Xsense SAE RBL CREF Q VDDSA VSS sense_amp",
         ".ends column",
     ]
     return "\n".join(lines) + "\n"
@@ -35,7 +35,7 @@ def column():
 
 def array():
     ports = " ".join([names("WWL"), names("RWL"), names("WBL", COLUMNS), "PRE SAE VREF",
-                      names("Q", COLUMNS), "VDD VSS"])
+                      names("Q", COLUMNS), "VDD VDDSA VSS"])
     lines = ["* Kiskadee-hold array", BANNER.rstrip(), f".subckt array {ports}", ""]
 
     def node(line, row, index):
@@ -49,7 +49,7 @@ def array():
     for col in range(COLUMNS):
         wwl = " ".join(node("WWL", r, col + 1) for r in range(ROWS))
         rwl = " ".join(node("RWL", r, col + 1) for r in range(ROWS))
-        lines.append(f"Xcol{col} {wwl} {rwl} WBL{col} PRE SAE VREF Q{col} VDD VSS column")
+        lines.append(f"Xcol{col} {wwl} {rwl} WBL{col} PRE SAE VREF Q{col} VDD VDDSA VSS column")
     lines += ["", "* row wire resistance, one segment a column"]
     for row in range(ROWS):
         for line in ("WWL", "RWL"):
@@ -60,30 +60,49 @@ def array():
     return "\n".join(lines) + "\n"
 
 
-def kiskadee():
-    pins = " ".join(["VDD VSS WE", names("WA", 4), names("D", COLUMNS), "RE", names("RA", 4),
-                     "PRE SAE", names("TAP", 4), names("Q", COLUMNS)])
-    lines = ["* Kiskadee-hold macro", BANNER.rstrip(), f".subckt kiskadee {pins}", ""]
+# the core's supplies, one a group of blocks, so that a bench can take each group's energy
+SUPPLIES = ("VDD_COLUMN", "VDD_SENSE", "VDD_LINES", "VDD_ROWS", "VDD_LEVEL", "VDD_REF", "VDD_DECODE", "VDD_WRITE")
+
+
+def pins():
+    return " ".join(["WE", names("WA", 4), names("D", COLUMNS), "RE", names("RA", 4), "PRE SAE", names("TAP", 4),
+                     names("Q", COLUMNS)])
+
+
+def kiskadee_core():
+    lines = ["* Kiskadee-hold macro core", BANNER.rstrip(),
+             f".subckt kiskadee_core {pins()} {' '.join(SUPPLIES)} VSS", ""]
     lines += ["* write row select and drivers",
-              f"Xdecode_write WE {names('WA', 4)} {names('WSEL')} VDD VSS decoder4"]
-    lines += [f"Xwwl{r} WSEL{r} WWL{r} VDD VSS wwl_driver" for r in range(ROWS)]
-    lines += ["", "* read row select, drivers and read level",
-              f"Xdecode_read RE {names('RA', 4)} {names('RSEL')} VDD VSS decoder4"]
-    lines += [f"Xrwl{r} RSEL{r} RWL{r} VRL VDD VSS rwl_driver" for r in range(ROWS)]
-    lines += ["Xread_level VRL VRL VDD VSS read_level"]
+              f"Xdecode_write WE {names('WA', 4)} {names('WSEL')} VDD_DECODE VSS decoder4"]
+    lines += [f"Xwwl{r} WSEL{r} WWL{r} VDD_ROWS VSS wwl_driver" for r in range(ROWS)]
+    lines += ["", "* read row select, released from SAE once the amplifiers have decided",
+              "Xrelease RE SAE_LINE REN VDD_LINES VSS rwl_release",
+              f"Xdecode_read REN {names('RA', 4)} {names('RSEL')} VDD_DECODE VSS decoder4"]
+    lines += ["", "* read drivers and read level"]
+    lines += [f"Xrwl{r} RSEL{r} RWL{r} VRL VDD_ROWS VSS rwl_driver" for r in range(ROWS)]
+    lines += ["Xread_level VRL VRL VDD_LEVEL VSS read_level"]
     lines += ["", "* write bitline drivers"]
-    lines += [f"Xwbl{c} D{c} WBL{c} VDD VSS wbl_driver" for c in range(COLUMNS)]
+    lines += [f"Xwbl{c} D{c} WBL{c} VDD_WRITE VSS wbl_driver" for c in range(COLUMNS)]
     lines += ["", "* margin reference",
-              f"Xdecode_tap VDD {names('TAP', 4)} {names('TSEL')} VDD VSS decoder4",
-              f"Xladder {names('T')} VDD VSS ref_ladder",
-              f"Xtap_mux {names('TSEL')} {names('T')} VREF VDD VSS tap_mux"]
+              f"Xdecode_tap VDD_DECODE {names('TAP', 4)} {names('TSEL')} VDD_DECODE VSS decoder4",
+              f"Xladder {names('T')} VDD_REF VSS ref_ladder",
+              f"Xtap_mux {names('TSEL')} {names('T')} VREF VDD_REF VSS tap_mux"]
     lines += ["", "* sense timing lines, buffered from the pins",
-              "Xbuffer_pre PRE PRE_LINE VDD VSS control_buffer",
-              "Xbuffer_sae SAE SAE_LINE VDD VSS control_buffer"]
+              "Xbuffer_pre PRE PRE_LINE VDD_LINES VSS control_buffer",
+              "Xbuffer_sae SAE SAE_LINE VDD_LINES VSS control_buffer"]
     lines += ["", "* array",
               f"Xarray {names('WWL')} {names('RWL')} {names('WBL', COLUMNS)} PRE_LINE SAE_LINE VREF "
-              f"{names('Q', COLUMNS)} VDD VSS array",
-              ".ends kiskadee"]
+              f"{names('Q', COLUMNS)} VDD_COLUMN VDD_SENSE VSS array",
+              ".ends kiskadee_core"]
+    return lines
+
+
+def kiskadee():
+    lines = kiskadee_core() + ["", "* the macro: every group on the one supply",
+                               f".subckt kiskadee VDD VSS {pins()}",
+                               f"Xcore {pins()} {' '.join(['VDD'] * len(SUPPLIES))} VSS kiskadee_core",
+                               ".ends kiskadee"]
+    lines[0] = "* Kiskadee-hold macro"
     return "\n".join(lines) + "\n"
 
 

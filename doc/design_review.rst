@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice before and during the first cut. The first round found F1 to F10, and the
 plan was fixed before any circuit. The second round, also done by reading the plan alone, found R1 to R3,
-and each was then tried on the first-cut circuits where a circuit existed. Severity is high where the
+and each was then tried on the first-cut circuits where a circuit existed. A review of the drawn column,
+the margin and energy benches, the model and the sequencer found M1 to M4, and a review of the plan for
+the later stages found N1 to N5, of which N1 and N2 bear on the read's energy and are repaired here. Severity is high where the
 macro fails a binding row, medium where a figure or test is wrong, and low where only a budget moves.
 
 .. list-table::
@@ -96,3 +98,44 @@ macro fails a binding row, medium where a figure or test is wrong, and low where
      - The sequencer must record two results per column, the first failing tap above K_PIN and the first
        below, each with a code for no failure, counting a failure at K_PIN in both.
      - Row logic_bench with weak bits on both sides of K_PIN; planted fault ``screen_one_side``.
+   * - M1
+     - The read energy's miss was put down to the sense amplifiers' drawn wiring, but all the extracted
+       wiring adds only 0.74 pJ; the amplifiers' devices (2.52 pJ), the line buffers (1.13 pJ) and the
+       read level's 26 uA (0.47 pJ) set the read.
+     - High
+     - The core takes one supply per group of blocks and the energy bench prints each group; the sense
+       amplifier is sized to its offset row, the read level's tail cut, the selected read wordline
+       released from the SAE line, the line buffers tapered.
+     - Row read_energy; the split printed by ``read_energy`` and held to energy_pj by
+       ``tests/test_energy.py``.
+   * - M2
+     - The read margin printed was the CREF window, in which offsets of one sign at both common modes
+       cancel (760.9 mV printed where the swing less the larger offset is 758.2 mV).
+     - Medium
+     - read_margin is the smaller of the window and the swing less the larger offset.
+     - Row read_margin; ``tests/test_margin.py`` with both offsets at +20 mV and at -20 mV.
+   * - M3
+     - Two of the six transistor runs of the screen came from an older working copy.
+     - Medium
+     - The record writer refuses a run whose sequencer hash is missing or differs from the committed
+       file's; every run is made again on the committed sequencer.
+     - ``tests/test_screen_record.py`` (mixed and missing hashes fail); ``doc/screen-run.md``.
+   * - M4
+     - An unknown Q on a column before a real failure left X in that column's screen result.
+     - Medium
+     - The sequencer passes only a bit equal to the data; the transistor harness turns an undecided Q
+       into the wrong bit.
+     - Row logic_bench, with an unknown Q injected before a failure on two columns.
+   * - N1
+     - With the wordline released one t_SA after SAE, charge-back still costs about 0.86 pJ and the PRE
+       and SAE lines about 0.97 pJ whatever their buffers, so a 4.5 pJ budget cannot be met.
+     - Medium
+     - The budget is 5 pJ with charge-back at 0.85 pJ and the lines at 0.9 pJ; the rest comes from the
+       sense amplifier and its tail and reset gates on the lines.
+     - Row read_energy and the split of ``read_energy``.
+   * - N2
+     - Halving every branch of the read level halves the pull-up too, and its start-up at sf_cold grows
+       from 1.8 to about 3.6 us against 2.5 us.
+     - High
+     - Only the amplifier's tail is cut; the pull-up keeps its 4.3 uA.
+     - Rows read_level_start, read_level_phase_margin.

@@ -178,7 +178,6 @@ PRE_SPAN = (GATE_Y - 0.15, GATE_Y + 0.15)
 VREF_SPAN = (-4.25, -3.95)
 VSS_SPAN = (-4.75, -4.40)
 JOG_Y = -5.1              # first of the jogs onto the sense amplifier's tracks
-VDD_DROP_Y = -5.7         # VDD from met2 to met3
 FOOT = -7.0
 
 # tracks at the sense amplifier, in jog order
@@ -298,7 +297,7 @@ def draw_foot(layout):
     box(LI, 4.815, GATE_Y - 0.085, complement + 0.085, GATE_Y + 0.085)
 
     # place C_REF's MIM over the sampler
-    # (1.2 um clear of row 15's plate, so the foot's lower part stays free for VDD on met3)
+    # (1.2 um clear of row 15's plate)
     side = CREF_MIM
     top = -0.83
     box(CAPM, 4.2, top - side, 4.2 + side, top)
@@ -319,13 +318,6 @@ def draw_foot(layout):
         box(MET2, old[0], y - 0.13, old[1], 0.0)
         box(MET2, min(old[0], new[0]), y - 0.13, max(old[1], new[1]), y + 0.13)
         box(MET2, new[0], FOOT, new[1], y + 0.13)
-
-    # bring VDD down to met3
-    box(MET2, 1.27, VDD_DROP_Y, 1.53, mid(VDD_SPAN) + 0.16)
-    foot.via1(1.4, mid(VDD_SPAN), m2=False)
-    box(MET2, 1.215, VDD_DROP_Y - 0.185, 1.585, VDD_DROP_Y + 0.185)
-    foot.square(VIA2, 1.4, VDD_DROP_Y, 0.2)
-    box(MET3, 1.23, VDD_DROP_Y - 0.17, WIDTH - 1.33, VDD_DROP_Y + 0.17)
 
     # tie met4 VSS to the VSS line
     box(MET4, 2.35, 0.0, 4.15, VSS_SPAN[0] - 0.1)
@@ -359,14 +351,9 @@ def draw_column(layout):
         column.box(MET2, ENTRY[name][0], rail - 0.16, ENTRY[name][1], height)
         column.via1(mid(ENTRY[name]), rail, m2=False)
 
-    # feed its VDD rail on met3
-    # (one drop each side, so outr and outc pass under the same metal)
-    vdd_rail = mid(sense_amp.VDD_RAIL)
-    for x in (1.5, WIDTH - 1.5):
-        column.box(MET3, x - 0.17, vdd_rail - 0.17, x + 0.17, height - FOOT + VDD_DROP_Y + 0.17)
-        column.square(VIA2, x, vdd_rail, 0.2)
-        column.box(MET2, x - 0.185, vdd_rail - 0.185, x + 0.185, vdd_rail + 0.185)
-        column.via1(x, vdd_rail, m2=False)
+    # label its own supply
+    # (its rail and n-well are VDDSA alone, a pin of the column apart from the foot's VDD)
+    column.label(MET1, "VDDSA", 0.1, mid(sense_amp.VDD_RAIL))
 
     # place the foot
     base = height - FOOT

@@ -33,7 +33,14 @@ SAE_RAIL = (4.93, 5.23)      # met1, full width
 # wiring columns
 OUT_SPINE_X = 0.63           # outr on met2, outc at the mirror
 VSS_STRAP_X = 0.23           # met2 between the VSS rails, both sides
-XC_X = 2.64                  # xc on met2, xr at the mirror
+XC_X = 2.62                  # xc on met2, xr at the mirror
+
+# NMOS quad columns, left half (the right half mirrors it)
+LATCH_OUTER_X, LATCH_GATE_X, LATCH_INNER_X = 0.95, 1.29, 1.58   # outer contact, gate, xr or xc contact
+PAIR_DUMMY = (1.80, 2.40)    # dummy poly beside the pair
+PAIR_GATE = (2.76, 3.36)     # left input gate
+PAIR_W, LATCH_W, PMOS_W = 0.5, 0.42, 0.42  # finger widths
+BUFFER_PMOS_W = 0.84         # Q buffer and its dummy
 
 # rows and tracks, bottom to top
 LATCH_NMOS, LATCH_PMOS = 0.74, 2.85
@@ -152,48 +159,55 @@ def draw_sense_amp(layout):
         for y in (sum(VSS_RAILS[0]) / 2, sum(VSS_RAILS[1]) / 2):
             box(cell, VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
-    # draw the tail, two fingers
-    box(cell, DIFF, 2.535, TAIL, 4.465, TAIL + 0.5)
-    for x0 in (2.82, 3.68):
-        box(cell, POLY, x0, TAIL - 0.13, x0 + 0.5, TAIL + 0.78)
-    box(cell, POLY, 2.82, TAIL + 0.63, 4.18, TAIL + 0.78)
+    # draw the tail, one finger w=0.5 l=0.5
+    box(cell, DIFF, 3.355, TAIL, 4.465, TAIL + 0.5)
+    box(cell, POLY, 3.68, TAIL - 0.13, 4.18, TAIL + 0.78)
+    box(cell, POLY, CENTRE - 0.135, TAIL + 0.63, 4.18, TAIL + 0.78)
     poly_contact(cell, CENTRE, TAIL + 0.805)
     stack(cell, CENTRE, TAIL + 0.805, metal2=True)
     licon_column(cell, 3.415, TAIL, TAIL + 0.5)
-    for x0 in (2.595, 4.235):
-        licon_column(cell, x0, TAIL, TAIL + 0.5)
-        box(cell, LI, x0, TAIL + 0.2, x0 + 0.17, 19.46)
+    licon_column(cell, 4.235, TAIL, TAIL + 0.5)
+    box(cell, LI, 4.235, TAIL + 0.2, 4.405, 19.46)
 
     # run SAE up to the tail gate
     vertical(cell, MET2, CENTRE, 4.92, TAIL + 0.805, 0.26)
     box(cell, VIA, CENTRE - 0.075, 5.005, CENTRE + 0.075, 5.155)
 
     # draw the NMOS quad
-    # Top row outr|MNR|xr|MINR|tail|MINC|xc|MNC|outc, bottom row its mirror image. Input
-    # fingers w=1.25 l=0.5, cross-coupled w=1.0 l=0.4, so the diffusion narrows inside xr and xc.
+    # Each row: outr|MNR|xr, dummy, xr|MINR|tail|MINC|xc, dummy, xc|MNC|outc; the bottom row is
+    # its mirror image, so the input pair is a common-centroid quad. Input fingers w=0.5 l=0.6,
+    # cross-coupled w=0.42 l=0.3; each latch strip joins the pair's drain on li over the dummy.
+    pair_left = PAIR_GATE[0] - 0.055 - 0.17 - 0.06
+    latch_left = LATCH_OUTER_X - 0.085 - 0.06
+    latch_right = PAIR_DUMMY[0] - 0.075
     for y in (NMOS_TOP, NMOS_BOTTOM):
-        box(cell, DIFF, 2.55, y, 4.45, y + 1.25)
-        box(cell, DIFF, 1.775, y + 0.125, 5.225, y + 1.125)
-        for x0 in (1.835, 4.995):
-            licon_column(cell, x0, y + 0.125, y + 1.125)
-        for x0 in (2.555, 3.415, 4.275):
-            licon_column(cell, x0, y, y + 1.25)
-    for x0, x1 in [(2.06, 2.46), (2.82, 3.32), (3.68, 4.18), (4.54, 4.94)]:
+        box(cell, DIFF, pair_left, y, mirror(pair_left), y + PAIR_W)
+        for x in (XC_X, CENTRE, mirror(XC_X)):
+            licon_column(cell, x - 0.085, y, y + PAIR_W)
+        for x0, x1 in ((latch_left, latch_right), (mirror(latch_right), mirror(latch_left))):
+            box(cell, DIFF, x0, y, x1, y + LATCH_W)
+        for x in (LATCH_OUTER_X, LATCH_INNER_X, mirror(LATCH_INNER_X), mirror(LATCH_OUTER_X)):
+            licon_column(cell, x - 0.085, y, y + LATCH_W)
+        for x0, x1 in ((LATCH_INNER_X, XC_X), (mirror(XC_X), mirror(LATCH_INNER_X))):
+            box(cell, LI, x0 - 0.085, y + 0.125, x1 + 0.085, y + 0.295)
+    for x0, x1 in (PAIR_GATE, (mirror(PAIR_GATE[1]), mirror(PAIR_GATE[0]))):
         box(cell, POLY, x0, NMOS_TOP - 0.13, x1, NMOS_TOP_GATE_Y + 0.165)
-        poly_contact(cell, (x0 + x1) / 2, NMOS_TOP_GATE_Y)
-    for x0, x1 in [(2.06, 2.46), (4.54, 4.94)]:
-        box(cell, POLY, x0, NMOS_BOTTOM_GATE_Y - 0.165, x1, NMOS_BOTTOM + 1.38)
-        poly_contact(cell, (x0 + x1) / 2, NMOS_BOTTOM_GATE_Y)
-    for x0, x1 in [(2.82, 3.32), (3.68, 4.18)]:
         box(cell, POLY, x0, NMOS_BOTTOM - 0.13, x1, NMOS_BOTTOM_INPUT_Y + 0.165)
-        poly_contact(cell, (x0 + x1) / 2, NMOS_BOTTOM_INPUT_Y)
+    for x in (RBL_X, CREF_X):
+        poly_contact(cell, x, NMOS_TOP_GATE_Y)
+        poly_contact(cell, x, NMOS_BOTTOM_INPUT_Y)
+    for x in (LATCH_GATE_X, mirror(LATCH_GATE_X)):
+        box(cell, POLY, x - 0.15, NMOS_TOP - 0.13, x + 0.15, NMOS_TOP_GATE_Y + 0.165)
+        poly_contact(cell, x, NMOS_TOP_GATE_Y)
+        box(cell, POLY, x - 0.15, NMOS_BOTTOM_GATE_Y - 0.165, x + 0.15, NMOS_BOTTOM + LATCH_W + 0.13)
+        poly_contact(cell, x, NMOS_BOTTOM_GATE_Y)
 
     # add dummy poly on VSS
-    # At the gate spacing beyond each end; the ends are outr and outc, so no dummy transistor.
-    for x0 in (1.30, 5.30):
-        box(cell, POLY, x0, NMOS_BOTTOM - 0.13, x0 + 0.4, NMOS_TOP_GATE_Y + 0.165)
-        poly_contact(cell, x0 + 0.2, NMOS_TOP_GATE_Y)
-        box(cell, LI, x0 + 0.115, NMOS_TOP_GATE_Y, x0 + 0.285, 19.46)
+    # The pair's own length, 0.075 off each end of its diffusion, through both rows; no device.
+    for x0, x1 in (PAIR_DUMMY, (mirror(PAIR_DUMMY[1]), mirror(PAIR_DUMMY[0]))):
+        box(cell, POLY, x0, NMOS_BOTTOM - 0.13, x1, NMOS_TOP_GATE_Y + 0.165)
+        poly_contact(cell, (x0 + x1) / 2, NMOS_TOP_GATE_Y)
+        box(cell, LI, (x0 + x1) / 2 - 0.085, NMOS_TOP_GATE_Y, (x0 + x1) / 2 + 0.085, 19.46)
 
     # join tail through both rows
     box(cell, LI, 3.415, NMOS_BOTTOM + 0.2, 3.585, TAIL + 0.2)
@@ -218,7 +232,7 @@ def draw_sense_amp(layout):
         track(cell, y, other, x)
         via(cell, x, y)
         vertical(cell, MET2, x, RESET_ROW + 0.05, XR_Y + 0.16, 0.26)
-        stack(cell, x, NMOS_BOTTOM + 0.625, metal2=True)
+        stack(cell, x, NMOS_BOTTOM + 0.21, metal2=True)
         stack(cell, x, RESET_ROW + 0.21, metal2=True)
 
     # drop outr and outc spines
@@ -226,20 +240,20 @@ def draw_sense_amp(layout):
         vertical(cell, MET2, x, LATCH_OUT_Y, UPPER_OUTR_Y, 0.26)
 
     # wire above the NMOS quad
-    drop(cell, 1.92, NMOS_TOP + 1.0, UPPER_OUTR_Y)
-    drop(cell, 4.74, NMOS_TOP_GATE_Y, UPPER_OUTR_Y)
-    track(cell, UPPER_OUTR_Y, OUT_SPINE_X, 4.74)
-    drop(cell, 5.08, NMOS_TOP + 1.0, UPPER_OUTC_Y)
-    drop(cell, 2.26, NMOS_TOP_GATE_Y, UPPER_OUTC_Y)
-    track(cell, UPPER_OUTC_Y, 2.26, mirror(OUT_SPINE_X))
+    drop(cell, LATCH_OUTER_X, NMOS_TOP + 0.21, UPPER_OUTR_Y)
+    drop(cell, mirror(LATCH_GATE_X), NMOS_TOP_GATE_Y, UPPER_OUTR_Y)
+    track(cell, UPPER_OUTR_Y, OUT_SPINE_X, mirror(LATCH_GATE_X))
+    drop(cell, mirror(LATCH_OUTER_X), NMOS_TOP + 0.21, UPPER_OUTC_Y)
+    drop(cell, LATCH_GATE_X, NMOS_TOP_GATE_Y, UPPER_OUTC_Y)
+    track(cell, UPPER_OUTC_Y, LATCH_GATE_X, mirror(OUT_SPINE_X))
     to_spines(cell, UPPER_OUTR_Y, UPPER_OUTC_Y)
 
     # draw the PMOS quad
-    # Top row outr|MPR|VDD|MPC|outc, bottom row its mirror image; fingers w=1.0 l=0.3.
+    # Top row outr|MPR|VDD|MPC|outc, bottom row its mirror image; fingers w=0.42 l=0.3.
     for y in (PMOS_TOP, PMOS_BOTTOM):
-        box(cell, DIFF, 2.705, y, 4.295, y + 1.0)
+        box(cell, DIFF, 2.705, y, 4.295, y + PMOS_W)
         for x0 in (2.765, 3.415, 4.065):
-            licon_column(cell, x0, y, y + 1.0)
+            licon_column(cell, x0, y, y + PMOS_W)
     for x0, x1 in [(2.99, 3.29), (3.71, 4.01)]:
         box(cell, POLY, x0, PMOS_TOP - 0.13, x1, PMOS_TOP_GATE_Y + 0.165)
         box(cell, POLY, x0, PMOS_BOTTOM - 0.13, x1, PMOS_BOTTOM_GATE_Y + 0.165)
@@ -248,12 +262,12 @@ def draw_sense_amp(layout):
 
     # add dummy poly on VDD
     for x0 in (2.33, 4.37):
-        box(cell, POLY, x0, PMOS_BOTTOM - 0.13, x0 + 0.3, PMOS_TOP + 1.13)
+        box(cell, POLY, x0, PMOS_BOTTOM - 0.13, x0 + 0.3, PMOS_TOP + PMOS_W + 0.13)
         poly_contact(cell, x0 + 0.15, PMOS_DUMMY_Y)
         stack(cell, x0 + 0.15, PMOS_DUMMY_Y)
     track(cell, PMOS_DUMMY_Y, 2.48, 4.52)
     stack(cell, CENTRE, PMOS_DUMMY_Y)
-    box(cell, LI, 3.415, 4.38, 3.585, PMOS_TOP + 0.96)
+    box(cell, LI, 3.415, 4.38, 3.585, PMOS_TOP + PMOS_W - 0.045)
 
     # take the bottom row's gates out to the spines
     for x in (3.14, 3.86):
@@ -264,16 +278,16 @@ def draw_sense_amp(layout):
     to_spines(cell, PMOS_BOTTOM_GATE_Y, PMOS_BOTTOM_GATE_Y)
 
     # wire between the quads
-    drop(cell, 2.26, NMOS_BOTTOM_GATE_Y, MIDDLE_OUTR_Y)
-    drop(cell, 5.08, NMOS_BOTTOM + 0.2, MIDDLE_OUTR_Y)
+    drop(cell, LATCH_GATE_X, NMOS_BOTTOM_GATE_Y, MIDDLE_OUTR_Y)
+    drop(cell, mirror(LATCH_OUTER_X), NMOS_BOTTOM + 0.21, MIDDLE_OUTR_Y)
     drop(cell, 2.85, PMOS_TOP + 0.26, MIDDLE_OUTR_Y)
     drop(cell, 3.78, PMOS_TOP_GATE_Y, MIDDLE_OUTR_Y)
-    track(cell, MIDDLE_OUTR_Y, OUT_SPINE_X, 5.08)
-    drop(cell, 1.92, NMOS_BOTTOM + 0.2, MIDDLE_OUTC_Y)
-    drop(cell, 4.74, NMOS_BOTTOM_GATE_Y, MIDDLE_OUTC_Y)
+    track(cell, MIDDLE_OUTR_Y, OUT_SPINE_X, mirror(LATCH_OUTER_X))
+    drop(cell, LATCH_OUTER_X, NMOS_BOTTOM + 0.21, MIDDLE_OUTC_Y)
+    drop(cell, mirror(LATCH_GATE_X), NMOS_BOTTOM_GATE_Y, MIDDLE_OUTC_Y)
     drop(cell, 4.15, PMOS_TOP + 0.26, MIDDLE_OUTC_Y)
     drop(cell, 3.22, PMOS_TOP_GATE_Y, MIDDLE_OUTC_Y)
-    track(cell, MIDDLE_OUTC_Y, 1.92, mirror(OUT_SPINE_X))
+    track(cell, MIDDLE_OUTC_Y, LATCH_OUTER_X, mirror(OUT_SPINE_X))
     to_spines(cell, MIDDLE_OUTR_Y, MIDDLE_OUTC_Y)
 
     # draw the reset row
@@ -304,17 +318,20 @@ def draw_sense_amp(layout):
     # PMOS Q|MQP|VDD|MR1|rn|MR2|VDD|MS2|sn|MS1|VDD|MDP|dummy
     # NMOS Q|MQN|VSS|MR4|rmid|MR3|rn  sn|MS3|smid|MS4|VSS|MDN|dummy
     box(cell, DIFF, 1.08, LATCH_PMOS, 5.92, LATCH_PMOS + 0.42)
-    box(cell, DIFF, 1.08, LATCH_PMOS, 1.85, LATCH_PMOS + 1.26)
-    box(cell, DIFF, 5.15, LATCH_PMOS, 5.92, LATCH_PMOS + 1.26)
-    box(cell, DIFF, 1.08, LATCH_NMOS, 3.365, LATCH_NMOS + 0.64)
-    box(cell, DIFF, 3.635, LATCH_NMOS, 5.92, LATCH_NMOS + 0.64)
+    # Buffer and dummy PMOS w=0.84, NMOS w=0.42; the NMOS narrows inside its VSS contact.
+    box(cell, DIFF, 1.08, LATCH_PMOS, 1.85, LATCH_PMOS + BUFFER_PMOS_W)
+    box(cell, DIFF, 5.15, LATCH_PMOS, 5.92, LATCH_PMOS + BUFFER_PMOS_W)
+    box(cell, DIFF, 1.08, LATCH_NMOS, 1.665, LATCH_NMOS + 0.42)
+    box(cell, DIFF, 1.665, LATCH_NMOS, 3.365, LATCH_NMOS + 0.64)
+    box(cell, DIFF, 3.635, LATCH_NMOS, 5.335, LATCH_NMOS + 0.64)
+    box(cell, DIFF, 5.335, LATCH_NMOS, 5.92, LATCH_NMOS + 0.42)
     for x0 in (1.365, 2.065, 2.765, 4.085, 4.785, 5.485):
-        top = LATCH_PMOS + (1.39 if x0 in (1.365, 5.485) else 0.55)
+        top = LATCH_PMOS + (BUFFER_PMOS_W + 0.13 if x0 in (1.365, 5.485) else 0.55)
         box(cell, POLY, x0, LATCH_NMOS - 0.13, x0 + 0.15, top)
 
     # join Q and dummy on met2
     for x0 in (1.14, 5.69):
-        licon_column(cell, x0, LATCH_PMOS, LATCH_PMOS + 1.26)
+        licon_column(cell, x0, LATCH_PMOS, LATCH_PMOS + BUFFER_PMOS_W)
         licon_column(cell, x0, LATCH_NMOS, LATCH_NMOS + 0.4)   # one cut, clear of the gate pads
         stack(cell, x0 + 0.085, LATCH_PMOS + 0.63, metal2=True)
         stack(cell, x0 + 0.085, LATCH_NMOS + 0.2, metal2=True)
@@ -323,7 +340,7 @@ def draw_sense_amp(layout):
 
     # tie latch sources
     for x0 in (1.57, 5.26):
-        licon_column(cell, x0, LATCH_PMOS, LATCH_PMOS + 1.26)
+        licon_column(cell, x0, LATCH_PMOS, LATCH_PMOS + BUFFER_PMOS_W)
         box(cell, LI, x0, LATCH_PMOS + 0.6, x0 + 0.17, 4.72)
     licon_column(cell, 3.415, LATCH_PMOS, LATCH_PMOS + 0.42)
     box(cell, LI, 3.415, LATCH_PMOS + 0.15, 3.585, 4.72)

@@ -25,7 +25,7 @@ module kiskadee_screen (
   logic [3:0] step;
   logic [1:0] pass;
   logic [19:0] count;
-  logic [4:1] borrow, borrow_next;
+  logic [4:1] borrow, borrow_next, part_zero;
   logic count_ending, enabled_next, load_pause, load_hold;
   logic [1:0] reset_sync;
   logic reset_n;
@@ -73,44 +73,72 @@ module kiskadee_screen (
       zero_below[k] = (value & ((20'd1 << (4 * k)) - 20'd1)) == 20'd0;
   endfunction
 
-  // parts below k all zero one decrement after the value given
-  function automatic logic [4:1] zero_below_next(input logic [19:0] value);
+  // parts 1 to 4 each zero in the value given
+  function automatic logic [4:1] parts_zero(input logic [19:0] value);
     for (int k = 1; k < 5; k++)
-      zero_below_next[k] = (value & ((20'd1 << (4 * k)) - 20'd1)) == 20'd1;
+      parts_zero[k] = value[4*k +: 4] == 4'd0;
+  endfunction
+
+  // parts 1 to 4 each zero one decrement after the value given
+  function automatic logic [4:1] parts_zero_next(input logic [19:0] value, input logic [4:1] borrows);
+    for (int k = 1; k < 5; k++)
+      parts_zero_next[k] = value[4*k +: 4] == (borrows[k] ? 4'd1 : 4'd0);
+  endfunction
+
+  // parts below k all zero one decrement after the count, from the registered part_zero
+  // Each part's zero flag is registered with the count, so the flags need no 20-bit compare.
+  function automatic logic [4:1] zero_below_next(input logic [3:0] lowest, input logic [4:1] zeros);
+    zero_below_next[1] = lowest == 4'd1;
+    for (int k = 2; k < 5; k++)
+      zero_below_next[k] = zero_below_next[k-1] && zeros[k-1];
   endfunction
 
   // current tap and pass
   logic [3:0] tap;
   logic enabled, last, inverse;
-  logic [15:0] mismatch;
+  logic [15:0] expected, mismatch;
   logic [19:0] pause_length;
 
   assign tap = tap_at(step);
   assign enabled = pass_enable[pass] && tap >= tap_low && tap <= tap_high;
   assign last = step == 4'd15 && pass == 2'd3;
   assign inverse = pass[1];
-  assign mismatch = Q ^ {8{pattern(row, inverse)}};
+  assign expected = {8{pattern(row, inverse)}};
   assign pause_length = (pause_cycles < MIN_PAUSE) ? MIN_PAUSE : pause_cycles;
-  assign borrow_next = zero_below_next(count);
+  assign borrow_next = zero_below_next(count[3:0], part_zero);
+
+  // compare Q with the data written
+  // Only a bit identical to the data passes, so in simulation an unknown Q takes the default and
+  // counts as a failure, as a decided wrong bit does; the gates are the same XOR.
+  always_comb
+    for (int column = 0; column < 16; column++)
+      case (Q[column])
+        expected[column]: mismatch[column] = 1'b0;
+        default: mismatch[column] = 1'b1;
+      endcase
 
   // count the pause and the end hold; the counter runs freely between its loads
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       count <= 20'd0;
       borrow <= 4'b0000;
+      part_zero <= 4'b1111;
       count_ending <= 1'b0;
     end else if (load_pause) begin
       count <= pause_length;
       borrow <= zero_below(pause_length);
+      part_zero <= parts_zero(pause_length);
       count_ending <= 1'b0;
     end else if (load_hold) begin
       count <= END_HOLD;
       borrow <= zero_below(END_HOLD);
+      part_zero <= parts_zero(END_HOLD);
       count_ending <= 1'b0;
     end else begin
       count <= decremented(count, borrow);
       borrow <= borrow_next;
-      count_ending <= borrow_next[4] && count[19:16] == 4'd0;
+      part_zero <= parts_zero_next(count, borrow);
+      count_ending <= borrow_next[4] && part_zero[4];
     end
   end
 

@@ -83,7 +83,7 @@ def leakage_deck(header, netlist, vdd, vref):
         lines.append(f"xwwl{row} 0 wwl{row} vdd 0 wwl_driver")
         lines.append(f"xrwl{row} 0 rwl{row} vrl vdd 0 rwl_driver")
     lines += ["xread_level vrl vrl vdd 0 read_level",
-              f"xcol {row_nets('wwl')} {row_nets('rwl')} wbl pre sae vref q vdd 0 column",
+              f"xcol {row_nets('wwl')} {row_nets('rwl')} wbl pre sae vref q vdd vdd 0 column",
               "cq q 0 10f",
               "vsn xcol.xcell0_sn 0 dc 1 ac 1",
               "vrbl xcol.rbl 0 dc {vdd} ac 0",
@@ -129,7 +129,7 @@ def column_lines(title, header, netlist, written_rows=(), read_rows=()):
               "xread_level vrl vrl vdd 0 read_level"]
     wwl = [f"wwl{row}" if row in written_rows else "vdd" for row in range(ROWS)]
     rwl = [f"rwl{row}" if row in read_rows else "vdd" for row in range(ROWS)]
-    lines.append(f"xcol {' '.join(wwl)} {' '.join(rwl)} wbl pre_line sae_line vref q vdd 0 column")
+    lines.append(f"xcol {' '.join(wwl)} {' '.join(rwl)} wbl pre_line sae_line vref q vdd vdd 0 column")
     lines.append("cq q 0 {c_q}")
     return lines
 
@@ -312,7 +312,7 @@ def noise_deck(header, netlist, vdd, vref, bandwidth):
     integration; a noiseless resistor across the latch keeps the operating point balanced."""
     lines = header_lines("model: sense amplifier noise, estimate from .noise", header, netlist)
     lines += [f"vdd vdd 0 {vdd}", "vsae sae 0 {vdd}", "vpre pre 0 0", f"vref vref 0 {vref}", "vw wbl 0 0"]
-    lines += [f"xcol {' '.join(['vdd'] * (2 * ROWS))} wbl pre sae vref q vdd 0 column", "cq q 0 10f",
+    lines += [f"xcol {' '.join(['vdd'] * (2 * ROWS))} wbl pre sae vref q vdd vdd 0 column", "cq q 0 10f",
               f"vin xcol.rbl 0 dc {vref} ac 1", f"vcref xcol.cref 0 dc {vref}",
               "rbalance xcol.xsense_outr xcol.xsense_outc 1k noisy=0",
               "rloadr xcol.xsense_xr vdd 1k noisy=0", "rloadc xcol.xsense_xc vdd 1k noisy=0",

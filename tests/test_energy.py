@@ -5,6 +5,7 @@ from post_script import ROOT, figures, run_post
 
 SCRIPT = ROOT / "benches" / "post" / "energy.py"
 CASES = ROOT / "tests" / "cases" / "energy"
+GROUPS = ("column", "sense", "lines", "rows", "level", "ref", "decode", "write")
 
 
 def run(tmp_path, log_name, deck="deck.sp", vdd="1.8"):
@@ -13,19 +14,37 @@ def run(tmp_path, log_name, deck="deck.sp", vdd="1.8"):
 
 
 def test_known_answer(tmp_path):
-    # 3 pC from the supply and 5 + 5 + 30 fC into PRE, SAE and RE, at 1.8 V
+    # 2 pC from the groups, 5 + 5 + 30 fC into PRE, SAE and RE, at 1.8 V
     got = figures(run(tmp_path, "nominal.log"))
-    assert got["energy_vdd_pj"] == pytest.approx(5.4)
-    assert got["energy_pre_pj"] == pytest.approx(0.009)
-    assert got["energy_re_pj"] == pytest.approx(0.054)
-    assert got["energy_d0_pj"] == pytest.approx(0.0, abs=1e-12)
+    assert got["energy_sense_pj"] == pytest.approx(1.44)
+    assert got["energy_rows_pj"] == pytest.approx(0.9)
+    assert got["energy_write_pj"] == pytest.approx(0.018)
+    assert got["energy_supply_pj"] == pytest.approx(3.6)
+    assert got["energy_pin_pre_pj"] == pytest.approx(0.009)
+    assert got["energy_pin_re_pj"] == pytest.approx(0.054)
+    assert got["energy_pin_d0_pj"] == pytest.approx(0.0, abs=1e-12)
     assert got["energy_pins_pj"] == pytest.approx(0.072)
-    assert got["energy_pj"] == pytest.approx(5.472)
+    assert got["energy_pj"] == pytest.approx(3.672)
     assert got["rwl_rise_mv"] == pytest.approx(30.0)
     assert got["rwl_data_mv"] == pytest.approx(20.0)
+    assert got["toggle_energy_pj"] == pytest.approx(3.834)
     assert got["write_energy_pins_pj"] == pytest.approx(0.018)
     assert got["write_energy_pj"] == pytest.approx(1.818)
     assert got["standby_ua"] == pytest.approx(10.0)
+
+
+def test_parts_sum_to_the_read(tmp_path):
+    got = figures(run(tmp_path, "nominal.log"))
+    parts = sum(got[f"energy_{group}_pj"] for group in GROUPS) + got["energy_pins_pj"]
+    assert parts == pytest.approx(got["energy_pj"])
+    assert sum(value for name, value in got.items() if name.startswith("energy_pin_")) == pytest.approx(
+        got["energy_pins_pj"])
+
+
+def test_a_group_may_hand_charge_back(tmp_path):
+    # the column group returns 0.05 pC over the write: 0.95 pC from the groups and 10 fC into D0
+    got = figures(run(tmp_path, "column_returns.log"))
+    assert got["write_energy_pj"] == pytest.approx(0.96 * 1.8)
 
 
 def test_data_dependence_is_a_size(tmp_path):
@@ -36,31 +55,24 @@ def test_data_dependence_is_a_size(tmp_path):
 
 
 def test_scales_with_supply(tmp_path):
-    assert figures(run(tmp_path, "nominal.log", vdd="0.9"))["energy_pj"] == pytest.approx(2.736)
+    assert figures(run(tmp_path, "nominal.log", vdd="0.9"))["energy_pj"] == pytest.approx(1.836)
 
 
-@pytest.mark.parametrize("log_name", ["backwards.log", "missing.log", "garbled.log", None])
+@pytest.mark.parametrize("log_name", ["backwards.log", "pin_backwards.log", "missing.log", "missing_group.log",
+                                      "garbled.log", None])
 def test_bad_log_fails(tmp_path, log_name):
     result = run(tmp_path, log_name)
     assert result.returncode != 0
     assert "energy_pj" not in result.stdout
 
 
-def test_pin_without_integrator_fails(tmp_path):
-    assert run(tmp_path, "nominal.log", deck="deck_no_integrator.sp").returncode != 0
-
-
-def test_missing_deck_fails(tmp_path):
-    assert run(tmp_path, "nominal.log", deck=None).returncode != 0
+@pytest.mark.parametrize("deck", ["deck_no_level.sp", "deck_unknown_group.sp", "deck_no_integrator.sp",
+                                  "deck_no_write.sp", "deck_no_toggle.sp", "deck_idle_reversed.sp", None])
+def test_bad_deck_fails(tmp_path, deck):
+    result = run(tmp_path, "nominal.log", deck=deck)
+    assert result.returncode != 0
+    assert "energy_pj" not in result.stdout
 
 
 def test_needs_supply(tmp_path):
     assert run(tmp_path, "nominal.log", vdd="").returncode != 0
-
-
-def test_needs_write_measures(tmp_path):
-    assert run(tmp_path, "nominal.log", deck="deck_no_write.sp").returncode != 0
-
-
-def test_idle_window_must_run_forwards(tmp_path):
-    assert run(tmp_path, "nominal.log", deck="deck_idle_reversed.sp").returncode != 0

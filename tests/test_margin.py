@@ -61,11 +61,40 @@ def test_wide_bracket_gives_its_worse_end(tmp_path):
 
 
 def test_offset_sign_moves_the_half_margins(tmp_path):
-    # vx0 -30 mV widens the 0 side, vx1 +25 mV widens the 1 side, and the margin by both: 500 + 30 + 25
+    # vx0 -30 mV widens the 0 side and vx1 +25 mV the 1 side, and the window by both, 500 + 30 + 25; the
+    # margin is the swing less the larger offset, 500 - 30
     got = figures(run(tmp_path, "negative_offset.log"))
     assert below(got["half0_mv"], 230.0)
     assert below(got["half1_mv"], 325.0)
-    assert below(got["margin_mv"], 555.0, width=5.0)
+    assert below(got["window_mv_c0"], 555.0, width=5.0)
+    assert below(got["margin_mv"], 470.0)
+
+
+@pytest.mark.parametrize("log_name, half0, half1", [("both_positive.log", 180.0, 320.0),
+                                                    ("both_negative.log", 220.0, 280.0)])
+def test_offsets_of_one_sign_do_not_cancel(tmp_path, log_name, half0, half1):
+    # vx0 = vx1 = +20 mV, or both -20 mV: the window stays the 500 mV swing, the margin is 500 - 20
+    got = figures(run(tmp_path, log_name))
+    assert below(got["window_mv_c5"], 500.0, width=5.0)
+    assert below(got["margin_mv"], 480.0)
+    assert below(got["margin_mv_c15"], 480.0)
+    assert below(got["half0_mv"], half0)
+    assert below(got["half1_mv"], half1)
+    assert got["unbounded_offsets"] == 0
+
+
+@pytest.mark.parametrize("log_name, worst, other", [("same_sign.log", 3, 12), ("same_sign_reversed.log", 12, 3)])
+def test_larger_offset_on_either_side_either_order(tmp_path, log_name, worst, other):
+    # the larger offset is vx0 (-45 mV) in the worst column, vx1 (-40 mV) in the next; elsewhere +30 mV
+    # on one side and +10 mV on the other
+    got = figures(run(tmp_path, log_name))
+    assert below(got["margin_mv"], 455.0)
+    assert got["margin_column"] == worst
+    assert below(got[f"margin_mv_c{other}"], 460.0)
+    assert below(got[f"window_mv_c{worst}"], 540.0, width=5.0)
+    assert below(got["margin_mv_c0"], 470.0)
+    assert below(got["margin_mv_c8"], 470.0)
+    assert below(got["margin_mv_c15"], 470.0)
 
 
 def test_undecided_read_of_zero_counts_as_failed(tmp_path):
@@ -91,6 +120,11 @@ def test_one_sided_search_that_bounds_the_margin(tmp_path):
     assert got["bounded_c4"] == 1
     assert 250.0 < got["vx1_mv_c4"] < 256.0
     assert got["half1_column"] != 4
+    # the swing term takes the offset's size at the end found, 500 - 250 to 256 mV, and is no bound
+    assert got["unbounded_offsets"] == 1
+    assert got["unbounded_offset_c4"] == 1
+    assert got["margin_column"] == 4
+    assert 244.0 <= got["margin_mv"] <= 250.0
 
 
 def test_wrong_and_undecided_reads_counted(tmp_path):
@@ -98,7 +132,7 @@ def test_wrong_and_undecided_reads_counted(tmp_path):
 
 
 @pytest.mark.parametrize("log_name", ["unbounded_one.log", "unbounded_zero.log", "never_decided.log", "coarse.log", "missing.log", "garbled.log",
-                                      "empty_value.log", None])
+                                      "empty_value.log", "same_sign_missing.log", "same_sign_garbled.log", None])
 def test_bad_input_fails(tmp_path, log_name):
     result = run(tmp_path, log_name)
     assert result.returncode != 0

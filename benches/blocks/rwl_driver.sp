@@ -10,8 +10,11 @@ rre re_pin re {r_pin}
 va0 a0 0 {vdd}
 va2 a2 0 {vdd}
 
-* read decoder, each unused output loaded like a driver input
-xdec re a0 0 a2 0 y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 vdd 0 decoder4
+* RE through the release gate, SAE low, into the read decoder; each unused output loaded like a
+* driver input
+vsae sae 0 0
+xrel re sae ren vdd 0 rwl_release
+xdec ren a0 0 a2 0 y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 vdd 0 decoder4
 cy0 y0 0 3f
 cy1 y1 0 3f
 cy2 y2 0 3f

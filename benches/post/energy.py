@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Read and write energy from every source over one cycle each, standby current, and the far-end RWL
-at the strobe with ones and zeros.
+"""Read and write energy by supply group and pin over one cycle each, standby current, and the far-end
+RWL at the strobe with ones and zeros.
 
-The deck integrates each source's delivered charge on a 1 pF capacitor (charge_NAME, 1 V a picocoulomb)
-and finds it at both ends of numbered intervals: charge_NAME_K_from and charge_NAME_K_to over the read
-cycle, write_charge_NAME_K_from and _to over the write cycle, and idle_charge_vdd_0_from and _to over
-an idle window. For the supply the interval is the cycle; for a pin, each stretch of the cycle in which
-its driver pulls it up, so a pin's charge is what a CMOS driver at VDD would draw from its own supply.
-Each charge times VDD is an energy; the supply's idle charge over the window's length is the standby
-current. A pin source without an integrator fails, as does a charge that runs backwards.
+The deck feeds each group of blocks from its own supply source (Vsupply_GROUP) and integrates every
+source's delivered charge on a 1 pF capacitor (charge_NAME, 1 V a picocoulomb). It finds each charge at
+both ends of numbered intervals: charge_NAME_K_from and charge_NAME_K_to over the read cycle (a read of
+ones after a read of ones, so every Q holds), toggle_charge_NAME_K_from and _to over a read of ones in
+which every Q rises, write_charge_NAME_K_from and _to over the write cycle, and idle_charge_GROUP_0_from
+and _to over an idle window. For a supply the interval is the cycle; for a pin, each stretch of the cycle in which its driver
+pulls it up, so a pin's charge is what a CMOS driver at VDD would draw from its own supply. Each charge
+times VDD is an energy, and the groups and the pins add up to the read's energy. A group missing from the
+deck, a source without an integrator, and a pin's or the groups' summed charge that runs backwards fail.
 """
 import re
 
@@ -16,12 +18,15 @@ from logs import fail as stop, read_measures, run_inputs
 
 PICOCOULOMB_PER_VOLT = 1e-12
 BACKWARDS = -1e-16      # C: a source's charge below this means its integrator is reversed
-SOURCE = re.compile(r"^Vpin_(\w+)\s", re.IGNORECASE | re.MULTILINE)
+# the supply groups of kiskadee_core, in the order of its ports
+GROUPS = ("column", "sense", "lines", "rows", "level", "ref", "decode", "write")
+SUPPLY = re.compile(r"^Vsupply_(\w+)\s", re.IGNORECASE | re.MULTILINE)
+PIN = re.compile(r"^Vpin_(\w+)\s", re.IGNORECASE | re.MULTILINE)
 INTEGRATOR = re.compile(r"^Bcharge_(\w+)\s", re.IGNORECASE | re.MULTILINE)
-FIND = re.compile(r"^\.meas\s+tran\s+(?:(write|idle)_)?charge_([a-z0-9]+)_(\d+)_(from|to)\s.*\bat=(\S+)",
+FIND = re.compile(r"^\.meas\s+tran\s+(?:(toggle|write|idle)_)?charge_([a-z0-9]+)_(\d+)_(from|to)\s.*\bat=(\S+)",
                   re.IGNORECASE | re.MULTILINE)
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-PHASES = ("read", "write", "idle")
+PHASES = ("read", "toggle", "write", "idle")
 NEEDED = ("vrl_idle", "rwl_far", "rwl_far0")
 
 
@@ -37,31 +42,49 @@ def seconds(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def intervals(deck_text):
-    """{phase: {source: [interval numbers]}} and the idle window's length in seconds; the supply must
-    have an interval in every phase, and only the supply counts while idle."""
-    pins = {name.lower() for name in SOURCE.findall(deck_text)}
-    integrated = {name.lower() for name in INTEGRATOR.findall(deck_text)}
+def sources(deck_text):
+    """The deck's supply groups and pins; every group of GROUPS and nothing else feeds the core."""
+    supplies = {name.lower() for name in SUPPLY.findall(deck_text)}
+    pins = {name.lower() for name in PIN.findall(deck_text)}
+    for group in GROUPS:
+        if group not in supplies:
+            fail(f"the deck has no supply for the group {group}")
+    unknown = sorted(supplies - set(GROUPS))
+    if unknown:
+        fail(f"the deck has a supply of no known group: {unknown[0]}")
     if not pins:
         fail("the deck has no pin sources")
-    missing = sorted(name for name in pins | {"vdd"} if name not in integrated)
+    integrated = {name.lower() for name in INTEGRATOR.findall(deck_text)}
+    missing = sorted(name for name in supplies | pins if name not in integrated)
     if missing:
         fail(f"no charge integrator for {missing[0]}")
-    found = {phase: {name: set() for name in pins | {"vdd"}} for phase in PHASES}
+    return pins
+
+
+def intervals(deck_text):
+    """{phase: {source: [interval numbers]}} and the idle window's length in seconds; every group must
+    have an interval in every phase, and only the groups count while idle."""
+    pins = sources(deck_text)
+    names = pins | set(GROUPS)
+    found = {phase: {name: set() for name in names} for phase in PHASES}
     idle_times = {}
     for phase, name, index, end, time in FIND.findall(deck_text):
         phase = phase.lower() or "read"
-        if name.lower() not in found[phase]:
+        name = name.lower()
+        if name not in names:
             fail(f"charge measure of an unknown source: {name}")
-        found[phase][name.lower()].add(int(index))
+        found[phase][name].add(int(index))
         if phase == "idle":
-            if name.lower() != "vdd" or index != "0":
-                fail(f"idle charge measure other than the supply's one window: {name} {index}")
-            idle_times[end] = seconds(time)
+            if name not in GROUPS or index != "0":
+                fail(f"idle charge measure other than a supply's one window: {name} {index}")
+            idle_times.setdefault(end, set()).add(seconds(time))
     for phase in PHASES:
-        if not found[phase]["vdd"]:
-            fail(f"no {phase} charge measure for the supply")
-    window = idle_times["to"] - idle_times["from"]
+        for group in GROUPS:
+            if not found[phase][group]:
+                fail(f"no {phase} charge measure for the group {group}")
+    if any(len(idle_times.get(end, ())) != 1 for end in ("from", "to")):
+        fail("the groups' idle windows differ")
+    window = idle_times["to"].pop() - idle_times["from"].pop()
     if window <= 0:
         fail(f"the idle window is {window:.3g} s long")
     spans = {phase: {name: sorted(indices) for name, indices in found[phase].items() if indices or phase != "idle"}
@@ -75,34 +98,43 @@ def measure_name(phase, name, index, end):
 
 
 def charges(values, spans, phase="read"):
-    """Coulombs delivered by each source over its intervals in one phase."""
+    """Coulombs delivered by each source over its intervals in one phase.
+
+    One group can take charge back from the others over a phase (a write's storage nodes lift the
+    bitlines into the precharge), so only the groups' sum and each pin must not run backwards."""
     totals = {}
     for name, indices in spans.items():
         total = sum(values[measure_name(phase, name, index, "to")] - values[measure_name(phase, name, index, "from")]
                     for index in indices)
         totals[name] = total * PICOCOULOMB_PER_VOLT
-        if totals[name] < BACKWARDS:
-            fail(f"{name} delivered {totals[name]:.3g} C in the {phase} phase: its charge runs backwards")
+    checked = {name: charge for name, charge in totals.items() if name not in GROUPS}
+    checked["the supply groups together"] = sum(totals[group] for group in GROUPS if group in totals)
+    for name, charge in checked.items():
+        if charge < BACKWARDS:
+            fail(f"{name} delivered {charge:.3g} C in the {phase} phase: its charge runs backwards")
     return totals
 
 
 def energy(values, spans, window, vdd):
     """Figures in pJ, uA and mV."""
-    totals = charges(values, spans["read"])
-    pins = sorted(name for name in totals if name != "vdd")
-    figures = {f"energy_{name}_pj": totals[name] * vdd * 1e12 for name in pins}
-    pin_sum = sum(figures.values())
-    supply = totals["vdd"] * vdd * 1e12
+    read = charges(values, spans["read"])
+    figures = {f"energy_{group}_pj": read[group] * vdd * 1e12 for group in GROUPS}
+    pins = sorted(name for name in read if name not in GROUPS)
+    figures.update({f"energy_pin_{name}_pj": read[name] * vdd * 1e12 for name in pins})
+    supply = sum(figures[f"energy_{group}_pj"] for group in GROUPS)
+    pin_sum = sum(read[name] for name in pins) * vdd * 1e12
+    toggles = charges(values, spans["toggle"], "toggle")
     writes = charges(values, spans["write"], "write")
-    write_pins = sum(charge for name, charge in writes.items() if name != "vdd") * vdd * 1e12
-    standby = charges(values, spans["idle"], "idle")["vdd"] / window
+    idle = charges(values, spans["idle"], "idle")
+    write_pins = sum(charge for name, charge in writes.items() if name not in GROUPS) * vdd * 1e12
     figures.update({
-        "energy_vdd_pj": supply,
+        "energy_supply_pj": supply,
         "energy_pins_pj": pin_sum,
         "energy_pj": supply + pin_sum,
+        "toggle_energy_pj": sum(toggles.values()) * vdd * 1e12,
         "write_energy_pins_pj": write_pins,
-        "write_energy_pj": writes["vdd"] * vdd * 1e12 + write_pins,
-        "standby_ua": standby * 1e6,
+        "write_energy_pj": sum(writes[group] for group in GROUPS) * vdd * 1e12 + write_pins,
+        "standby_ua": sum(idle[group] for group in GROUPS) / window * 1e6,
         "rwl_rise_mv": (values["rwl_far"] - values["vrl_idle"]) * 1000,
         "rwl_data_mv": abs(values["rwl_far"] - values["rwl_far0"]) * 1000,
     })

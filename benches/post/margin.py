@@ -6,17 +6,22 @@ at K_PIN, every bit of the array at that value. "search0 step K" and "search1 st
 data with each column's VREF forced. The offset vx is RBL - CREF at which the decision turns, so a read
 gives 1 when RBL - CREF < vx; each side's search brackets it between its reads of 1 and of 0.
 
-The read margin is the bitlines' swing at the strobe less the offsets' spread, RBL(0) - RBL(1) -
-(vx0 - vx1): the width of the CREF window in which a column reads both data, each read against the
-offset at its own common mode (half0 + half1 when both reads sample the same CREF).
+The read margin is the bitlines' swing at the strobe less the sense offset, the smaller of two: the
+width of the CREF window in which a column reads both data, RBL(0) - RBL(1) - (vx0 - vx1), each read
+against the offset at its own common mode (half0 + half1 when both reads sample the same CREF), and
+the swing less the larger offset, RBL(0) - RBL(1) - max(|vx0|, |vx1|). The window alone lets an
+offset of one sign at both common modes cancel.
 
-A read of 1's bitline falls fast at the strobe, and at the cold corners it lands some mV apart from
-read to read (the sense amplifier's last decision and the shared read level differ between reads), so
-a bracket may stay up to RESOLUTION wide or the reads of 1 and 0 overlap by up to OVERLAP. Each vx is
-the bracket's end that is worse for the stored bit, so every margin printed is a bound from below; the
-widest bracket or deepest overlap of the run is printed as flip_spread_mv, and bounded_flips counts the
-searches that found only the side that bounds the margin (at ss_cold a read of 1 still gives 1 with
-CREF 250 mV below RBL at the strobe, since RBL goes on falling while the slow pair decides).
+A read of 1's bitline falls fast at the strobe, and at the cold corners it lands some mV apart from read
+to read (the sense amplifier's last decision and the shared read level differ between reads), so a
+bracket may stay up to RESOLUTION wide or the reads of 1 and 0 overlap by up to OVERLAP. Each vx is the
+bracket's end that is worse for the stored bit, and each offset's size in the swing term the end of
+larger magnitude, so a margin from searches that found both sides is a bound from below; the widest
+bracket or deepest overlap of the run is printed as flip_spread_mv, and bounded_flips counts the
+searches that found only the side that bounds the margin (at ss_cold a read of 1 still gives 1 with CREF
+250 mV below RBL at the strobe, since RBL goes on falling while the slow pair decides). Such a search
+bounds the window but not the offset's size, which is then taken at the end found: unbounded_offsets
+counts the columns with one, whose swing term, and so whose margin, is no bound from below.
 """
 import math
 import re
@@ -98,8 +103,9 @@ def level(q, vdd):
 
 
 def flip(reads, vdd, stored, where):
-    """(vx, spread, bounded): the flip's end that is worse for the stored bit, the bracket's width
-    (positive) or the reads' overlap (negative), and whether the search found one side only.
+    """(vx, spread, bounded, size): the flip's end that is worse for the stored bit, the bracket's width
+    (positive) or the reads' overlap (negative), whether the search found one side only, and the larger
+    magnitude of the bracket's ends (of the end found, for a one-sided search).
 
     A read gives 1 when RBL - CREF lies below vx. For a stored 0 a larger vx is worse (half0 = RBL(0) -
     CREF - vx0), so vx0 is the smallest RBL - CREF that read 0, or the largest that read 1 where they
@@ -117,13 +123,15 @@ def flip(reads, vdd, stored, where):
         fail(f"{where}: no read gave the stored bit, so the search did not bound the flip "
              f"({len(ones)} reads of 1, {len(zeros)} of 0)")
     if not ones or not zeros:
-        return (min(zeros) if stored == 0 else max(ones)), None, True
+        end = min(zeros) if stored == 0 else max(ones)
+        return end, None, True, abs(end)
     below, above = max(ones), min(zeros)
     spread = above - below
     if spread > RESOLUTION or spread < -OVERLAP:
         fail(f"{where}: the flip lies between {below * 1000:.2f} and {above * 1000:.2f} mV, "
              f"not within {RESOLUTION * 1000:g} mV nor overlapping by less than {OVERLAP * 1000:g} mV")
-    return (max(below, above) if stored == 0 else min(below, above)), spread, False
+    worse = max(below, above) if stored == 0 else min(below, above)
+    return worse, spread, False, max(abs(below), abs(above))
 
 
 def column_margins(ordinary, searches, vdd):
@@ -132,17 +140,22 @@ def column_margins(ordinary, searches, vdd):
     for column in range(COLUMNS):
         _, rbl0, cref0 = ordinary[0, column]
         _, rbl1, cref1 = ordinary[1, column]
-        vx0, spread0, bounded0 = flip(searches[0, column], vdd, 0, f"column {column}, stored 0")
-        vx1, spread1, bounded1 = flip(searches[1, column], vdd, 1, f"column {column}, stored 1")
+        vx0, spread0, bounded0, size0 = flip(searches[0, column], vdd, 0, f"column {column}, stored 0")
+        vx1, spread1, bounded1, size1 = flip(searches[1, column], vdd, 1, f"column {column}, stored 1")
         spreads = [spread for spread in (spread0, spread1) if spread is not None]
+        # take the smaller of the window and the swing less the larger offset
+        window = rbl0 - rbl1 - (vx0 - vx1)
+        swing_less_offset = rbl0 - rbl1 - max(size0, size1)
         results.append({
             "rbl0_v": rbl0, "rbl1_v": rbl1, "cref0_v": cref0, "cref1_v": cref1,
             "vx0_mv": vx0 * 1000, "vx1_mv": vx1 * 1000,
             "half0_mv": (rbl0 - cref0 - vx0) * 1000,
             "half1_mv": (cref1 - rbl1 + vx1) * 1000,
-            "margin_mv": (rbl0 - rbl1 - (vx0 - vx1)) * 1000,
+            "window_mv": window * 1000,
+            "margin_mv": min(window, swing_less_offset) * 1000,
             "spread_mv": max(spreads, key=abs, default=0.0) * 1000,
             "bounded": int(bounded0) + int(bounded1),
+            "unbounded_offset": int(bounded0 or bounded1),
         })
     return results
 
@@ -166,6 +179,7 @@ def main():
     print(f"read_errors = {read_errors(ordinary, vdd)}")
     print(f"flip_spread_mv = {max((values['spread_mv'] for values in results), key=abs):.6g}")
     print(f"bounded_flips = {sum(values['bounded'] for values in results)}")
+    print(f"unbounded_offsets = {sum(values['unbounded_offset'] for values in results)}")
     undecided = sum(level(q, vdd) is None for reads in searches.values() for _, q, _, _ in reads)
     print(f"undecided_search_reads = {undecided}")
 

@@ -31,7 +31,8 @@ BRIDGE_DELAY = 10e-12
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 COLUMN_LINE = re.compile(r"^screen column (\S+) fail_above (\S+) fail_below (\S+)\s*$")
-READ_LINE = re.compile(r"^screen read tap (\S+) row (\S+) d (\S+) q (\S+) at (\S+) ps\s*$")
+READ_LINE = re.compile(r"^screen read tap (\S+) row (\S+) d (\S+) q (\S+)(?: given (\S+) undecided (\S+))? "
+                       r"at (\S+) ps\s*$")
 DONE_LINE = re.compile(r"^screen done at (\S+) ps\s*$")
 MODEL_LINE = re.compile(r"^column (\d+) above (\S+) below (\S+)\s*$")
 # ngspice's report of the stop at done, which lands inside a buffered line when both streams share a file
@@ -102,7 +103,8 @@ def deck(netlist, vvp, stop):
     lines += [f"Cq{c} q{c} 0 {{c_q}}" for c in range(COLUMNS)]
     lines += [f"aq [{' '.join(name.lower() for name in bus('Q', COLUMNS))}] "
               f"[{' '.join(f'{name.lower()}_logic' for name in bus('Q', COLUMNS))}] q_bridge"]
-    # Q between 20 and 80 % of VDD reaches the sequencer as unknown, and its log shows it
+    # Q between 20 and 80 % of VDD reaches the wrapper as unknown; the wrapper gives the sequencer the
+    # wrong bit and logs the bit as undecided
     lines += ["", "* bridges",
               f".model clock_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE_DELAY:g} "
               f"fall_delay={BRIDGE_DELAY:g}",
@@ -166,11 +168,17 @@ def read_log(text):
             continue
         match = READ_LINE.match(line)
         if match:
-            tap, row, data, q, time = match.groups()
+            tap, row, data, q, given, undecided, time = match.groups()
             if not re.fullmatch(r"[0-9a-fA-F]{4}", data):
                 raise ScreenError(f"read with D {data}: {line}")
-            reads.append({"tap": code(tap, "tap"), "row": code(row, "row"), "d": int(data, 16),
-                          "q": q.lower(), "time": int(time) * 1e-12})
+            read = {"tap": code(tap, "tap"), "row": code(row, "row"), "d": int(data, 16), "q": q.lower(),
+                    "time": int(time) * 1e-12}
+            # a wrapper that gives the sequencer only decided bits logs what it gave and which were undecided
+            if given is not None:
+                if not re.fullmatch(r"[0-9a-fA-F]{4}", given) or not re.fullmatch(r"[0-9a-fA-F]{4}", undecided):
+                    raise ScreenError(f"read with given Q {given} and undecided bits {undecided}: {line}")
+                read["given"], read["undecided"] = int(given, 16), int(undecided, 16)
+            reads.append(read)
             continue
         match = DONE_LINE.match(line)
         if match and done is None:
@@ -201,10 +209,24 @@ def expected(pass_index, row):
 
 
 def read_failures(pass_index, reads):
-    """Failed and undecided bits of a pass's reads: [(tap, row, column, 'fail' or 'unknown')]."""
+    """Failed and undecided bits of a pass's reads: [(tap, row, column, 'fail' or 'unknown')].
+
+    Where the log names the undecided bits, each must have reached the sequencer as the wrong bit;
+    otherwise a digit of Q that is not a hex digit leaves its four columns undecided."""
     found = []
     for read in reads:
         want = expected(pass_index, read["row"])
+        if "undecided" in read:
+            for column in range(COLUMNS):
+                given = read["given"] >> column & 1
+                if read["undecided"] >> column & 1:
+                    if given == want >> column & 1:
+                        raise ScreenError(f"read of row {read['row']} at tap {read['tap']}: column {column} "
+                                          "was undecided but reached the sequencer as the data written")
+                    found.append((read["tap"], read["row"], column, "unknown"))
+                elif given != want >> column & 1:
+                    found.append((read["tap"], read["row"], column, "fail"))
+            continue
         q = read["q"]
         if not re.fullmatch(r"[0-9a-fx]{4}", q):
             raise ScreenError(f"read of row {read['row']} at tap {read['tap']}: Q is '{q}'")
@@ -303,8 +325,8 @@ def record(path, facts, combined, model, model_note, failures, undecided):
         lines.append(f"{named}: the transistors give {above} and {below}, the model {model_above} and "
                      f"{model_below}.")
     if undecided:
-        lines.append(f"{undecided} bits were read with Q between 20 and 80 % of VDD, which the sequencer "
-                     "takes as unknown and does not count as a failure.")
+        lines.append(f"{undecided} bits were read with Q between 20 and 80 % of VDD, undecided; the harness gave "
+                     "each to the sequencer as the wrong bit, so each counts as a failure in the failing taps.")
     if failures:
         lines += ["", "Failed and undecided bits of each pass and tap:", "",
                   "| pass | tap | failed bits | undecided bits | rows | columns |", "|---|---|---|---|---|---|"]
@@ -351,6 +373,40 @@ def describe():
     return result.stdout.strip() or "unknown"
 
 
+def file_hash(data):
+    """SHA-256 of a file's bytes, as each run folder records the sequencer's."""
+    return hashlib.sha256(data).hexdigest()
+
+
+def committed_sequencer_hash():
+    """SHA-256 of the sequencer as committed at HEAD."""
+    path = SEQUENCER.relative_to(ROOT).as_posix()
+    result = subprocess.run(["git", "show", f"HEAD:{path}"], cwd=ROOT, capture_output=True)
+    if result.returncode != 0:
+        raise ScreenError(f"no committed {path} at HEAD: {result.stderr.decode(errors='replace').strip()}")
+    return file_hash(result.stdout)
+
+
+def sequencer_hash(folders, committed):
+    """The one sequencer hash that every run folder recorded, which must be the committed sequencer's."""
+    hashes = {}
+    for folder in folders:
+        path = pathlib.Path(folder) / "sequencer.sha256"
+        text = path.read_text().strip() if path.is_file() else ""
+        if not re.fullmatch(r"[0-9a-f]{64}", text):
+            raise ScreenError(f"{pathlib.Path(folder).name} has no sequencer hash")
+        hashes.setdefault(text, []).append(pathlib.Path(folder).name)
+    if not hashes:
+        raise ScreenError("no run folders")
+    if len(hashes) > 1:
+        raise ScreenError("the runs used different sequencers: "
+                          + "; ".join(f"{', '.join(names)} {value}" for value, names in hashes.items()))
+    (value,) = hashes
+    if value != committed:
+        raise ScreenError(f"the runs' sequencer {value} is not the one committed at HEAD, {committed}")
+    return value
+
+
 def provenance(folders, name):
     """What each run recorded in its folder's file name, as one value or a value a run."""
     values = {}
@@ -381,7 +437,7 @@ def run_pass(run, args, netlist, sources):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "screen.sp").write_text(text)
     (folder / "commit").write_text(describe() + "\n")
-    (folder / "sequencer.sha256").write_text(hashlib.sha256(args.sequencer.read_bytes()).hexdigest() + "\n")
+    (folder / "sequencer.sha256").write_text(file_hash(args.sequencer.read_bytes()) + "\n")
     say(f"{name} ({PASSES[run['pass']]}): ngspice in {folder}, up to {run['stop'] * 1e6:.3f} us")
     status, cpu = run_ngspice(folder)
     (folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
@@ -426,6 +482,15 @@ def main():
             raise SystemExit(f"screen: {netlist / name} is missing; run signoff sim on the model bench first")
     if not args.sequencer.is_file():
         raise SystemExit(f"screen: {args.sequencer} is missing")
+    # refuse at once a record that the sequencer's hash would refuse after the runs
+    if args.record and not args.reuse and not args.stop_ns:
+        try:
+            committed = committed_sequencer_hash()
+        except ScreenError as error:
+            raise SystemExit(f"screen: {error}; no record can be written")
+        if file_hash(args.sequencer.read_bytes()) != committed:
+            raise SystemExit(f"screen: {shown_path(args.sequencer)} is not the sequencer committed at HEAD; "
+                             "commit it first, or run without --record")
     say(f"pause {pause} clocks, {len(runs)} runs, {args.jobs} at a time: "
         + "; ".join(f"taps {run['taps']} pass {run['pass']}" for run in runs))
 
@@ -449,13 +514,17 @@ def main():
             found = read_failures(run["pass"], reads)
         except ScreenError as error:
             raise SystemExit(f"screen: {folder.name}: {error}")
+        if any("undecided" not in read for read in reads):
+            raise SystemExit(f"screen: {folder.name}: a read names no undecided bits; rerun with the current wrapper")
         if [read["tap"] for read in reads] != [tap for tap in run["taps"] for _ in range(16)]:
             raise SystemExit(f"screen: {folder.name}: the reads logged are not sixteen at each of taps {run['taps']}")
         results.append(columns)
         failures += [(run["pass"], *item) for item in found]
         undecided += sum(1 for item in found if item[3] == "unknown")
         simulated += done
-        say(f"{folder.name}: done at {done * 1e6:.3f} us, {len(found)} failed or undecided bits")
+        unknown = sum(1 for item in found if item[3] == "unknown")
+        say(f"{folder.name}: done at {done * 1e6:.3f} us, {len(found) - unknown} failed bits, {unknown} undecided "
+            "(given to the sequencer as failures)")
     combined = combine(results)
     for column in range(COLUMNS):
         say(f"column {column}: fail_above {show(combined[column][0])}, fail_below {show(combined[column][1])}")
@@ -477,6 +546,12 @@ def main():
     folders = [folder for folder, _, _ in finished]
     commit = provenance(folders, "commit")
     sequencer = provenance(folders, "sequencer.sha256")
+    # refuse a record of runs whose sequencer is missing, mixed or not the committed one
+    if args.record:
+        try:
+            sequencer = sequencer_hash(folders, committed_sequencer_hash())
+        except ScreenError as error:
+            raise SystemExit(f"screen: {error}; no record written")
     command = "python3 benches/screen/screen.py " + " ".join(shlex.quote(a) for a in sys.argv[1:] if a != "--reuse")
     shown = shown_path(netlist)
     facts = [("command", f"`{command}`"), ("commit", f"`{commit}`"),

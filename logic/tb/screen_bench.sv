@@ -25,7 +25,7 @@ module screen_bench;
   logic [3:0] tap_low = 4'd0, tap_high = 4'd15, pass_enable = 4'hF;
   logic busy, done, WE, RE, PRE, SAE;
   logic [3:0] WA, RA, TAP;
-  logic [15:0] D, Q;
+  logic [15:0] D, Q, macro_q;
   logic [79:0] fail_above, fail_below;
 
   int failures = 0;
@@ -34,7 +34,25 @@ module screen_bench;
 
   kiskadee_screen sequencer (.*);
 
-  kiskadee_model macro (.WE, .WA, .D, .RE, .RA, .PRE, .SAE, .TAP, .Q);
+  kiskadee_model macro (.WE, .WA, .D, .RE, .RA, .PRE, .SAE, .TAP, .Q(macro_q));
+
+  // injected reads: an unknown Q or the wrong bit in one column's read of one row at one tap
+  // written holds each row's data as the pin monitor saw it. Q is overridden while TAP and RA name
+  // the read, which covers the sequencer's sample of it.
+  localparam int UNKNOWN = 0, WRONG = 1;
+  localparam int INJECTIONS = 4;
+  bit injecting = 1'b0;
+  logic [15:0] written [16];
+  int inject_kind [INJECTIONS], inject_column [INJECTIONS];
+  logic [3:0] inject_tap [INJECTIONS], inject_row [INJECTIONS];
+
+  always_comb begin
+    Q = macro_q;
+    if (injecting)
+      for (int i = 0; i < INJECTIONS; i++)
+        if (TAP === inject_tap[i] && RA === inject_row[i])
+          Q[inject_column[i]] = (inject_kind[i] == UNKNOWN) ? 1'bx : !written[inject_row[i]][inject_column[i]];
+  end
 
   task automatic fail(input string what);
     failures++;
@@ -313,6 +331,24 @@ module screen_bench;
     if (undecided > 0) $display("bench: %0d reads undecided by the reference", undecided);
   endtask
 
+  task automatic inject_entry(input int i, input int kind, input int tap, input int row, input int column);
+    inject_kind[i] = kind;
+    inject_tap[i] = tap;
+    inject_row[i] = row;
+    inject_column[i] = column;
+  endtask
+
+  // add the injected reads to the expected codes: an unknown read fails as a wrong bit does
+  task automatic expect_injections(input logic [3:0] low, input logic [3:0] high);
+    for (int i = 0; i < INJECTIONS; i++)
+      if (inject_tap[i] >= low && inject_tap[i] <= high) begin
+        firm_above[inject_column[i]] = lowest_above(firm_above[inject_column[i]], inject_tap[i]);
+        firm_below[inject_column[i]] = highest_below(firm_below[inject_column[i]], inject_tap[i]);
+        lenient_above[inject_column[i]] = lowest_above(lenient_above[inject_column[i]], inject_tap[i]);
+        lenient_below[inject_column[i]] = highest_below(lenient_below[inject_column[i]], inject_tap[i]);
+      end
+  endtask
+
   // a code between the firm and the lenient one; 16 (no failure) ranks lowest below K_PIN
   function automatic bit accepted(input int code, input int firm, input int lenient, input bit above);
     if (above) return code >= firm && code <= lenient;
@@ -348,6 +384,7 @@ module screen_bench;
 
   always @(posedge WE) begin
     time_we_rise = now();
+    written[WA] = D;
     if (reads != 0) fail("write during an iteration's reads");
     if (writes == 0) iteration_kind = (D == 16'hAAAA);
     if (writes >= 16) fail("more than 16 writes before the reads");
@@ -433,6 +470,7 @@ module screen_bench;
     int clocks, limit, hold_clocks, code_above, code_below;
     $display("bench: screen %s: pause %0d clocks, taps %0d to %0d, passes %b", name, pause, low, high, passes);
     expect_codes(pause, low, high, passes);
+    if (injecting) expect_injections(low, high);
     effective_pause = pause < MIN_PAUSE ? MIN_PAUSE : pause;
     limit = 64 * (CYCLE * 32 + effective_pause + 8) + 400;
     writes = 0;
@@ -475,6 +513,10 @@ module screen_bench;
     if (writes != 0 || reads != 0) fail("an iteration left unfinished");
     check_iterations(low, high, passes);
 
+    // refuse unknown codes, which the integer compare below would read as 0
+    if (^fail_above === 1'bx || ^fail_below === 1'bx)
+      fail($sformatf("unknown bits in the codes: fail_above %b, fail_below %b", fail_above, fail_below));
+
     // compare each column's codes
     for (int column = 0; column < 16; column++) begin
       code_above = fail_above[5 * column +: 5];
@@ -510,6 +552,23 @@ module screen_bench;
     screen("short", 5, PIN_K, PIN_K, 4'b0100, 1'b1);
     // pass 0 holds column 11's draining bit against WBL = 0, which reaches K_PIN only over the long pause
     screen("long", 20'h10010, PIN_K, PIN_K, 4'b0001, 1'b0);
+
+    // an unknown Q before a real failure on the same column: column 0 unknown at K_PIN and wrong at
+    // 14 must end at 13 on both sides, column 5 unknown at 14 and wrong at 15 at 14 above and none
+    // below
+    inject_entry(0, UNKNOWN, PIN_K, 3, 0);
+    inject_entry(1, WRONG, PIN_K + 1, 6, 0);
+    inject_entry(2, UNKNOWN, PIN_K + 1, 0, 5);
+    inject_entry(3, WRONG, PIN_K + 2, 9, 5);
+    injecting = 1'b1;
+    screen("unknown", MAIN_PAUSE, PIN_K - 1, PIN_K + 2, 4'b0001, 1'b0);
+    if (fail_above[0 +: 5] !== 5'd13 || fail_below[0 +: 5] !== 5'd13)
+      fail($sformatf("column 0 after an unknown read at K_PIN: above %b, below %b, expected 13 and 13",
+                     fail_above[0 +: 5], fail_below[0 +: 5]));
+    if (fail_above[25 +: 5] !== 5'd14 || fail_below[25 +: 5] !== 5'd16)
+      fail($sformatf("column 5 after an unknown read at tap 14: above %b, below %b, expected 14 and 16",
+                     fail_above[25 +: 5], fail_below[25 +: 5]));
+    injecting = 1'b0;
 
     $display("bench: model pin-timing violations %0d", macro.violations);
     failures += macro.violations;

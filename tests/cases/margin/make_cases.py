@@ -60,7 +60,21 @@ def main():
     vx0[15] = 0.050
     vx1 = [-0.020] * COLUMNS
     vx1[0] = -0.070
+    # offsets of one sign at both common modes: the window is 500 mV, the swing less the larger
+    # offset smaller; in same_sign.log the 0 side's offset is the larger in columns 0 to 7 (+30 and
+    # +10 mV) and in column 3 (-45 and -5 mV, the worst, 455 mV), the 1 side's in columns 8 to 15 (+10
+    # and +30 mV) and in column 12 (-5 and -40 mV, 460 mV)
+    same0 = [0.030] * 8 + [0.010] * 8
+    same1 = [0.010] * 8 + [0.030] * 8
+    same0[3], same1[3] = -0.045, -0.005
+    same0[12], same1[12] = -0.005, -0.040
     cases = {
+        "both_positive.log": log_text([0.020] * COLUMNS, [0.020] * COLUMNS),
+        "both_negative.log": log_text([-0.020] * COLUMNS, [-0.020] * COLUMNS),
+        "same_sign.log": log_text(same0, same1),
+        "same_sign_reversed.log": log_text(same0[::-1], same1[::-1]),
+        "same_sign_missing.log": log_text(same0, same1, drop="search1 step 5 column 12 "),
+        "same_sign_garbled.log": log_text(same0, same1, garble=("search0 step 2 column 3 ", "cref 1.", "cref 1..")),
         "worst_last.log": log_text(vx0, vx1),
         "worst_first.log": log_text(vx0[::-1], vx1[::-1]),
         "negative_offset.log": log_text([-0.030] * COLUMNS, [0.025] * COLUMNS),

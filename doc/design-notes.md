@@ -201,13 +201,41 @@ capacitor corners: `make crossings` holds them (`doc/crossings.md`).
 
 ### Read energy over 6 pJ on the extracted column
 
-Cause: the extracted column puts the common-centroid wiring on the sense amplifiers' internal nodes,
-which swing rail to rail every read: about 3 pJ of the 6.49 pJ that the supply gives over a read of
-ones at tt, and the pins add 0.11 pJ (`signoff sim ... read_energy --corner tt`). The schematic without
-wire loads gives 5.86 pJ.
-Fix: none kept. Releasing the selected read wordline about 0.5 ns after the strobe saves 0.27 pJ (trial
-run); the rest needs a smaller, more tightly wired sense amplifier. Listed, with the attempts in
-`doc/attempts/read_energy.md`.
+Cause: the first written cause, the sense amplifiers' drawn wiring at about 3 pJ, was wrong. All the
+extracted wiring together adds 0.74 pJ (6.60 pJ on the extracted columns against 5.86 pJ on the
+schematic without wire loads, `signoff sim signoff/kiskadee.toml read_energy --corner tt` with and
+without `--schematic`), and each amplifier's internal wiring is 23 fF. With every block on its own supply
+the read split into the sixteen sense amplifiers 2.52 pJ, charge-back from idle rows 1.09 pJ, the SAE and
+PRE line buffers 1.13 pJ, precharge 0.60 pJ, the read level's 26 uA 0.47 pJ and the rest 0.8 pJ: the
+amplifiers' devices, sized far under their offset row, and the read level's bias set the read.
+Fix: the macro core takes one supply per group of blocks (`kiskadee_core`, which `kiskadee` ties to VDD),
+and `read_energy` prints each group's energy. The sense amplifier is sized to its offset row (sigma
+9.8 mV at tt against 13 mV), the read level's amplifier tail is cut (15.6 uA in place of 26.1 uA), the
+selected read wordline is released from the SAE line (`rwl_release`), and the line buffers are tapered.
+The attempts and the split are in `doc/attempts/read_energy.md`.
+
+### Read energy depended on the latches' power-up state
+
+Cause: the energy bench's read of ones was the first read after power-up, so each column's SR latch held
+whatever the operating point left, and each output that rose cost about 53 fJ more (108 against 55 fJ a
+decision, one amplifier on the schematic, trial deck). Two runs of netlists that differ in an unrelated
+block moved the sense amplifiers' energy by 0.24 pJ, one way or the other.
+Fix: a strobe of the precharged bitlines first sets every Q to 0. The row's figure, energy_pj, is the
+second of two reads of ones, in which every Q starts at the 1 that an array of ones gives, and the first,
+in which every Q rises, is printed beside it as toggle_energy_pj (6.35 pJ against 5.26 pJ at tt on the
+extracted columns, working copy before the commit that holds it).
+
+### The read margin let offsets of one sign cancel
+
+Cause: `benches/post/margin.py` printed the CREF window RBL(0) - RBL(1) - (vx0 - vx1). At tt, sample 6,
+column 11 (swing 815.8 mV, vx0 -2.7 mV, vx1 -57.6 mV) it printed 760.9 mV, where the swing less the larger
+offset is 758.2 mV.
+Fix: read_margin is the smaller of the two, each offset's size taken at its bracket's end of larger
+magnitude. At ss_cold the reads of 1 flip with CREF 150 to 213 mV below RBL, so the new term sets the
+margin there: 298.3 and 297.0 mV in two samples of the former sense amplifier, against windows of 459.3
+and 447.8 mV (trial run of `margin --corner ss_cold --samples 2`, logs read again by the new script).
+A search that found one side of the flip only bounds the window but not the offset's size; the run
+counts those columns as unbounded_offsets, and their margins are no bound from below.
 
 ### Half-margin rows ran at tt alone
 
@@ -326,7 +354,8 @@ corners leave out, the loop kept 44.7 degrees of phase margin with 75 uA of load
 shrink both the series resistors and the decap, so the zero moves up towards the unity gain while the
 cold sink's gate pole stays low.
 Fix: each series resistor is 2.75 kOhm (l = 1.8 um in place of 1.2 um), a zero near 115 MHz (170 MHz
-with low passives). That crossing now has 50.3 degrees (50 uA) and the other seven at least 54.2. At the
+with low passives). That crossing now has 50.3 degrees (50 uA) and the other seven at least 54.2. (With
+the read level's tail cut later, the resistors are 3.4 um long and that crossing has 46.6 degrees.) At the
 five corners nothing got worse (`signoff sim ... blk_read_level_loop blk_read_level` at the five corners,
 schematic): the phase margin rose from 49.0 to 54.4 degrees at sf_cold, its worst, read_level_start stayed
 at 1802 ns (sf_cold), and read_level_block_data and read_level_block_rise fell from 20.5 to 20.1 mV and
@@ -348,12 +377,31 @@ read of ones costs 7.46 pJ at ff_hot against 5.54 pJ at tt.
 
 Fix: none yet. A 16 um driver pull-down and a 12 um sink brought ff_hot to 43 mV but cost the loop 6
 degrees of phase margin at sf_cold; rows read_level_rise and read_level_data stay listed, with the
-attempts in `doc/attempts/read_level_rise.md`.
+attempts in `doc/attempts/read_level_rise.md`. Releasing the selected wordline from the SAE line
+(`rwl_release`, below) ends the current sooner after the strobe but does not move the wordline at the
+strobe, where the rows read it.
+
+### Charge-back ran until RE fell
+
+Cause: the steady current of unselected rows at 1 runs from about 2 ns after RE rises until the selected
+wordline is back at VDD, and RE falls only t_latch (1.5 ns) after SAE, so the current ran about 1.8 ns
+past the strobe at tt, long after the amplifiers had decided (about 0.29 pJ for each nanosecond).
+Fix: `rwl_release` gates the read decoder's enable with SAE_LINE delayed by five inverters, two of them
+1 um long so that the delay follows MOS speed as t_SA does. The selected wordline starts back towards
+VDD about 1.1 ns after SAE at tt, 1.7 ns at ss_cold and 0.9 ns at ff_hot, 0.31 ns or more after the far
+column's amplifier has given Q for 30 mV of input at every corner (row rwl_hold_after_sense,
+`blk_rwl_release`). On the schematic the read of ones fell from 6.38 to 6.25 pJ with it (both with every
+Q rising, trial runs of the read_energy deck with and without the gate). Its NAND and enable driver add
+0.17 ns to the read wordline's edge at ss_cold (rwl_delay 0.50 ns against 0.7 ns). RE still falls
+t_latch after SAE at the pins, and must fall before SAE does, or the row is selected again. A
+sixteen-column margin run at ss_cold with the gate held open gave the same margins within 8 mV (30
+samples each, trial run), so the release does not cut short the slow decisions of the offset search.
 
 ### Read level's power-up time
 
 Cause: the rail starts from 0 V, and only the pull-up, a few uA, charges its 6 pF; the amplifier holds
-the sink off until the rail passes VB. At the cold corners the rail takes 1.8 us after the supply is up.
+the sink off until the rail passes VB. At the cold corners the rail takes 1.9 us after the supply is up
+(1898 ns at sf_cold with the cut tail below, whose pull-up keeps its 4.3 uA).
 
 Fix: none in the circuit; the power-up wait t_PU is 2.5 us (benches/timing.spice) and the row
 read_level_start holds the power-up time under it at every corner.
@@ -369,6 +417,18 @@ over a read of ones) and 0.25 pJ idle. With the regulated sink read_level draws 
 at ff_hot (blk_read_level), and a read of ones costs 5.54 pJ at tt against 6 pJ (read_energy on the
 schematic): 0.22 pJ more static energy, and the rest because the 1 bitlines now swing the full way
 down to a rail that no longer rises.
+
+### The read level's tail took two thirds of its current
+
+Cause: the error amplifier's tail took 17 of the read level's 26.1 uA at tt, 0.47 pJ of the read. Cut
+alone to 3 units, it left 41.5 degrees of phase margin at sf_cold and 34 mV of block data dependence
+at ss_cold, because the loop's unity gain fell towards the series resistors' zero.
+Fix: the bias branch is halved, the tail takes 7 of the new units, the pull-up 4 (its 4.3 uA and the
+power-up time kept), the series resistors are 3.4 um long, the mirror 2 um wide and the input pair
+0.65 um long. The read level draws 15.6 uA at tt (23.8 uA at ff_hot, 22.1 uA at fs_hot); the phase
+margin is 48.2 degrees or more at the five corners and 46.6 degrees at ss, 1.62 V, -40 C with low
+passives, where it was 54.35 and 50.3 (trial runs of blk_read_level_loop on the schematic). The
+attempts are in `doc/attempts/read_level_bias.md`.
 
 ### Bench mechanics in ngspice
 
@@ -409,6 +469,19 @@ shorter deck with the same cells and input samplers, fixed seeds 1 to 30, run ou
 sigma of 8.1 mV at tt and 7.3 mV at ss_cold, worst 15.4 mV. With the final reference switch and its
 dummies in the same deck (a different draw) it gives 6.4 mV at tt and 6.1 mV at ss_cold, worst 19.3 mV.
 t_SA at ss_cold rose from 0.55 to 0.93 ns, inside its 1.5 ns budget.
+
+### Sense amplifier sized far under its offset row
+
+Cause: the 2.5/0.5 pair, 2/0.4 and 2/0.3 latch and 1/0.5 tail gave an offset sigma of 5.4 mV against the
+13 mV row, and the sixteen amplifiers took 2.52 pJ of the 6.60 pJ read at tt.
+Fix: tail 0.5/0.5, pair 1/0.6 (two 0.5 um fingers each, in a common-centroid quad with dummy poly of its
+own length on both sides), latch 0.84/0.3 for both pairs, Q buffer and its dummy 0.84/0.42. One
+decision costs 92 fJ in place of 158 fJ (mean of a 1 and a 0, schematic, trial deck), the offset sigma is
+9.8 mV over 30 samples at tt, t_SA 0.92 ns at ss_cold and the kick 2.8 mV at most (blk_sense_amp). The
+amplifier's rail is the column's pin VDDSA, so its supply is measured alone. The larger offset shows in
+the margins: at ss_cold half_margin_zero fell from 137.2 to 108.5 mV and half_margin_one from 209.8 to
+116.1 mV (30 samples, sixteen columns, trial run of the working copy), still over 100 mV. The sizes
+tried are in `doc/attempts/read_energy.md`.
 
 ### Reference switch too weak at the low taps at ss_cold
 
@@ -620,6 +693,27 @@ Cause: `make times` needs "Total elapsed time" from every run, and the logic's I
 ngspice, so the CI run of 775371c failed in its time table after signoff had finished.
 Fix: both logic targets print "Command wall time (seconds)", which the table reads as well.
 
+### An undecided Q corrupted a column's screen result
+
+Cause: the compare of Q with the data written was unknown for an unknown Q, so found_above took an X and
+the tap was never loaded again: an X on column 0 at tap 13 before a failure at tap 14 ended as fail_above
+0110x and fail_below xxx0x.
+Fix: the compare passes only a bit identical to the data, so an unknown Q counts as a failure; the
+transistor harness turns an undecided Q into the wrong bit before the sequencer sees it and counts it in
+the record. The logic bench injects an unknown Q on column 0 at K_PIN before a wrong bit at tap 14, and
+on column 5 at tap 14 before a wrong bit at tap 15 (`make logic-sim`, failures = 0; the former sequencer
+gives 6 failures on the same bench).
+
+### The compare's rewrite put the pause counter over setup
+
+Cause: after the compare was rewritten, synthesis built the pause counter's 20-bit end-of-count compare
+as a chain of four or3 gates: -0.254 ns of setup slack at the slow corner. A first repair then failed
+hold by 0.036 ns on an input-to-counter path.
+Fix: each 4-bit part's zero flag is registered with the count, and the compare is a case statement. The
+logic is the same clock for clock (a random comparison with the former sequencer over 750,002 clocks and
+14 screens, trial bench, not kept); the flow gives 0 violations, setup slack 0.0721 ns and hold slack
+0.0981 ns (`make logic-flow`, working copy).
+
 ## Transistor run of the screen
 
 ### ngspice's stop report landed inside a Verilog line
@@ -644,3 +738,13 @@ transient, and ngspice in batch mode runs the deck's `.tran` again after it: 818
 against 410 s in CI 21ad411, with the waveforms written halfway through.
 Fix: the block ends with `rusage everything` and `quit` (a small deck confirmed that batch mode runs the
 transient again without it and that the `.meas` results are still printed with it).
+
+### Two screen runs came from an older working copy
+
+Cause: the record named commit 8cf193c-dirty for passes 0 and 1 around K_PIN, older than the sequencer
+that landed, and those runs had no hash of the committed sequencer.
+Fix: the record writer refuses, exiting non-zero with no record written, runs whose sequencer hash is
+missing in a run folder, differs between folders, or differs from `logic/kiskadee_screen.sv` as
+committed at HEAD; with `--record` it refuses an uncommitted sequencer before any run starts
+(`tests/test_screen_record.py`). Every run of the record is made again on the committed sequencer.
+
