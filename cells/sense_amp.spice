@@ -7,15 +7,16 @@
 XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair
-* Sized to the offset row, not far under it: W L = 0.6 um2 gives about 5.3 mV of Vt spread a
-* device. Narrow and long, since W sets the xr, xc and tail charge swung each read.
-XMINR xr RBL tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMINC xc CREF tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Sized to the offset at the stored-0 common mode, near VDD: W L = 0.9 um2 gives about 4.3 mV of
+* Vt spread a device. No wider, since W sets the xr, xc and tail charge swung each read.
+XMINR xr RBL tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMINC xc CREF tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * cross-coupled NMOS
-* Two fingers of 0.42 um; refers to the input divided by the pair's gain.
-XMNR outr outc xr VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNC outc outr xc VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Two fingers of 0.75 um, as wide as the pair's: near VDD the pair's gain is low, and this
+* device's mismatch refers to the input at about 0.4 of its own.
+XMNR outr outc xr VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNC outc outr xc VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * cross-coupled PMOS
 * Two fingers of 0.42 um: outr and outc swing rail to rail every read.

@@ -39,7 +39,7 @@ XC_X = 2.62                  # xc on met2, xr at the mirror
 LATCH_OUTER_X, LATCH_GATE_X, LATCH_INNER_X = 0.95, 1.29, 1.58   # outer contact, gate, xr or xc contact
 PAIR_DUMMY = (1.80, 2.40)    # dummy poly beside the pair
 PAIR_GATE = (2.76, 3.36)     # left input gate
-PAIR_W, LATCH_W, PMOS_W = 0.5, 0.42, 0.42  # finger widths
+PAIR_W, LATCH_W, PMOS_W = 0.75, 0.75, 0.42  # finger widths
 BUFFER_PMOS_W = 0.84         # Q buffer and its dummy
 
 # rows and tracks, bottom to top
@@ -175,8 +175,8 @@ def draw_sense_amp(layout):
 
     # draw the NMOS quad
     # Each row: outr|MNR|xr, dummy, xr|MINR|tail|MINC|xc, dummy, xc|MNC|outc; the bottom row is
-    # its mirror image, so the input pair is a common-centroid quad. Input fingers w=0.5 l=0.6,
-    # cross-coupled w=0.42 l=0.3; each latch strip joins the pair's drain on li over the dummy.
+    # its mirror image, so the input pair is a common-centroid quad. Input fingers w=0.75 l=0.6,
+    # cross-coupled w=0.75 l=0.3; each latch strip joins the pair's drain on li over the dummy.
     pair_left = PAIR_GATE[0] - 0.055 - 0.17 - 0.06
     latch_left = LATCH_OUTER_X - 0.085 - 0.06
     latch_right = PAIR_DUMMY[0] - 0.075

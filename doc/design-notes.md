@@ -210,7 +210,7 @@ PRE line buffers 1.13 pJ, precharge 0.60 pJ, the read level's 26 uA 0.47 pJ and 
 amplifiers' devices, sized far under their offset row, and the read level's bias set the read.
 Fix: the macro core takes one supply per group of blocks (`kiskadee_core`, which `kiskadee` ties to VDD),
 and `read_energy` prints each group's energy. The sense amplifier is sized to its offset row (sigma
-9.8 mV at tt against 13 mV), the read level's amplifier tail is cut (15.6 uA in place of 26.1 uA), the
+6.5 mV at tt against 13 mV), the read level's amplifier tail is cut (15.6 uA in place of 26.1 uA), the
 selected read wordline is released from the SAE line (`rwl_release`), and the line buffers are tapered.
 The attempts and the split are in `doc/attempts/read_energy.md`.
 
@@ -474,14 +474,24 @@ t_SA at ss_cold rose from 0.55 to 0.93 ns, inside its 1.5 ns budget.
 
 Cause: the 2.5/0.5 pair, 2/0.4 and 2/0.3 latch and 1/0.5 tail gave an offset sigma of 5.4 mV against the
 13 mV row, and the sixteen amplifiers took 2.52 pJ of the 6.60 pJ read at tt.
-Fix: tail 0.5/0.5, pair 1/0.6 (two 0.5 um fingers each, in a common-centroid quad with dummy poly of its
-own length on both sides), latch 0.84/0.3 for both pairs, Q buffer and its dummy 0.84/0.42. One
-decision costs 92 fJ in place of 158 fJ (mean of a 1 and a 0, schematic, trial deck), the offset sigma is
-9.8 mV over 30 samples at tt, t_SA 0.92 ns at ss_cold and the kick 2.8 mV at most (blk_sense_amp). The
-amplifier's rail is the column's pin VDDSA, so its supply is measured alone. The larger offset shows in
-the margins: at ss_cold half_margin_zero fell from 137.2 to 108.5 mV and half_margin_one from 209.8 to
-116.1 mV (30 samples, sixteen columns, trial run of the working copy), still over 100 mV. The sizes
-tried are in `doc/attempts/read_energy.md`.
+Fix: tail 0.5/0.5, pair 1.5/0.6 (two 0.75 um fingers each, in a common-centroid quad with dummy poly of
+its own length on both sides), cross-coupled NMOS 1.5/0.3, cross-coupled PMOS 0.84/0.3, Q buffer and its
+dummy 0.84/0.42. One decision costs 112.5 fJ in place of 158 fJ (mean of a 1 after a 0 and a 0 after a 1,
+schematic, trial deck), the offset sigma is 6.5 mV over 30 samples at tt (7.3 mV with both inputs near
+1.72 V), t_SA 0.97 ns at ss_cold and the kick 3.9 mV at most (blk_sense_amp). The amplifier's rail is the
+column's pin VDDSA, so its supply is measured alone. The sizes tried are in `doc/attempts/read_energy.md`.
+
+### Offsets at the stored-0 common mode outgrew the margin search
+
+Cause: a first cut with a 1/0.6 pair and 0.84/0.3 cross-coupled NMOS had 9.8 mV of offset sigma at the
+reference's common mode but 11.6 mV with both inputs near 1.72 V, where the pair runs at its largest
+overdrive and the latch's own mismatch weighs more (a 10 mV shift on a cross-coupled NMOS moves the
+threshold about 4.3 mV, on an input device about 9.8 mV). In the sixteen-column margin bench 15 of 120
+runs at tt, ff_hot, sf_cold and fs_hot had a column whose stored-0 flip lay above +74 mV, beyond the
+search and its reserve read, and at ss_cold half_margin_zero fell to 108.5 mV (trial runs of the working
+copy, 30 samples a corner).
+Fix: the pair and the cross-coupled NMOS are 1.5 um wide, at 21 fJ a decision; a 1.26 um pair gave
+8.1 mV near 1.72 V, so the pair's width was kept.
 
 ### Reference switch too weak at the low taps at ss_cold
 

@@ -52,10 +52,12 @@ schematic, with the stimulus, samplers, 19.4 fF of input wire and 10 fF Q load o
 | 0.5/0.5, 1/0.5, 1/0.4, 1/0.3, 1.26/0.64 | 116 fJ | 59 fJ | 83 fJ | 99 fJ | 11.7 fJ |
 | 0.42/0.5, 1/0.5, 1/0.4, 1/0.3, 1.26/0.64 | 115 fJ | 58 fJ | 83 fJ | 99 fJ | 10.9 fJ |
 | 0.5/0.5, 0.84/0.6, 0.84/0.3, 0.84/0.3, 1.26/0.64 | 109 fJ | 52 fJ | 76 fJ | 93 fJ | 11.7 fJ |
-| 0.5/0.5, 1/0.6, 0.84/0.3, 0.84/0.3, 0.84/0.42 (kept) | 108 fJ | 55 fJ | 76 fJ | 92 fJ | 11.7 fJ |
+| 0.5/0.5, 1/0.6, 0.84/0.3, 0.84/0.3, 0.84/0.42 (first cut: stored-0 offsets outgrew the margin search) | 108 fJ | 55 fJ | 76 fJ | 92 fJ | 11.7 fJ |
+| 0.5/0.5, 1.5/0.6, 1.5/0.3, 0.84/0.3, 0.84/0.42 (kept) | 128 fJ | 76 fJ | 97 fJ | 112.5 fJ | 11.7 fJ |
 | every StrongARM device at its smallest, 0.84/0.42 buffer (floor, not usable) | 91 fJ | 34 fJ | 59 fJ | 75 fJ | 8.0 fJ |
 
-The kept sizes on `blk_sense_amp` (schematic, `signoff sim signoff/kiskadee.toml blk_sense_amp -j 2`):
-sense_time 0.917 ns worst (ss_cold), sense_kick 2.84 mV worst (ff_hot), sense_kick_sf_hot 2.78 mV,
-sense_kick_fs_cold 2.62 mV, sense_offset 0.94 mV worst (fs_hot), sense_offset_sigma 9.77 mV over 30
-samples at tt.
+The first cut on `blk_sense_amp` (schematic, `signoff sim signoff/kiskadee.toml blk_sense_amp -j 2`)
+gave sense_offset_sigma 9.77 mV over 30 samples at tt and 11.64 mV with both inputs near 1.72 V
+(`--at vref_level=1.72`); the kept sizes give 6.50 and 7.30 mV, sense_time 0.973 ns worst (ss_cold),
+sense_kick 3.88 mV worst (ff_hot), sense_kick_sf_hot 3.77 mV and sense_kick_fs_cold 3.59 mV. With a
+1.26 um pair and the 1.5 um cross-coupled NMOS the sigma near 1.72 V was 8.07 mV at 107.1 fJ.
