@@ -3,7 +3,7 @@
 Kiskadee-hold is a 256-bit gain-cell eDRAM macro for SKY130 (sky130A), organised as sixteen words of
 sixteen bits. It is meant as scratch memory beside an accelerator's datapath. Each bit is a two-transistor
 cell: a pfet_01v8 write device charges a storage node of about 14 fF (a cap_mim_m3_1 over the cell plus the
-devices' own capacitance; 13.7 fF at ff_hot in the model's fit to the extracted column, CI 0669cca), and an nfet_01v8 read device, whose source is its row's read wordline, pulls the
+devices' own capacitance; 13.7 fF at ff_hot in the model's fit to the extracted column, CI 90ddc04), and an nfet_01v8 read device, whose source is its row's read wordline, pulls the
 read bitline down when the cell holds a 1. There is no latch in the cell, so data must be rewritten within
 the retention time. Every read compares the bitline with a reference taken from a 16-tap resistor ladder.
 With the normal tap the macro reads data. With the other taps the same read measures how much margin each
@@ -14,9 +14,10 @@ bit has left, which is how the retention screen finds weak bits.
 - 16 x 16 bits, one word a row, separate write port (WE, WA, D) and read port (RE, RA, Q)
 - 1.62 to 1.98 V, -40 to 105 C, no trim
 - retention of 1.69 ms at the fast, 1.98 V, 105 C corner with every write bitline held at the opposite data
-  (whole macro on the extracted columns, CI 0669cca)
-- read access of 5.3 ns at the slow, 1.62 V, -40 C corner, from the read wordline to Q (extracted
-  columns, CI 0669cca)
+  (whole macro on the extracted columns, CI 90ddc04)
+- read access of 5.5 ns at the slow, 1.62 V, -40 C corner, from the read wordline to Q (extracted
+  columns, CI 90ddc04)
+- 5.65 pJ per 16-bit read at the typical corner (extracted columns, CI 90ddc04)
 - 16-tap reference from 0.50 to 0.95 VDD, selected at the pins, for margin reads
 - a retention-screen sequencer in SystemVerilog for sky130_fd_sc_hd, at 250 MHz
 - a Python model of retention and read margin, with its parameters taken from simulations of the drawn
@@ -38,16 +39,19 @@ bit has left, which is how the retention screen finds weak bits.
  | decoder4 +|--read V_RL------------>| 16 x column:                         |
  | rwl_driver|        ^               |   16 x gain cell on WBL and RBL      |
  +--^--------+        |               |   precharge (PMOS)                   |
- RE RA[3:0]     +-----+------+        |   reference sampler (C_REF)          |
-                | read_level |        |   StrongARM sense amplifier, latch   |--> Q[15:0]
-                +------------+        +--------------------------------------+
-                       PRE, SAE ----------------^
+    | REN       +-----+------+        |   reference sampler (C_REF)          |
+ +--+--------+  | read_level |        |   StrongARM sense amplifier, latch   |--> Q[15:0]
+ |rwl_release|  +------------+        +--------------------------------------+
+ +--^-----^--+                                   ^
+ RE RA[3:0] +------ SAE_LINE ------ line buffers <-- PRE, SAE
 ```
 
 An idle read wordline sits at VDD. A read pulls the selected one down to the read level V_RL, which a
 regulator holds between the level a written 0 reaches and a stored 1, so a 0 leaves its read device off.
 PRE precharges every read bitline to VDD and samples VREF onto each column's C_REF. SAE fires the sixteen
-sense amplifiers, which compare the bitline with C_REF.
+sense amplifiers, which compare the bitline with C_REF. About one sense time after SAE the macro lets the
+selected read wordline go back to VDD by itself, so the unselected rows that hold 1 stop feeding the
+bitlines once the amplifiers have decided.
 
 ## Pins
 
@@ -60,15 +64,15 @@ The macro is the subcircuit `kiskadee` in `cells/kiskadee.spice`. Its ports, in 
 | WE | in | while WE = 1, row WA takes D | 28.9 fF |
 | WA[3:0] | in | write row address, stable while WE = 1 | 5.3 to 5.9 fF |
 | D[15:0] | in | write data, driven onto the write bitlines at all times | 1.9 fF |
-| RE | in | while RE = 1, read wordline RA falls to V_RL | 28.9 fF |
+| RE | in | while RE = 1, read wordline RA falls to V_RL, until the macro releases it after SAE | 3.4 fF |
 | RA[3:0] | in | read row address | 5.3 to 5.9 fF |
-| PRE | in | PRE = 1 precharges the read bitlines and samples VREF | 2.9 fF |
-| SAE | in | the rising edge fires the sense amplifiers; SAE = 0 resets them and Q holds | 2.9 fF |
+| PRE | in | PRE = 1 precharges the read bitlines and samples VREF | 1.9 fF |
+| SAE | in | the rising edge fires the sense amplifiers; SAE = 0 resets them and Q holds | 1.9 fF |
 | TAP[3:0] | in | VREF = (0.50 + 0.03 k) VDD for code k; use K_PIN = 13 for normal reads | 5.4 to 5.9 fF |
 | Q[15:0] | out | read data, valid t_SA after SAE | |
 
 The input capacitances are the charge each pin's 200 Ohm source sends as the pin rises, over the swing
-(`signoff sim signoff/kiskadee.toml pin_caps --corner tt` at commit 5acd98e, extracted columns).
+(`signoff sim signoff/kiskadee.toml pin_caps --corner tt` on commit 90ddc04, extracted columns).
 
 Because D drives the write bitlines at all times, the value you leave on D while the macro is idle sets
 how fast stored data leaks. A 0 leaks fastest while its write bitline is at 1, and a 1 while it is at 0.
@@ -92,9 +96,9 @@ The retention below is quoted for the worst case, every write bitline at the opp
 |---|---|---|
 | t_pre_re | 0.5 ns min | PRE falling to RE rising |
 | t_RE_SAE | 4 ns | RE rising to SAE rising |
-| t_latch | 1.5 ns min | SAE rising to RE falling |
+| t_latch | 1.5 ns min | SAE rising to RE falling; RE must fall before SAE falls |
 | t_re_pre | 1 ns min | RE falling to PRE rising |
-| t_SA | 0.92 ns max | SAE rising to Q valid, into 10 fF (ss_cold) |
+| t_SA | 0.97 ns max | SAE rising to Q valid, into 10 fF (ss_cold) |
 | t_su | 1 ns min | WA and D setup to WE rising |
 | t_we | 5 ns min | WE pulse |
 | t_hold | 1 ns min | WA and D hold after WE falling |
@@ -103,7 +107,9 @@ The retention below is quoted for the worst case, every write bitline at the opp
 
 t_SA is the worst of the five corners for the sense amplifier on its schematic with the column's
 extracted input wire, t_VREF the worst for the ladder and multiplexer on their schematics, both from CI
-0669cca; t_PU covers the read level's start-up (1.8 us at sf_cold, schematic, same run). Keep D static
+90ddc04; t_PU covers the read level's start-up (1.9 us at sf_cold, schematic, same run). The macro lets
+the selected read wordline go 0.30 ns or more after the far column's Q is valid at every corner (1.2 ns
+after SAE at tt), so RE may fall any time from t_latch after SAE until SAE falls. Keep D static
 from PRE falling until t_latch after SAE. The macro's benches run a 10 ns cycle. Q is
 undefined from power-up until t_PU has passed and one read is done.
 
@@ -123,32 +129,41 @@ Figures are the minimum, typical (tt, 1.8 V, 27 C) and maximum over the five cor
 The corner of each extreme is given in parentheses. "Extracted" means the whole macro with its sixteen
 columns as Magic's C-only extraction of the drawn column and every other block as its schematic;
 "schematic" means the block alone on its schematic; "model" means the Python model. Unless another run is
-named, figures come from CI 0669cca (`.ci/run` on a clean clone of commit 0669cca, with an empty HOME).
+named, figures come from CI 90ddc04 (`.ci/run` on a clean clone of commit 90ddc04, with an empty HOME).
 
 | parameter | min | typ | max | from |
 |---|---|---|---|---|
 | retention, WBL opposite, at K_PIN | 762 us (fs_hot) | | | extracted, at ff_hot (1686 us) and fs_hot only |
-| retention predicted by the model | 0.80 ms (fs_hot) | 20.6 ms | 37.0 ms (ss_cold) | model |
-| read access, RWL to Q, other rows at the worst data | | | 5.32 ns (ss_cold) | extracted, at ss_cold only |
-| read margin, worst of 30 samples and 16 columns | 338.2 mV (ss_cold) | 626.7 mV | | extracted, CI 30c3fb8 |
-| half-margin of a 0 | 137.2 mV (ss_cold) | 167.6 mV | | extracted, CI 30c3fb8 |
-| half-margin of a 1 | 209.8 mV (ss_cold) | 458.0 mV | | extracted, CI 30c3fb8 |
-| energy per 16-bit read, all bits 1 | 4.52 pJ (sf_cold) | 6.60 pJ | 10.61 pJ (ff_hot) | extracted |
-| energy per 16-bit write, 16 ones over 16 zeros | 1.24 pJ (sf_cold) | 1.85 pJ | 3.07 pJ (ff_hot) | extracted |
-| standby current, idle, D at all 1 | 22.1 uA (ss_cold) | 34.5 uA | 75.8 uA (ff_hot) | extracted |
-| t_SA, SAE to Q into 10 fF | 0.57 ns (ff_hot) | 0.69 ns | 0.92 ns (ss_cold) | schematic |
-| sense offset sigma | | 5.4 mV | | schematic, 30 samples at tt |
-| comparator noise, rms | 0.69 mV (sf_cold) | 0.81 mV | 0.96 mV (fs_hot) | model, estimate from .noise |
+| retention predicted by the model | 0.79 ms (fs_hot) | 20.3 ms | 37.9 ms (ss_cold) | model |
+| read access, RWL to Q, other rows at the worst data | | | 5.50 ns (ss_cold) | extracted, at ss_cold only |
+| read margin, worst of 30 samples and 16 columns | 134.4 mV (ss_cold) | 671.3 mV | | extracted |
+| half-margin of a 0 | 139.4 mV (sf_cold) | 140.6 mV | | extracted |
+| half-margin of a 1 | 119.1 mV (ss_cold) | 498.6 mV | | extracted |
+| energy per 16-bit read, all bits 1, Q holding | 3.74 pJ (sf_cold) | 5.65 pJ | 8.56 pJ (ff_hot) | extracted |
+| energy per 16-bit read, all bits 1, every Q rising | 4.56 pJ (sf_cold) | 6.74 pJ | 10.06 pJ (ff_hot) | extracted |
+| energy per 16-bit write, 16 ones over 16 zeros | 1.14 pJ (sf_cold) | 1.66 pJ | 2.73 pJ (ff_hot) | extracted |
+| standby current, idle, D at all 1 | 16.0 uA (ss_cold) | 24.0 uA | 58.8 uA (ff_hot) | extracted |
+| t_SA, SAE to Q into 10 fF | 0.59 ns (ff_hot) | 0.72 ns | 0.97 ns (ss_cold) | schematic |
+| sense offset sigma | | 6.5 mV | | schematic, 30 samples at tt |
+| comparator noise, rms | 0.84 mV (sf_cold) | 1.01 mV | 1.22 mV (fs_hot) | model, estimate from .noise |
 | t_VREF, full-scale tap change | 292 ns (ff_hot) | 362 ns | 477 ns (ss_cold) | schematic |
-| read level start-up | 646 ns (ff_hot) | 1032 ns | 1802 ns (sf_cold) | schematic |
+| read level start-up | 677 ns (ff_hot) | 1080 ns | 1898 ns (sf_cold) | schematic |
+| read level supply current, idle | | 15.6 uA | | schematic, trial run of blk_read_level |
 | tap step error, against the ideal 0.03 VDD | | 0.0003 % | 0.31 % (fs_hot) | extracted |
 | column area | | 614.74 um2 (7.00 x 87.82 um) | | layout |
 
-The margins are bounds from below: each column's sense offset is found in situ by re-reading the array
-with that column's VREF forced, and taken at the worse end of its bracket, 32 mV wide for a 0 and 48 mV
-(52 mV at -40 C) for a 1 when every re-read lands on its aim. The read energy is over the specification's
-6 pJ at tt. Energies count the supply's charge over the cycle and the charge each pin's source sends
-while it pulls its pin up, times VDD (bench `read_energy`). The standby current is the supply's mean
+The read margin is the smaller of the CREF window, RBL(0) - RBL(1) - (vx0 - vx1), with each read's offset
+at its own common mode, and the swing less the larger offset, RBL(0) - RBL(1) - max(|vx0|, |vx1|). Each
+column's sense offset is found in situ by re-reading the array with that column's VREF forced, and taken
+at the worse end of its bracket, 32 mV wide for a 0 and 48 mV (52 mV at -40 C) for a 1 when every re-read
+lands on its aim, so the margins are bounds from below wherever a search found both sides of the flip.
+Energies count the charge of every supply group over the cycle and the charge each pin's source sends
+while it pulls its pin up, times VDD (bench `read_energy`). The read of ones is the second of two, so
+every Q starts at 1; each output that changes adds about 68 fJ at tt. At tt the read splits into the
+sixteen sense amplifiers 1.92 pJ, the PRE and SAE lines with their buffers and the wordline release
+1.24 pJ, the row drivers with the charge that idle rows feed back 1.16 pJ, precharge, reference samplers
+and cell wells 0.84 pJ, the read level 0.28 pJ, the ladder and tap multiplexer 0.15 pJ, the decoders
+0.04 pJ and the pins 0.02 pJ. The standby current is the supply's mean
 current over 20 ns of idle, 20 ns after a write, with every pin static (same bench). The array of sixteen
 columns side by side covers 9836 um2 (112.0 x 87.82 um); the row decoders, drivers, read level and
 reference are not drawn, so the macro's whole area is not given.
@@ -179,7 +194,8 @@ passes, pulse start, and read two results for every column when done rises.
 
 For each tap and each enabled pass the sequencer writes all sixteen rows, sets TAP and holds D at the
 pass's value through the pause, so that every stored bit spends the pause with its write bitline at the
-opposite data in one of the passes. It then reads every row and compares Q with the data written.
+opposite data in one of the passes. It then reads every row and compares Q with the data written. Only a
+bit equal to the data written passes; any other Q counts as a failure.
 
 | output | meaning |
 |---|---|
@@ -198,15 +214,15 @@ normal.
 The Python model in `model/` predicts the retention and each bit's failing taps against the pause from
 block runs of the drawn column at the corner (bench `model`). Its retention at K_PIN, with every write
 bitline at the opposite data, against the whole macro on the extracted columns (bench `retention`), both
-from CI 0669cca:
+from CI 90ddc04:
 
 | corner | model | extracted macro |
 |---|---|---|
-| ff_hot | 1713.5 us | 1686 us (passes), 1771 us (fails) |
-| fs_hot | 801.6 us | 762 us (passes), 800 us (fails) |
-| tt | 20.6 ms | not simulated |
-| ss_cold | 37.0 ms | not simulated |
-| sf_cold | 30.0 ms | not simulated |
+| ff_hot | 1692.4 us | 1686 us (passes), 1771 us (fails) |
+| fs_hot | 794.2 us | 762 us (passes), 800 us (fails) |
+| tt | 20.3 ms | not simulated |
+| ss_cold | 37.9 ms | not simulated |
+| sf_cold | 31.5 ms | not simulated |
 
 A 0 climbing against a write bitline at VDD sets the retention at every corner. A 1 held against a write
 bitline at 0 settles where its junction leakage balances the write device, about 1.93 V at ff_hot, and

@@ -222,8 +222,8 @@ decision, one amplifier on the schematic, trial deck). Two runs of netlists that
 block moved the sense amplifiers' energy by 0.24 pJ, one way or the other.
 Fix: a strobe of the precharged bitlines first sets every Q to 0. The row's figure, energy_pj, is the
 second of two reads of ones, in which every Q starts at the 1 that an array of ones gives, and the first,
-in which every Q rises, is printed beside it as toggle_energy_pj (6.35 pJ against 5.26 pJ at tt on the
-extracted columns, working copy before the commit that holds it).
+in which every Q rises, is printed beside it as toggle_energy_pj (6.74 pJ against 5.65 pJ at tt on the
+extracted columns, CI 90ddc04).
 
 ### The read margin let offsets of one sign cancel
 
@@ -388,9 +388,9 @@ wordline is back at VDD, and RE falls only t_latch (1.5 ns) after SAE, so the cu
 past the strobe at tt, long after the amplifiers had decided (about 0.29 pJ for each nanosecond).
 Fix: `rwl_release` gates the read decoder's enable with SAE_LINE delayed by five inverters, two of them
 1 um long so that the delay follows MOS speed as t_SA does. The selected wordline starts back towards
-VDD about 1.1 ns after SAE at tt, 1.7 ns at ss_cold and 0.9 ns at ff_hot, 0.31 ns or more after the far
+VDD 1.21 ns after SAE at tt, 1.77 ns at ss_cold and 0.93 ns at ff_hot, 0.30 ns or more after the far
 column's amplifier has given Q for 30 mV of input at every corner (row rwl_hold_after_sense,
-`blk_rwl_release`). On the schematic the read of ones fell from 6.38 to 6.25 pJ with it (both with every
+`blk_rwl_release`, CI 90ddc04). On the schematic the read of ones fell from 6.38 to 6.25 pJ with it (both with every
 Q rising, trial runs of the read_energy deck with and without the gate). Its NAND and enable driver add
 0.17 ns to the read wordline's edge at ss_cold (rwl_delay 0.50 ns against 0.7 ns). RE still falls
 t_latch after SAE at the pins, and must fall before SAE does, or the row is selected again. A

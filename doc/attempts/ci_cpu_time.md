@@ -14,6 +14,7 @@ own mismatch) are most of it.
 | 5 | as 4, array_rw's waveform block ending with `quit`, so batch mode runs its transient once | 286 CPU-minutes, 43 minutes on 8 cores; array_rw 430 s a run | `.ci/run` on a clean clone of 6f78b35 |
 | 6 | margin searches of three reads of 1 and two of 0 (was five and four) with reserve reads run only where a search found no read of its stored bit; array_rw and pin_timing with a 2 ns step cap (was 0.5 ns) | 158.4 CPU-minutes, 24.8 minutes on 8 cores; margin 33.8 s a run, array_rw 316 s | `.ci/run` on a clean clone of f2b0423 |
 | 7 | as 6, the reads of 1 taking their window and number from the deck's temperature: two at 27 and 105 C, three at -40 C | 141.7 CPU-minutes, 23.0 minutes on 8 cores, margin 29.4 s a run (CI 30c3fb8); 150.7 CPU-minutes, 23.4 minutes, margin 31.4 s a run, on the same decks (CI 0fe3370); 152.9 CPU-minutes, 24.5 minutes (CI 6094239) | `.ci/run` on clean clones of 30c3fb8, 0fe3370 and 6094239 |
+| 8 | as 7, with the release block's bench (5 runs) and two more read cycles in read_energy (a strobe and a read in which every Q rises) | 273.1 CPU-minutes, 42.8 minutes on 8 cores; margin 60.6 s a run, array_rw 479 s, blk_decoder4 29.8 s on an unchanged deck (15.4 s in CI 0fe3370) | `.ci/run` on a clean clone of 90ddc04 |
 
 In attempt 2 a margin run spends 49 s in ngspice's transient at tt: 5281 Newton iterations over 1045 time
 points on 9176 equations, 33 s of it loading the devices (CI 21ad411, `margin/tt_sample_1/run.log`). The
@@ -48,3 +49,15 @@ read_access, write) ran 5 to 21 % slower in attempt 6's run than in CI 30c3fb8, 
 the day moves CI's CPU time by about a tenth, and CI now lies at the budget. What is left to cut is about a
 minute a trial above (noopiter, a narrower threshold window in blk_sense_amp, fewer fine retention rows);
 a cut of a tenth needs fewer margin or array_rw runs or reads, which the locked rows set.
+
+Attempt 8 is not a cut. On the host of CI 90ddc04 every bench ran slower, the unchanged ones too:
+blk_decoder4 took 29.8 s a run against 15.4 s in CI 0fe3370, and the same deck of the commit before ran
+alone in 23.4 s on this host afterwards. The new block bench (173 s) and the longer read_energy runs
+(820 s against 421 s) add about 5 CPU-minutes of the rise; the rest is the host. At this speed a 2-core
+machine would need about 137 minutes, over its 120-minute limit, so the margin bench's cost per run is
+what must come down next, by fewer Newton iterations per re-read rather than fewer runs or reads.
+
+Trials on a copy of CI 90ddc04's margin run at tt, sample 1, three at once beside the screen's
+transistor runs: `.options reltol=2e-3` took 3163 Newton iterations against 3475 (9 % fewer) and moved
+the margins by up to 5.5 mV; `method=gear` left 17 flips bounded on one side against 1. Neither was
+kept: the first saves about 14 CPU-minutes of the 273 on this host, the second loses the searches.

@@ -2,14 +2,15 @@
 
 The locked row asks for at most 6 pJ per 16-bit read at tt, with all 256 bits at 1 (`read_energy` bench,
 `energy_pj`). It was met on the schematic with estimated wire loads (5.54 pJ from VDD alone, CI run of
-41d15f0) and missed on the extracted columns until attempt 4.
+41d15f0), missed on the extracted columns in attempts 2 and 3, and met from attempt 4 on.
 
 | attempt | change | energy_pj at tt | run |
 |---|---|---|---|
 | 1 | PRE and SAE buffered from VDD, every pin source counted; schematic column without wire loads | 5.86 pJ (5.75 from VDD, 0.11 from the pins) | `signoff sim signoff/kiskadee.toml read_energy --corner tt --schematic` |
 | 2 | as 1, on the extracted column | 6.60 pJ (6.49 from VDD) | `signoff sim signoff/kiskadee.toml read_energy --corner tt` |
 | 3 | as 2, the read decoder's enable cut by SAE_LINE two inverters late, so the selected read wordline lets go about 0.5 ns after the strobe | 6.33 pJ (6.22 from VDD) | trial run on a copy of the deck of attempt 2; not kept |
-| 4 | sense amplifier sized to its offset row, its rail on its own pin; the selected read wordline released from the SAE line through a delay that tracks t_SA (`rwl_release`); the read level's amplifier tail cut; the PRE and SAE line buffers tapered; the bench's read of ones taken as the second of two, so every Q starts at 1 | 5.26 pJ (toggle_energy_pj, the first read with every Q rising, 6.35 pJ) | `signoff sim signoff/kiskadee.toml read_energy --corner tt`, working copy before the commit that holds it |
+| 4 | sense amplifier sized to its offset row (1/0.6 pair, 0.84/0.3 latch), its rail on its own pin; the selected read wordline released from the SAE line through a delay that tracks t_SA (`rwl_release`); the read level's amplifier tail cut; the PRE and SAE line buffers tapered; the bench's read of ones taken as the second of two, so every Q starts at 1 | 5.26 pJ (toggle_energy_pj, the first read with every Q rising, 6.35 pJ); not kept, as the offsets at the stored-0 common mode outgrew the margin search | `signoff sim signoff/kiskadee.toml read_energy --corner tt`, working copy of d4e231d |
+| 5 | as 4, pair and cross-coupled NMOS 1.5 um wide | 5.65 pJ (toggle_energy_pj 6.74 pJ) | CI 90ddc04 |
 
 The cause first written for attempt 2, the sense amplifiers' drawn wiring at about 3 pJ, was wrong. All
 the extracted wiring together adds 0.74 pJ (attempt 2 against attempt 1), and each amplifier's internal
@@ -18,25 +19,27 @@ amplifiers 2.52 pJ (device capacitance of the 2.5/0.5 pair and the 2/0.4 and 2/0
 from idle rows 1.09 pJ, the SAE and PRE line buffers 1.13 pJ, precharge 0.60 pJ, the read level's 26 uA
 0.47 pJ and the rest 0.8 pJ.
 
-## Attempt 4 by block
+## Attempt 5 by block
 
 The bench feeds each group of blocks from its own source (`kiskadee_core`) and prints each group's energy
-beside energy_pj. The split at tt on the extracted columns, from the run of attempt 4 and from the same
-deck with every amplifier before its resizing and the wordline released by RE alone (trial runs on the
-schematic column, labelled):
+beside energy_pj. The split at tt on the extracted columns, CI 90ddc04:
 
-| group | blocks | attempt 4, extracted |
+| group | blocks | energy |
 |---|---|---|
-| sense | the sixteen sense amplifiers | 1.58 pJ |
+| sense | the sixteen sense amplifiers | 1.92 pJ |
 | lines | PRE and SAE line buffers and their lines, the release delay | 1.24 pJ |
-| rows | write and read wordline drivers, with the charge that idle rows feed back through their read wordlines | 1.10 pJ |
-| column | precharge, reference samplers, the cells' wells | 0.85 pJ |
+| rows | write and read wordline drivers, with the charge that idle rows feed back through their read wordlines | 1.16 pJ |
+| column | precharge, reference samplers, the cells' wells | 0.84 pJ |
 | level | the read level | 0.28 pJ |
 | ref | ladder and tap multiplexer | 0.15 pJ |
 | decode | write, read and tap decoders | 0.04 pJ |
 | write | write bitline drivers | 0.00 pJ |
 | pins | every pin source | 0.02 pJ |
-| all | | 5.26 pJ |
+| all | | 5.65 pJ |
+
+The lines and the row drivers stay above the 0.9 and 0.85 pJ of the plan's budget; the lines' own
+capacitance (the PRE and SAE gates of sixteen columns and their extracted wire) and the charge-back up to
+the strobe, which the release cannot reach, set them.
 
 ## Sense amplifier sizes
 

@@ -31,3 +31,10 @@ of data dependence at ff_hot with the same netlist, which is what the regulated 
 The next attempt would raise the loop's gain at large loads (a larger sink with more tail current, to
 keep the phase margin) together with the wider pull-down of attempt 3. The steady current itself is set
 by the cell and by the idle wordline sitting at VDD, which the plan fixes.
+
+Attempt 5, in CI 90ddc04 on the extracted columns: the read level's amplifier tail cut to 15.6 uA with a
+longer input pair and series resistors (`doc/attempts/read_level_bias.md`), the selected wordline released
+from SAE (`rwl_release`) and the bench's read of ones taken as the second of two. The rise is 35.5 mV at
+tt, 30.9 mV at ss_cold, 63.8 mV at ff_hot, 21.2 mV at sf_cold and 68.4 mV at fs_hot: better at ff_hot and
+fs_hot than attempt 2 (70.4 and 85.6 mV), now just over the limit at ss_cold. The release comes after
+the strobe, so it does not move the wordline where the row reads it.
