@@ -152,10 +152,10 @@ output that changes.
 
 The drawn column (`signoff/column.toml`) is clean in KLayout's and Magic's DRC, matches its schematic in
 netgen (122 devices after flattening, CI 90ddc04) and covers 614.74 um2 (7.00 x 87.82 um). The planted
-faults are caught: a via left out of RBL in the layout script (lvs, `column.toml`), a lengthened sense-amplifier tail (row
-sense_time), the write device changed to the low-Vt PMOS in the cell and in the layout, which LVS cannot
-see (row retention_model_floor), and a sequencer that records a failure at K_PIN above only (row
-logic_bench).
+faults are caught: a via left out of RBL in the layout script (lvs, `column.toml`), a lengthened
+sense-amplifier tail (row sense_time), the write device changed to the low-Vt PMOS in the cell and in the
+layout, which LVS cannot see (row retention_model_floor), and a sequencer that records a failure at K_PIN
+above only (row logic_bench).
 
 ## Running it
 
@@ -231,11 +231,11 @@ bench read.
 
 A read: PRE falls, RE rises t_pre_re later, SAE rises t_RE_SAE after RE, RE falls t_latch after SAE, and
 PRE rises t_re_pre after that. The selected read wordline goes back to VDD by itself once SAE_LINE has
-passed the release delay (the wordline leaves the read level 1.2 ns after SAE at tt), so RE falling only has to come before SAE falls. Q is sampled
-after SAE and holds while SAE is low. A write: D and WA are set t_su before WE rises and held t_hold
-after it falls. The figures behind the constants (the read wordline's release and the far-end write
-wordline's close at ss_cold, t_VREF, the read level's start-up) are in the results table and the
-datasheet.
+passed the release delay (it leaves the read level 1.2 ns after SAE at tt), so the read's energy does not
+depend on when RE falls, as long as it falls before SAE does. Q is sampled after SAE and holds while SAE
+is low. A write: D and WA are set t_su before WE rises and held t_hold after it falls. The figures behind
+the constants (the read wordline's release and the far-end write wordline's close at ss_cold, t_VREF,
+the read level's start-up) are in the results table and the datasheet.
 
 ## Model
 

@@ -393,7 +393,9 @@ column's amplifier has given Q for 30 mV of input at every corner (row rwl_hold_
 `blk_rwl_release`, CI 90ddc04). On the schematic the read of ones fell from 6.38 to 6.25 pJ with it (both with every
 Q rising, trial runs of the read_energy deck with and without the gate). Its NAND and enable driver add
 0.17 ns to the read wordline's edge at ss_cold (rwl_delay 0.50 ns against 0.7 ns). RE still falls
-t_latch after SAE at the pins, and must fall before SAE does, or the row is selected again. A
+t_latch after SAE at the pins, and must fall before SAE does, or the row is selected again. t_latch stays
+1.5 ns: with the release the wordline's pulse no longer depends on it, so a shorter t_latch would save no
+energy, and the sequencer already drops RE one 4 ns clock after SAE. A
 sixteen-column margin run at ss_cold with the gate held open gave the same margins within 8 mV (30
 samples each, trial run), so the release does not cut short the slow decisions of the offset search.
 
