@@ -296,9 +296,10 @@ def read_energy(timing):
     lines += ["", "* supply charge over the idle window, once the write has settled"]
     for group in groups:
         lines += charge_measures(group, [(sequence.now - STANDBY_WINDOW, sequence.now)], "idle")
+    # the first read of ones follows the writes, so its start finds the read level at rest
     lines += ["", "* far-end RWL at the strobe, reading 16 ones (the other rows at 1) and 16 zeros",
-              f".meas tran vrl_idle find v(xdut.vrl) at={at(ones['start'])}",
-              f".meas tran rwl_far find v(xdut.xarray.rwl_end0) at={at(ones['sae_rise'])}",
+              f".meas tran vrl_idle find v(xdut.vrl) at={at(toggle['start'])}",
+              f".meas tran rwl_far find v(xdut.xarray.rwl_end0) at={at(toggle['sae_rise'])}",
               f".meas tran rwl_far0 find v(xdut.xarray.rwl_end0) at={at(zeros['sae_rise'])}", ".end"]
     return lines
 
