@@ -52,7 +52,9 @@ group from its own source.
 ## Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 90ddc04 with an empty HOME
-(named "CI 90ddc04"), in which `signoff run` ended SIGNOFF PASS on `signoff/column.toml` and SIGNOFF OPEN
+(named "CI 90ddc04"), except the two read-level rows, which c4823f2 measures on the first read of ones
+from the read level at rest (`signoff sim signoff/kiskadee.toml read_energy` on c4823f2, their five
+corners). In CI 90ddc04 `signoff run` ended SIGNOFF PASS on `signoff/column.toml` and SIGNOFF OPEN
 on `signoff/kiskadee.toml`, every miss on the pending list, with the goal and the three planted faults of
 `kiskadee.toml` passed. "Where" is the corner of the worst figure over the row's corners; rows with
 samples take the worst of 30 fixed-seed mismatch runs a corner, and the margin rows the worst of the
@@ -89,8 +91,8 @@ schematics.
 | half_margin_zero (project) | at least 100 mV | 139.4 mV | sf_cold sample 29 | extracted columns | CI 90ddc04 | met |
 | half_margin_one (project) | at least 100 mV | 119 mV | ss_cold sample 6 | extracted columns | CI 90ddc04 | met |
 | pin_timing (project) | at most 0 | 0 | ss_cold | extracted columns | CI 90ddc04 | met |
-| read_level_data (project) | at most 30 mV | 77.75 mV | fs_hot | extracted columns | CI 90ddc04 | missed, listed |
-| read_level_rise (project) | at most 30 mV | 68.37 mV | fs_hot | extracted columns | CI 90ddc04 | missed, listed |
+| read_level_data (project) | at most 30 mV | 77.59 mV | fs_hot | extracted columns | signoff sim on c4823f2 | missed, listed |
+| read_level_rise (project) | at most 30 mV | 69.87 mV | fs_hot | extracted columns | signoff sim on c4823f2 | missed, listed |
 | retention_model_floor (project) | at least 5 us | 1692 us | ff_hot | model from block runs of the extracted column | CI 90ddc04 | met |
 | retention_model_corners (project) | at least 5 us | 794.2 us | fs_hot | model from block runs of the extracted column | CI 90ddc04 | met |
 | model_leakage_fit (project) | at most 10 % | 1.06 % | fs_hot | model from block runs of the extracted column | CI 90ddc04 | met |
@@ -329,8 +331,8 @@ record is `doc/screen-run.md`.
 
 `signoff/pending` is the one list of what is open, and CI prints it. It holds:
 
-- the read level's rows read_level_data and read_level_rise, missed at the hot corners (and the rise at
-  tt and ss_cold) on the extracted columns: with every other bit at 1 the unselected rows feed the
+- the read level's rows read_level_data and read_level_rise, missed at the hot corners (and the rise by
+  0.9 mV at tt) on the extracted columns: with every other bit at 1 the unselected rows feed the
   falling bitlines a steady current, which drops across the rail, the driver and the wordline until the
   strobe (attempts in `doc/attempts/`);
 - CI's CPU time, 273.1 CPU-minutes in CI 90ddc04 against 150, most of it the 150 locked margin runs and

@@ -381,6 +381,16 @@ attempts in `doc/attempts/read_level_rise.md`. Releasing the selected wordline f
 (`rwl_release`, below) ends the current sooner after the strobe but does not move the wordline at the
 strobe, where the rows read it.
 
+### Read-level rows read the second read of ones
+
+Cause: once the energy's read of ones became the second of two, the read-level rows took the wordline at
+that read's strobe against the rail at its start, 10 ns after the first read, when the rail had not quite
+settled: read_level_rise read 35.5 mV at tt and 30.9 mV at ss_cold (CI 90ddc04), where the rows had been
+taken from the rail at rest.
+Fix: the rows read the first read of ones, which follows the writes, from the rail at rest: 30.9 mV at tt
+and 24.6 mV at ss_cold (`signoff sim signoff/kiskadee.toml read_energy` on c4823f2). The energy stays on
+the second read.
+
 ### Charge-back ran until RE fell
 
 Cause: the steady current of unselected rows at 1 runs from about 2 ns after RE rises until the selected

@@ -11,7 +11,7 @@ review of the first landing, and each row below states its failing case in short
 |---|---|---|
 | F1, a stored 0 turns its read device on | bench `cell` (rows cell_window, cell_zero_off, cell_one_on, weak_zero_sf); checkerboard and margin rows | shown: the selected RWL falls to V_RL from `read_level`; off margin 67 mV and on margin 116 mV at sf_cold, window 452 mV at sf_cold |
 | F2, skew labels | corners sf_cold and fs_hot; rows weak_zero_sf (sf at -40 and 105 C, 1.62 and 1.98 V) and retention_fs_hot | shown for weak_zero_sf; retention_fs_hot as the retention bench gives it |
-| F3, charge-back is a DC current | bench `read_energy` (all 256 bits at 1; then row 0 at zeros), its `rwl_rise_mv` and `rwl_data_mv`; `rwl_release` ends the selected read wordline once SAE_LINE has passed a delay that tracks t_SA (row rwl_hold_after_sense) | energy shown (5.65 pJ at tt, CI 90ddc04, extracted columns); the far-end RWL stands 35.5 mV above the idle level at tt and 63.8 mV at ff_hot against the plan's 30 mV, open (R2, rows read_level_rise and read_level_data) |
+| F3, charge-back is a DC current | bench `read_energy` (all 256 bits at 1; then row 0 at zeros), its `rwl_rise_mv` and `rwl_data_mv`; `rwl_release` ends the selected read wordline once SAE_LINE has passed a delay that tracks t_SA (row rwl_hold_after_sense) | energy shown (5.65 pJ at tt, CI 90ddc04, extracted columns); the far-end RWL stands 30.9 mV above the idle level at tt and 53.0 mV at ff_hot against the plan's 30 mV (`signoff sim ... read_energy` on c4823f2), open (R2, rows read_level_rise and read_level_data) |
 | F4, lopsided kickback | `ref_sample` in every column with C_REF drawn as a replica of the bitline; margin bench takes the offset in situ on the floating nodes; `blk_sense_amp` prints `kick_mv` on the column's extracted input wire | shown (CI 21ad411): kick 4.97 mV at worst (ff_hot, row sense_kick, schematic leaves with the extracted wire); C_REF/C_RBL 1.02 to 1.06 over the five corners on the extracted column (row cref_tracking) |
 | F5, the locked margin row hides the failing side | rows half_margin_zero and half_margin_one (30 samples, every corner) | rows run in CI; figures in the README |
 | F6, VREF settling, dead zone, strobe edge | low-Vt tap gates; `blk_tap_mux` prints t_vref_step_ns and t_vref_full_ns; all timing referred to the pins | shown for the mux (every tap conducts at ss_cold; 176 ns one step, 477 ns full scale at ss_cold); the sequencer waits at least 128 clocks (512 ns at 250 MHz) after every tap change and holds busy 128 clocks after restoring K_PIN, and its bench's macro settles VREF through the model's RC |

@@ -11,12 +11,13 @@ the schematic (`read_energy` bench, `rwl_data_mv`). The attempts are those of ro
 | 2 | regulated sink (the design now) | 72.8 mV (`signoff sim signoff/kiskadee.toml read_energy --corner ff_hot`) |
 | 3 | as 2, driver pull-downs 2 x 16 um | 56.2 mV (trial run) |
 | 4 | as 3, 12 um sink | 45.3 mV (trial run; not kept, 44 degrees of phase margin at sf_cold) |
-| 5 | as 2, the read level's amplifier tail cut to 15.6 uA with a longer input pair and series resistors, the selected wordline released from SAE (`rwl_release`), the bench's read of ones taken as the second of two | 52.5 mV (CI 90ddc04; 77.8 mV at fs_hot) |
+| 5 | as 2, the read level's amplifier tail cut to 15.6 uA with a longer input pair and series resistors, the selected wordline released from SAE (`rwl_release`) | 49.7 mV (`signoff sim ... read_energy` on c4823f2; 77.6 mV at fs_hot) |
 
 With attempt 2 the row is met at tt (28.2 mV), ss_cold (18.3 mV) and sf_cold (23.1 mV) and missed at
 ff_hot and fs_hot (80.8 mV). At ff_hot a read of zeros leaves the wordline 4.6 mV under the idle level; the
 difference is the steady current that unselected rows at 1 feed into the falling bitlines.
 
-With attempt 5 the row is met at tt (17.7 mV), ss_cold (14.4 mV) and sf_cold (19.3 mV) and missed at ff_hot
-(52.5 mV) and fs_hot (77.8 mV), on the extracted columns in CI 90ddc04. The release comes after the strobe,
-where the row reads the wordline, so it cannot move this figure.
+With attempt 5 the row is met at tt (19.7 mV), ss_cold (13.8 mV) and sf_cold (17.2 mV) and missed at ff_hot
+(49.7 mV) and fs_hot (77.6 mV), on the extracted columns (`signoff sim signoff/kiskadee.toml read_energy`
+on c4823f2, its five corners). The release comes after the strobe, where the row reads the wordline, so it
+cannot move this figure.

@@ -32,9 +32,11 @@ The next attempt would raise the loop's gain at large loads (a larger sink with 
 keep the phase margin) together with the wider pull-down of attempt 3. The steady current itself is set
 by the cell and by the idle wordline sitting at VDD, which the plan fixes.
 
-Attempt 5, in CI 90ddc04 on the extracted columns: the read level's amplifier tail cut to 15.6 uA with a
-longer input pair and series resistors (`doc/attempts/read_level_bias.md`), the selected wordline released
-from SAE (`rwl_release`) and the bench's read of ones taken as the second of two. The rise is 35.5 mV at
-tt, 30.9 mV at ss_cold, 63.8 mV at ff_hot, 21.2 mV at sf_cold and 68.4 mV at fs_hot: better at ff_hot and
-fs_hot than attempt 2 (70.4 and 85.6 mV), now just over the limit at ss_cold. The release comes after
-the strobe, so it does not move the wordline where the row reads it.
+Attempt 5, on the extracted columns (`signoff sim signoff/kiskadee.toml read_energy` on c4823f2, its
+five corners): the read level's amplifier tail cut to 15.6 uA with a longer input pair and series
+resistors (`doc/attempts/read_level_bias.md`) and the selected wordline released from SAE
+(`rwl_release`). The rise is 30.9 mV at tt, 24.6 mV at ss_cold, 53.0 mV at ff_hot, 12.2 mV at sf_cold and
+69.9 mV at fs_hot, against 36.5, 70.4 and 85.6 mV at tt, ff_hot and fs_hot for attempt 2. The release comes
+after the strobe, so it does not move the wordline where the row reads it. Taken on the second of two
+reads of ones, as the energy is, the rise was 35.5 mV at tt and 30.9 mV at ss_cold (CI 90ddc04): the first
+read has not quite let the rail settle 10 ns later, so the row reads the first read, from the rail at rest.
