@@ -67,7 +67,7 @@ ci: check-generated unit layout
 crossings: netlists layout
 	@config=benches/crossings/crossings.toml; \
 	corners=ss_cold_1v98,ff_hot_1v62,sf_hot_1v98,fs_cold_1v62,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high; \
-	benches="cell blk_read_level blk_read_level_loop blk_wwl_driver blk_rwl_driver blk_decoder4 blk_precharge \
+	benches="cell blk_read_level blk_read_level_loop blk_wwl_driver blk_rwl_driver blk_rwl_release blk_decoder4 blk_precharge \
 		column_caps blk_sense_amp blk_ref_ladder blk_tap_mux taps blk_wbl_driver blk_control_buffer"; \
 	commit=$$(git describe --always --dirty); \
 	status=0; \

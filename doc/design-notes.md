@@ -441,6 +441,11 @@ power-up time kept), the series resistors are 3.4 um long, the mirror 2 um wide 
 margin is 48.2 degrees or more at the five corners and 46.6 degrees at ss, 1.62 V, -40 C with low
 passives, where it was 54.35 and 50.3 (trial runs of blk_read_level_loop on the schematic). The
 attempts are in `doc/attempts/read_level_bias.md`.
+At the crossing ss, 1.98 V, -40 C the cut tail leaves 43.5 degrees at 400 uA against 45 (`make crossings`
+on 7dd7fec). The series resistors only trade this case against the light-load crossings (2.6 um: 47.6
+degrees there but 42.4 at ss, 1.62 V, -40 C with low passives), so the case is the project row
+read_level_phase_margin_ss_1v98, listed, with its attempts in
+`doc/attempts/read_level_phase_margin_ss_1v98.md`.
 
 ### Bench mechanics in ngspice
 
