@@ -52,7 +52,8 @@ group from its own source.
 ## Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 90ddc04 with an empty HOME
-(named "CI 90ddc04"), except the two read-level rows, which c4823f2 measures on the first read of ones
+(named "CI 90ddc04"), except the row read_level_phase_margin_ss_1v98, added by ac9ef9e (`signoff sim` of its
+bench on ac9ef9e), and the two read-level rows, which c4823f2 measures on the first read of ones
 from the read level at rest (`signoff sim signoff/kiskadee.toml read_energy` on c4823f2, their five
 corners). In CI 90ddc04 `signoff run` ended SIGNOFF PASS on `signoff/column.toml` and SIGNOFF OPEN
 on `signoff/kiskadee.toml`, every miss on the pending list, with the goal and the three planted faults of
@@ -98,6 +99,7 @@ schematics.
 | model_leakage_fit (project) | at most 10 % | 1.06 % | fs_hot | model from block runs of the extracted column | CI 90ddc04 | met |
 | model_read_fit (project) | at most 5 mV | 0.5592 mV | ss_cold | model from block runs of the extracted column | CI 90ddc04 | met |
 | model_floor_fit (project) | at most 30 mV | 7.024 mV | ff_hot | model from block runs of the extracted column | CI 90ddc04 | met |
+| read_level_phase_margin_ss_1v98 (project) | at least 45 deg | 43.49 deg | ss_cold vdd=1.98 | schematic | signoff sim on ac9ef9e | missed, listed |
 | read_level_start (project) | at most 2500 ns | 1898 ns | sf_cold | schematic | CI 90ddc04 | met |
 | retention_fs_hot (project) | at least 5 us | 762.2 us | fs_hot | extracted columns | CI 90ddc04 | met |
 | sense_time (project) | at most 1.5 ns | 0.9734 ns | ss_cold | schematic (column leaves) | CI 90ddc04 | met |
@@ -335,6 +337,9 @@ record is `doc/screen-run.md`.
   0.9 mV at tt) on the extracted columns: with every other bit at 1 the unselected rows feed the
   falling bitlines a steady current, which drops across the rail, the driver and the wordline until the
   strobe (attempts in `doc/attempts/`);
+- the read level's phase margin at ss, 1.98 V, -40 C, a crossing that the five corners leave out: 43.5
+  degrees at full read current against 45, since its tail was cut for the read's energy (project row
+  read_level_phase_margin_ss_1v98, its attempts in `doc/attempts/`);
 - CI's CPU time, 273.1 CPU-minutes in CI 90ddc04 against 150, most of it the 150 locked margin runs and
   this host's speed (see below, and `doc/attempts/ci_cpu_time.md`);
 - the margin bench's offset resolution: each column's offset is bracketed to 32 to 52 mV, not the 2 mV

@@ -32,4 +32,4 @@ review of the first landing, and each row below states its failing case in short
 | M3, two screen runs from an older working copy | the record writer refuses a run whose sequencer hash is missing or differs between folders or from the committed file (`tests/test_screen_record.py`, mixed and missing hashes fail) | SCREEN_SHOWN |
 | M4, an undecided Q corrupted a column's screen result | the sequencer passes only a bit equal to the data written; the transistor harness turns an undecided Q into the wrong bit; the logic bench injects an unknown Q before a real failure on two columns | shown: row logic_bench, 0 failures in CI 90ddc04 (6 failures on the same bench with the former sequencer, working copy) |
 | N1, the 4.5 pJ budget had two floors under it | budget of 5 pJ with charge-back at 0.85 pJ and the lines at 0.9 pJ; the split of `read_energy` | shown in CI 90ddc04 (extracted columns): 5.65 pJ at tt, over the 5 pJ aimed at and under the 6 pJ row; the lines with their buffers take 1.24 pJ and the row drivers with charge-back 1.16 pJ, above their 0.9 and 0.85 pJ budgets, the sense amplifiers 1.92 pJ against 1.4 pJ, since their offset at the stored-0 common mode needed the 1.5 um pair and cross-coupled NMOS |
-| N2, halving the read level's bias breaks its start-up | only the amplifier's tail is cut; the pull-up keeps its 4.3 uA; rows read_level_start and read_level_phase_margin | shown in CI 90ddc04 (schematic): read_level_start 1898 ns at sf_cold against 2500 ns, phase margin 48.2 degrees or more at the five corners; the read level draws 15.6 uA at tt |
+| N2, halving the read level's bias breaks its start-up | only the amplifier's tail is cut; the pull-up keeps its 4.3 uA; rows read_level_start and read_level_phase_margin | shown in CI 90ddc04 (schematic): read_level_start 1898 ns at sf_cold against 2500 ns, phase margin 48.2 degrees or more at the five corners; the read level draws 15.6 uA at tt; at the crossing ss, 1.98 V, -40 C the phase margin is 43.5 degrees at 400 uA, listed as row read_level_phase_margin_ss_1v98 |
