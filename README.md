@@ -154,6 +154,12 @@ ones gives. By supply group at tt (CI 90ddc04, extracted columns):
 A read in which every Q rises costs 6.74 pJ at tt (toggle_energy_pj, same run), about 68 fJ for each
 output that changes.
 
+At the eight crossings of the supply, temperature and passive ranges that the five corners leave out,
+each block's shortest bench and the whole macro's checkerboard on the extracted columns pass 239 of 240
+entries (`doc/crossings.md`, from `make crossings`: the blocks on b0d94dc, the checkerboard on 7dd7fec,
+whose decks and cells are the same). The one miss is the read level's phase margin at ss, 1.98 V, -40 C,
+listed as row read_level_phase_margin_ss_1v98.
+
 The drawn column (`signoff/column.toml`) is clean in KLayout's and Magic's DRC, matches its schematic in
 netgen (122 devices after flattening, CI 90ddc04) and covers 614.74 um2 (7.00 x 87.82 um). The planted
 faults are caught: a via left out of RBL in the layout script (lvs, `column.toml`), a lengthened
@@ -345,8 +351,7 @@ record is `doc/screen-run.md`.
 - the margin bench's offset resolution: each column's offset is bracketed to 32 to 52 mV, not the 2 mV
   first aimed at, and every margin printed is the bracket's worse end;
 - the cases mended at the crossings with the kit's low or high passives, which a project row cannot hold
-  (a row's `at` sets deck parameters, not the resistor and capacitor corner), and the crossings table,
-  which predates the resized sense amplifier and read level;
+  (a row's `at` sets deck parameters, not the resistor and capacitor corner);
 - the model's read of a 1 at the lowest taps, two taps better than the transistor run of the screen;
 - one tool item: signoff labels the macro benches' netlist "schematic" although each run's `cells.spice`
   holds the column extracted by Magic.
