@@ -319,7 +319,11 @@ model's prediction for the same pause and taps. A Q between 20 and 80 % of VDD r
 unknown; the wrapper gives the sequencer the complement of the data written to that row and logs the bit
 as undecided, so it counts as a failure. The record writer refuses runs whose sequencer hash is missing in
 a run folder, differs between folders, or differs from `logic/kiskadee_screen.sv` as committed. The last
-record is `doc/screen-run.md`.
+record, `doc/screen-run.md`, is from a clean clone of 90ddc04: a 0.512 us pause over taps 12 to 15 in all
+four passes and taps 0 to 4 in passes 0 and 2 (six runs, 22389 CPU seconds, six at a time). Around K_PIN
+no column fails and no bit is undecided, on transistors and in the model alike; at the low taps every
+stored 1 fails at tap 2 and below on transistors and only at tap 0 in the model, which stays open
+(`model_low_taps`).
 
 ## Files
 

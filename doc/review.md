@@ -29,7 +29,7 @@ review of the first landing, and each row below states its failing case in short
 | L5, the taps bench skipped the pins and the decoder | `taps` drives TAP[3:0] at the pins through the tap decoder and the multiplexer, one code a step | shown at all five corners (`signoff sim ... taps`): no reversal, worst step error 0.31 % at fs_hot |
 | M1, the read energy's miss put down to the wrong cause | `read_energy` feeds each group of blocks from its own source (`kiskadee_core`) and prints each group's energy beside energy_pj; `tests/test_energy.py` holds that the groups and pins sum to energy_pj and fails on a missing group | shown in CI 90ddc04 (extracted columns): read_energy 5.65 pJ at tt against 6 pJ, met and off the pending list; sense amplifiers 1.92 pJ, lines 1.24, row drivers with charge-back 1.16, precharge and samplers 0.84, read level 0.28, reference 0.15, decoders 0.04, pins 0.02 |
 | M2, the read margin could exceed its own definition | `benches/post/margin.py` prints read_margin as min(RBL(0) - RBL(1) - (vx0 - vx1), RBL(0) - RBL(1) - max(abs(vx0), abs(vx1))); `tests/test_margin.py` with both offsets at +20 mV and at -20 mV, and the larger offset on either side | shown: the tests pass, and row read_margin in CI 90ddc04 gives 134.4 mV at ss_cold, sample 6, against 100 mV |
-| M3, two screen runs from an older working copy | the record writer refuses a run whose sequencer hash is missing or differs between folders or from the committed file (`tests/test_screen_record.py`, mixed and missing hashes fail) | SCREEN_SHOWN |
+| M3, two screen runs from an older working copy | the record writer refuses a run whose sequencer hash is missing or differs between folders or from the committed file (`tests/test_screen_record.py`, mixed and missing hashes fail) | shown: the tests pass, and all six runs were made again on the committed sequencer (`make screen-transistor` on a clean clone of 90ddc04, SHA-256 f7e3e353 in every run folder, `doc/screen-run.md`): around K_PIN no column fails and no bit was undecided; at taps 2 to 0 every stored 1 fails, as before |
 | M4, an undecided Q corrupted a column's screen result | the sequencer passes only a bit equal to the data written; the transistor harness turns an undecided Q into the wrong bit; the logic bench injects an unknown Q before a real failure on two columns | shown: row logic_bench, 0 failures in CI 90ddc04 (6 failures on the same bench with the former sequencer, working copy) |
 | N1, the 4.5 pJ budget had two floors under it | budget of 5 pJ with charge-back at 0.85 pJ and the lines at 0.9 pJ; the split of `read_energy` | shown in CI 90ddc04 (extracted columns): 5.65 pJ at tt, over the 5 pJ aimed at and under the 6 pJ row; the lines with their buffers take 1.24 pJ and the row drivers with charge-back 1.16 pJ, above their 0.9 and 0.85 pJ budgets, the sense amplifiers 1.92 pJ against 1.4 pJ, since their offset at the stored-0 common mode needed the 1.5 um pair and cross-coupled NMOS |
 | N2, halving the read level's bias breaks its start-up | only the amplifier's tail is cut; the pull-up keeps its 4.3 uA; rows read_level_start and read_level_phase_margin | shown in CI 90ddc04 (schematic): read_level_start 1898 ns at sf_cold against 2500 ns, phase margin 48.2 degrees or more at the five corners; the read level draws 15.6 uA at tt; at the crossing ss, 1.98 V, -40 C the phase margin is 43.5 degrees at 400 uA, listed as row read_level_phase_margin_ss_1v98 |

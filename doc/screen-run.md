@@ -4,17 +4,17 @@ This page is written by `benches/screen/screen.py` (`make screen-transistor`). T
 
 | item | value |
 |---|---|
-| command | `python3 benches/screen/screen.py --netlist build/screen/model/spec/model/tt --out build/screen/run --pause-cycles 128 --taps 12-15 --taps 0-4:0,2 --jobs 2 --model-params build/screen/model_snapshot/tt/model_params.json --record doc/screen-run.md` |
-| commit | `8cf193c-dirty` |
-| sequencer | `logic/kiskadee_screen.sv`, SHA-256 taps12-15_pass0 not kept, a working copy older than the other runs'; taps12-15_pass1 not kept, a working copy older than the other runs'; taps12-15_pass2 472686af7f9818e4f0cb3a7af955476d301e020bdd84a68232e540bd49b7b1a6; taps12-15_pass3 472686af7f9818e4f0cb3a7af955476d301e020bdd84a68232e540bd49b7b1a6; taps0-4_pass0 472686af7f9818e4f0cb3a7af955476d301e020bdd84a68232e540bd49b7b1a6; taps0-4_pass2 472686af7f9818e4f0cb3a7af955476d301e020bdd84a68232e540bd49b7b1a6 |
+| command | `python3 benches/screen/screen.py --netlist build/screen/model/spec/model/tt --out build/screen/run --pause-cycles 128 --taps 12-15 --taps 0-4:0,2 --jobs 6 --record doc/screen-run.md` |
+| commit | `90ddc04` |
+| sequencer | `logic/kiskadee_screen.sv`, SHA-256 f7e3e353d01154c46e7f40f02d9b4e4e2da8edcd1670191950b0c0f01c82dd60 |
 | date | 2026-12-26 |
 | corner | tt, netlist and models from `build/screen/model/spec/model/tt` |
 | pause | 128 clocks, 0.512 us |
 | taps | 12 to 15, visited as 13, 14, 12, 15, passes 0, 1, 2, 3; 0 to 4, visited as 4, 3, 2, 1, 0, passes 0, 2 |
 | passes | 0 is checkerboard, D = 0x0000; 1 is checkerboard, D = 0xFFFF; 2 is inverse, D = 0x0000; 3 is inverse, D = 0xFFFF |
-| simulated time | 35.90 us over 6 runs, their logs read again with --reuse |
-| CPU time | 16243 s of ngspice with Icarus, 6 runs, 2 at a time |
-| model | `python3 -m model.screen --params build/screen/model_snapshot/tt/model_params.json --pause-us 0.512 --tap-low 12 --tap-high 15 --passes 0,1,2,3`; `python3 -m model.screen --params build/screen/model_snapshot/tt/model_params.json --pause-us 0.512 --tap-low 0 --tap-high 4 --passes 0,2`, with the parameters of the model bench's run in build/model/spec/model/tt |
+| simulated time | 36.42 us over 6 runs |
+| CPU time | 22389 s of ngspice with Icarus, 6 runs, 6 at a time |
+| model | `python3 -m model.screen --params build/screen/model/spec/model/tt/model_params.json --pause-us 0.512 --tap-low 12 --tap-high 15 --passes 0,1,2,3`; `python3 -m model.screen --params build/screen/model/spec/model/tt/model_params.json --pause-us 0.512 --tap-low 0 --tap-high 4 --passes 0,2`, with the parameters of the model bench's run in build/screen/model/spec/model/tt |
 
 ## Failing taps
 
