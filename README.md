@@ -364,12 +364,14 @@ stored 1 fails at tap 2 and below on transistors and only at tap 0 in the model,
 
 CI 90ddc04 took 42.8 minutes on this machine's eight cores and 273.1 CPU-minutes (user and system time of
 `.ci/run` and all it started, from `/usr/bin/time`), against the 150 CPU-minutes that CI must stay within;
-this is open (`ci_cpu_time`). On that host the benches whose decks did not change ran 1.5 to 2 times
+this is open (`ci_cpu_time`). On this host the benches whose decks did not change ran 1.5 to 2 times
 slower than in earlier runs, so a 2-core machine of the same speed would need about 137 minutes. The
 table gives the wall seconds of each bench's runs in CI 90ddc04, read by `make times`
 (`scripts/run_times.py`) from "Total elapsed time" in each ngspice log, or from the wall time that the
 logic's commands print; signoff ran eight at once, one ngspice thread each, and the flow on two threads.
-The faults' reruns (75 s) and the column's configuration (about 2.5 minutes) are not in the table.
+The faults' reruns (75 s) and the column's configuration (about 2.5 minutes) are not in the table. CI 38e7882, on the
+commit that adds the read level's crossing row and the screen's record, ended with the same verdicts
+(53 of 56 rows met, the three misses listed) in 269.3 CPU-minutes and 42.3 minutes.
 
 | bench | runs | seconds | seconds a run |
 |---|---|---|---|
