@@ -236,6 +236,16 @@ def pulled_up(sequence, pin, start, end):
     return intervals
 
 
+def phase_measures(sequence, groups, start, end, phase="read"):
+    """Charge measures of one phase: each supply group over [start, end], each pin while it pulls up."""
+    lines = []
+    for group in groups:
+        lines += charge_measures(group, [(start, end)], phase)
+    for pin in INPUT_PINS:
+        lines += charge_measures(pin.lower(), pulled_up(sequence, pin, start, end), phase)
+    return lines
+
+
 def read_energy(timing):
     """Energy of a read of 16 ones with every bit at 1, by supply group; then row 0 takes zeros and is
     read again."""
@@ -279,20 +289,11 @@ def read_energy(timing):
               f".tran 0.5n {at(sequence.now)}"]
     lines += ["", "* charge from each supply group over the read cycle of ones, and from each pin source while",
               "* it pulls its pin up in that cycle"]
-    for group in groups:
-        lines += charge_measures(group, [(ones["start"], end_of_ones)])
-    for pin in INPUT_PINS:
-        lines += charge_measures(pin.lower(), pulled_up(sequence, pin, ones["start"], end_of_ones))
+    lines += phase_measures(sequence, groups, ones["start"], end_of_ones)
     lines += ["", "* the same over the first read of ones, in which every Q rises"]
-    for group in groups:
-        lines += charge_measures(group, [(toggle["start"], end_of_toggle)], "toggle")
-    for pin in INPUT_PINS:
-        lines += charge_measures(pin.lower(), pulled_up(sequence, pin, toggle["start"], end_of_toggle), "toggle")
+    lines += phase_measures(sequence, groups, toggle["start"], end_of_toggle, "toggle")
     lines += ["", "* the same over the write cycle of ones"]
-    for group in groups:
-        lines += charge_measures(group, [(write_start, write_end)], "write")
-    for pin in INPUT_PINS:
-        lines += charge_measures(pin.lower(), pulled_up(sequence, pin, write_start, write_end), "write")
+    lines += phase_measures(sequence, groups, write_start, write_end, "write")
     lines += ["", "* supply charge over the idle window, once the write has settled"]
     for group in groups:
         lines += charge_measures(group, [(sequence.now - STANDBY_WINDOW, sequence.now)], "idle")
