@@ -5,10 +5,11 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/kiskadee.toml
 CROSSINGS_OUT ?= build/crossings
+SWEEP_OUT ?= build/ones_sweep
 GENERATED := cells/column.spice cells/array.spice cells/kiskadee.spice cells/ref_ladder.spice cells/tap_mux.spice \
-	benches/array_rw.sp benches/write.sp benches/pin_timing.sp benches/read_access.sp benches/read_energy.sp benches/margin.sp
+	benches/array_rw.sp benches/write.sp benches/pin_timing.sp benches/read_access.sp benches/read_energy.sp benches/read_ones.sp benches/margin.sp
 
-.PHONY: all netlists layout layout-png check-generated unit checkerboard ci signoff times pending lock clean crossings
+.PHONY: all netlists layout layout-png check-generated unit checkerboard ci signoff times pending lock clean crossings ones-sweep
 
 all: netlists
 
@@ -85,3 +86,13 @@ lock:
 
 clean:
 	rm -rf build
+
+# the worst read of a 1 through the whole macro in 30 fixed-seed mismatch samples at the two cold corners;
+# outside CI, and the table is written even when a sample reads a bit wrong
+ones-sweep: netlists layout
+	@commit=$$(git describe --always --dirty); status=0; \
+	signoff sim $(CONFIG) read_ones --corner ss_cold,sf_cold --samples 30 --out $(SWEEP_OUT) || status=1; \
+	$(PYTHON) scripts/ones_sweep.py $(SWEEP_OUT)/spec/read_ones doc/ones-sweep.md \
+		"\`make ones-sweep\` (\`signoff sim $(CONFIG) read_ones --corner ss_cold,sf_cold --samples 30\`) on commit $$commit, $$(date -u +%Y-%m-%d)" \
+		|| status=1; \
+	exit $$status

@@ -305,6 +305,40 @@ def read_energy(timing):
     return lines
 
 
+def read_ones(timing):
+    """Every row written with 0 and then with 1, then D at 0 and each row read: each read of sixteen 1s
+    has the other fifteen rows of every column at 1, each 1 was written over a 0, and each write bitline
+    has fallen since the write."""
+    sequence = Sequence(timing, settle=1e-9)
+    # a strobe of the precharged bitlines sets every Q to 0, so each read of ones must raise Q
+    sequence.read(0, None, select=False)
+    fill(sequence, 0)
+    fill(sequence, ALL)
+    sequence.set_data(0)
+    for row in range(ROWS):
+        sequence.read(row, ALL)
+    comments = ["The worst read of a 1: every other row of the column at 1, feeding the falling bitline, the",
+                "1 written over a 0, and its write bitline fallen to 0 since, which couples the storage node",
+                "down. Each read prints each column's RBL and CREF at SAE's edge at the pin."]
+    lines = header("read_ones: every row of sixteen 1s written over 0s and read back with D at 0", sequence,
+                   comments)
+    nodes = [f"v(xdut.xcore.xarray.xcol{c}.{node})" for c in range(COLUMNS) for node in ("rbl", "cref")]
+    lines += ["", "* simulation", ".options klu", q_saves() + " v(xdut.xcore.vrl) " + " ".join(nodes),
+              f".tran 2n {at(sequence.now)}"]
+    lines += sample_lines(sequence)
+    lines += ["", "* each column's bitline and sampled reference at each strobe, and the read level"]
+    for index, read in enumerate(sequence.reads):
+        if read["expect"] is None:
+            continue
+        strobe = at(read["sae_rise"])
+        lines.append(f".meas tran rd{index}_vrl find v(xdut.xcore.vrl) at={strobe}")
+        for column in range(COLUMNS):
+            for node in ("rbl", "cref"):
+                lines.append(f".meas tran rd{index}_c{column}_{node} find v(xdut.xcore.xarray.xcol{column}.{node}) "
+                             f"at={strobe}")
+    return lines + [".end"]
+
+
 def pin_caps(timing):
     """Input capacitance of each pin: the charge its source sends as the pin rises, over the swing."""
     sequence = Sequence(timing, settle=1e-9)
@@ -533,10 +567,12 @@ def margin(timing):
     sides = []
     reconnect = None
     for side, data in ((0, 0), (1, ALL)):
-        # one write fills the array: WE selects every write driver
+        # one write fills the array: WE selects every write driver; D then turns to the opposite data as
+        # the read starts, so the write bitlines' edge couples every storage node away from its data
         sequence.write(0, data, tight=True)
         if side == 1:
             reconnect = sequence.writes[-1][0] + timing["t_su"]
+        sequence.set_data(data ^ ALL, settle=0.0)
         sequence.read(0, data, compact=True)
         ordinary = sequence.reads[-1]
         for _ in range(SLOTS[side]):
@@ -544,6 +580,7 @@ def margin(timing):
         sides.append((side, ordinary, sequence.reads[-SLOTS[side]:]))
     # the reserve read of 0, after a write of 0
     sequence.write(0, 0, tight=True)
+    sequence.set_data(ALL, settle=0.0)
     sequence.read(0, 0, compact=True)
     rescue_read = sequence.reads[-1]
     end = decided(rescue_read) + 0.1e-9
@@ -552,8 +589,8 @@ def margin(timing):
     lines = ["* margin: every column's read margin and sense offset, on the array with the macro's drivers",
              BANNER,
              "* WE selects every write driver at once and RE the read driver of row 0, so one write fills",
-             "* the array and each read sees the other rows at the same data. Each column's VREF is its",
-             "* own net, so the offset search can force it column by column.",
+             "* the array and each read sees the other rows at the same data, with D at the opposite data.",
+             "* Each column's VREF is its own net, so the offset search can force it column by column.",
              *includes(levels=(), cells=tuple(name for name in LEAF_CELLS if name != "decoder4")),
              "", "* supply and pins", "vdd vdd 0 {vdd}",
              "* the deck's temperature in C, which picks the search windows of the reads of 1",
@@ -621,7 +658,7 @@ def taps(timing):
 def main():
     timing = read_timing()
     for name, build in (("array_rw", array_rw), ("write", write_5ns), ("pin_timing", pin_timing),
-                        ("read_access", read_access), ("read_energy", read_energy), ("margin", margin),
+                        ("read_access", read_access), ("read_energy", read_energy), ("read_ones", read_ones), ("margin", margin),
                         ("pin_caps", pin_caps), ("taps", taps)):
         path = BENCHES / f"{name}.sp"
         path.write_text("\n".join(build(timing)) + "\n")

@@ -101,11 +101,11 @@ class Sequence:
                            "sae_rise": sae_rise, "sae_fall": sae_fall, "sample": end - 0.5e-9})
         self.now = end
 
-    def set_data(self, data):
-        """Drive D to a value between operations, with setup before the next one."""
+    def set_data(self, data, settle=None):
+        """Drive D to a value between operations, a cycle before the next one unless settle is given."""
         self.set_bus("D", COLUMNS, self.now, data)
         self.data = data
-        self.now += self.timing["t_cycle"]
+        self.now += self.timing["t_cycle"] if settle is None else settle
 
     def idle(self, duration):
         self.now += duration

@@ -53,17 +53,26 @@ XPS3 VRL PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 XPS4 VRL PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * error amplifier: compare the sensed rail with VB
+* Its offset moves V_RL of every column at once, and a stored 1's bitline moves about 4 mV for each
+* mV of V_RL at the cold corners, so the pair and the mirror are sized for matching.
 * Low-Vt PMOS inputs keep the tail in saturation with the inputs near 0.6 V at 1.62 V.
+* L = 0.65 for gain: at fs_hot with 400 uA, Y is near 1 V and T little above it.
+* w = 8 for matching; a longer L raises Y's resistance and costs more phase margin than a wider pair.
+XPA Y VB T T sky130_fd_pr__pfet_01v8_lvt w=8 l=0.65 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPF D2 VFB T T sky130_fd_pr__pfet_01v8_lvt w=8 l=0.65 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * The mirror's L = 0.25 keeps the D2 pole above the loop's unity gain (a 0.5 um mirror cost
-* 10 to 15 degrees of phase margin).
-* L = 0.65 for gain: at fs_hot with 400 uA, Y is near 1 V and T little above it; L = 0.5 on the
-* smaller tail let the rail rise 116 mV there (operating point), against 97 mV before.
-XPA Y VB T T sky130_fd_pr__pfet_01v8_lvt w=4 l=0.65 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPF D2 VFB T T sky130_fd_pr__pfet_01v8_lvt w=4 l=0.65 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* w = 2 on the smaller tail keeps D2 at its old level, so the mirror's offset stays small,
-* and halves the capacitance on D2 and Y.
-XND D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNM Y D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 to 15 degrees of phase margin), so its threshold mismatch is cut by source degeneration
+* instead: about 19 kOhm, near twice the device's 1/gm, which cuts its share of the offset by 2.7,
+* bypassed by 0.2 pF so that the pole stays where it was. Low Vt leaves the pair 0.25 V from drain
+* to source at fs_hot over the degeneration's drop.
+XND D2 D2 SD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNM Y D2 SM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSD SD VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRSM SM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XCSD SD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSM SM VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* decouple VB: the wider pair's gate couples the tail into VB, which cost 5 degrees of phase margin
+XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * sink the read current
 * Rests at the pull-up's current in weak inversion; Y can rise to about 1 V, where it takes milliamps.
@@ -71,33 +80,33 @@ XNM Y D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4
 XM2 VRL Y VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 * decouple the rail
-* About 6 pF: one 0.5 pF unit direct, eleven through about 4.2 kOhm each, 380 Ohm together.
-* The series resistance puts a zero near 75 MHz (about 110 MHz with low passives), below the unity
-* gain that the loop reaches with a row reading (up to about 270 MHz), with the rail's large
+* About 6 pF: one 0.5 pF unit direct, eleven through about 3.3 kOhm each, 300 Ohm together.
+* The series resistance puts a zero near 95 MHz (about 140 MHz with low passives), below the unity
+* gain that the loop reaches with a row reading (up to about 320 MHz), with the rail's large
 * capacitance as the dominant pole.
-* l = 3.4 um, not 1.8: the smaller tail lowers the unity gain at light loads, so the zero moves down.
+* l = 2.6 um: the wider pair raises the unity gain at full load, so the zero moves up from 3.4 um.
 XCD1 VRL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE2 VRL VE2 VSS sky130_fd_pr__res_high_po w=0.35 l=3.4
+XRE2 VRL VE2 VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
 XCD2 VE2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE3 VRL VE3 VSS sky130_fd_pr__res_high_po w=0.35 l=3.4
+XRE3 VRL VE3 VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
 XCD3 VE3 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE4 VRL VE4 VSS sky130_fd_pr__res_high_po w=0.35 l=3.4
+XRE4 VRL VE4 VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
 XCD4 VE4 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE5 VRL VE5 VSS sky130_fd_pr__res_high_po w=0.35 l=3.4
+XRE5 VRL VE5 VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
 XCD5 VE5 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE6 VRL VE6 VSS sky130_fd_pr__res_high_po w=0.35 l=3.4
+XRE6 VRL VE6 VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
 XCD6 VE6 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE7 VRL VE7 VSS sky130_fd_pr__res_high_po w=0.35 l=3.4
+XRE7 VRL VE7 VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
 XCD7 VE7 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE8 VRL VE8 VSS sky130_fd_pr__res_high_po w=0.35 l=3.4
+XRE8 VRL VE8 VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
 XCD8 VE8 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE9 VRL VE9 VSS sky130_fd_pr__res_high_po w=0.35 l=3.4
+XRE9 VRL VE9 VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
 XCD9 VE9 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE10 VRL VE10 VSS sky130_fd_pr__res_high_po w=0.35 l=3.4
+XRE10 VRL VE10 VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
 XCD10 VE10 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE11 VRL VE11 VSS sky130_fd_pr__res_high_po w=0.35 l=3.4
+XRE11 VRL VE11 VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
 XCD11 VE11 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRE12 VRL VE12 VSS sky130_fd_pr__res_high_po w=0.35 l=3.4
+XRE12 VRL VE12 VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
 XCD12 VE12 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends

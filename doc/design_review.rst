@@ -5,7 +5,8 @@ The plan was reviewed twice before and during the first cut. The first round fou
 plan was fixed before any circuit. The second round, also done by reading the plan alone, found R1 to R3,
 and each was then tried on the first-cut circuits where a circuit existed. A review of the drawn column,
 the margin and energy benches, the model and the sequencer found M1 to M4, and a review of the plan for
-the later stages found N1 to N5, of which N1 and N2 bear on the read's energy and are repaired here. Severity is high where the
+the later stages found N1 to N5, of which N1 and N2 bear on the read's energy and are repaired here. A mismatch
+run of the whole macro found P1. Severity is high where the
 macro fails a binding row, medium where a figure or test is wrong, and low where only a budget moves.
 
 .. list-table::
@@ -139,3 +140,8 @@ macro fails a binding row, medium where a figure or test is wrong, and low where
      - High
      - Only the amplifier's tail is cut; the pull-up keeps its 4.3 uA.
      - Rows read_level_start, read_level_phase_margin.
+   * - P1
+     - A chip whose read level stands 45 mV high reads two 1s as 0 at ss_cold with D at 0.
+     - High
+     - The read level's mirror is degenerated and its pair widened; V_RL sits lower.
+     - Rows read_ones_errors, read_ones_window, margin_read_errors.

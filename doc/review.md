@@ -1,8 +1,8 @@
 # Review table
 
 Status of each finding of the plan's design review (F1 to F10), of the second review (R1 to R3), of
-the review of the first landing (L1 to L5), of the review of the second and third landings (M1 to M4) and
-of the review of the later stages (N1 and N2, which bear on the read's energy). "Shown" means the named bench or row ran and gave the figure
+the review of the first landing (L1 to L5), of the review of the second and third landings (M1 to M4),
+of the review of the later stages (N1 and N2, which bear on the read's energy) and of a mismatch run of the whole macro (P1). "Shown" means the named bench or row ran and gave the figure
 quoted, with the run named and its netlist; figures are at nominal devices unless a sample count is given. F1 to F10 and
 R1 to R3, with their failing cases and fixes, are in the project's Design review; L1 to L5 come from the
 review of the first landing, and each row below states its failing case in short.
