@@ -422,8 +422,9 @@ def margin_control(reads, reconnect, rescue_read, end):
     lines = [".control",
              "* Each read stops as SAE starts to fall: Q is taken there, RBL and CREF at the strobe from the",
              "* points on either side of it. The vectors live in the one transient plot, and alter keeps the",
-             "* sample's mismatch.",
-             f"stop when time = {at(decided(reads[0][1]))}",
+             "* sample's mismatch. A stop on time = t can be passed over, and the transient then runs on",
+             "* to its end, so each stop is time ge t, on a pin edge's breakpoint, alone after delete all.",
+             f"stop when time ge {at(decided(reads[0][1]))}",
              # a 2 ns step bounds the idle stretches between the edges, where nothing moves; the
              # edges and the decisions step on their own breakpoints and truncation error
              f"tran 2n {at(end)}",
@@ -434,7 +435,7 @@ def margin_control(reads, reconnect, rescue_read, end):
         show = f"q $&show_q rbl $&show_rbl cref $&show_cref" + (" forced $&show_forced" if forced else "")
         block = ["", f"* {label}"]
         if read is not reads[0][1]:
-            block += [f"stop when time = {at(decided(read))}", "resume"]
+            block += ["delete all", f"stop when time ge {at(decided(read))}", "resume"]
         block += [f"let after = floor(mean(time lt {strobe}) * length(time) + 0.5)",
                   f"let share = ({strobe} - time[after - 1]) / (time[after] - time[after - 1])",
                   f"foreach c {columns}"]
@@ -533,7 +534,7 @@ def margin_control(reads, reconnect, rescue_read, end):
         if side == 0:
             lines += ["", "* bring every column back to VREF while PRE is high, then close the ties",
                       f"foreach c {columns}", f"  alter vforce{c} = v(vref)[length(time) - 1]", "end",
-                      f"stop when time = {at(reconnect)}", "resume",
+                      "delete all", f"stop when time ge {at(reconnect)}", "resume",
                       f"foreach c {columns}", f"  alter rforce{c} = {OPEN_OHMS:g}", f"  alter rtie{c} = {TIE_OHMS}",
                       "end"]
 

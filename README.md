@@ -130,10 +130,19 @@ schematics.
 | read_access_stretch, column | at most 6 ns | 5.504 ns | ss_cold | extracted column alone | CI 90ddc04 | met (stretch) |
 
 The read margin is the smaller of the CREF window, RBL(0) - RBL(1) - (vx0 - vx1), and the swing less the
-larger offset, RBL(0) - RBL(1) - max(|vx0|, |vx1|). Each column's offset is found in situ by re-reading the
+larger offset, RBL(0) - RBL(1) - max(|vx0|, |vx1|). Each read of the margin bench takes D at the opposite
+of the stored data, whose write bitline edge couples every storage node away from its level, the worse case
+for both bits. Each column's offset is found in situ by re-reading the
 array with that column's VREF forced, and the margins take each bracket's worse end, so they are bounds
 from below where a search found both sides of the flip; a search that found one side only bounds the
-window but not the offset's size, and the run counts those columns as unbounded_offsets.
+window but not the offset's size, and the run counts those columns as unbounded_offsets. Row
+margin_read_errors counts the wrong bits of every sample's ordinary reads.
+
+The whole macro's worst read of a 1 is bench `read_ones`: every row is written with 0s and then with 1s,
+D goes to 0, and every row is read, so each 1 was written over a 0, has its write bitline at 0 and shares
+its bitline with fifteen other 1s. Rows read_ones_errors and read_ones_window hold its wrong bits and its
+worst CREF - RBL(1) at SAE's edge at the pin over the 256 cells, at ss_cold and sf_cold, nominal and in
+the first four mismatch samples.
 
 The read energy is that of the second of two reads of ones, so every Q starts at the 1 that an array of
 ones gives. By supply group at tt (CI 90ddc04, extracted columns):
@@ -197,6 +206,7 @@ corner with `signoff sim signoff/kiskadee.toml BENCH --corner tt`.
 | `make screen-transistor` | runs the sequencer on the transistor-level macro through d_cosim and records the result in `doc/screen-run.md` (outside CI) |
 | `make plots` | draws the datasheet's curves from a finished sign-off run |
 | `make crossings` | runs each block's shortest bench and the checkerboard at the crossings of the supply, temperature and passive ranges (outside CI; its table is `doc/crossings.md`) |
+| `make ones-sweep` | runs the whole macro's worst read of a 1 (bench `read_ones`) in 30 mismatch samples at ss_cold and sf_cold (outside CI; its table is `doc/ones-sweep.md`) |
 | `make times` | prints the wall time of every bench's runs in the last sign-off run |
 
 ## Pins
@@ -347,9 +357,6 @@ stored 1 fails at tap 2 and below on transistors and only at tap 0 in the model,
   0.9 mV at tt) on the extracted columns: with every other bit at 1 the unselected rows feed the
   falling bitlines a steady current, which drops across the rail, the driver and the wordline until the
   strobe (attempts in `doc/attempts/`);
-- the read level's phase margin at ss, 1.98 V, -40 C, a crossing that the five corners leave out: 43.5
-  degrees at full read current against 45, since its tail was cut for the read's energy (project row
-  read_level_phase_margin_ss_1v98, its attempts in `doc/attempts/`);
 - CI's CPU time, 273.1 CPU-minutes in CI 90ddc04 against 150, most of it the 150 locked margin runs and
   this host's speed (see below, and `doc/attempts/ci_cpu_time.md`);
 - the margin bench's offset resolution: each column's offset is bracketed to 32 to 52 mV, not the 2 mV

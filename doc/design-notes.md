@@ -147,6 +147,16 @@ alter (trial runs on a copy of the deck). Bypass had saved no time (188 s with i
 trial runs at tt, six at once).
 Fix: the margin deck runs without bypass.
 
+### A margin run passed over its stop
+
+Cause: in one of 150 margin runs (sf_cold, sample 25) the transient passed over `stop when time =` at the
+end of the second search read of 1 and ran on to the end of the deck, so the third read printed the
+second's levels again, every forced level after it was lost, and the post script failed the run on a
+105 mV bracket. The run repeats exactly.
+Fix: each stop is `stop when time ge` at a pin edge's breakpoint, the only stop left after `delete all`.
+The same run then reads every step (half-margin of a 1 at 281.6 mV, `signoff sim ... margin --corner
+sf_cold --samples 25` on the working tree); the other runs move by about 0.1 mV.
+
 ### Margin runs kept CI over its CPU budget
 
 Cause: with nine search re-reads a run (four for a 0, five for a 1) the 150 locked margin runs were 66 %
