@@ -143,5 +143,5 @@ macro fails a binding row, medium where a figure or test is wrong, and low where
    * - P1
      - A chip whose read level stands 45 mV high reads two 1s as 0 at ss_cold with D at 0.
      - High
-     - The read level's mirror is degenerated and its pair widened; V_RL sits lower.
+     - Read level's mirror degenerated and low-Vt, pair widened: its sigma halves.
      - Rows read_ones_errors, read_ones_window, margin_read_errors.

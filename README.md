@@ -51,101 +51,103 @@ group from its own source.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 90ddc04 with an empty HOME
-(named "CI 90ddc04"), except the row read_level_phase_margin_ss_1v98, added by ac9ef9e (`signoff sim` of its
-bench on ac9ef9e), and the two read-level rows, which c4823f2 measures on the first read of ones
-from the read level at rest (`signoff sim signoff/kiskadee.toml read_energy` on c4823f2, their five
-corners). In CI 90ddc04 `signoff run` ended SIGNOFF PASS on `signoff/column.toml` and SIGNOFF OPEN
-on `signoff/kiskadee.toml`, every miss on the pending list, with the goal and the three planted faults of
-`kiskadee.toml` passed. "Where" is the corner of the worst figure over the row's corners; rows with
-samples take the worst of 30 fixed-seed mismatch runs a corner, and the margin rows the worst of the
-sixteen columns in each. "From" names the netlist: the macro's benches run on sixteen columns as Magic's
-C-only extraction of the drawn column with every other block as its schematic (signoff labels them
-"schematic", pending row tool_netlist_label), block rows on the block's schematic, and the sense
-amplifier, precharge and reference sampler are the column's leaves, simulated alone from their
-schematics.
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 89603af with an empty HOME
+(named "CI 89603af"). In it `signoff run` ended SIGNOFF PASS on `signoff/column.toml` and SIGNOFF OPEN on
+`signoff/kiskadee.toml` (57 of its 59 rows met, the two read-level rows missed and listed), with the goal
+and the three planted faults of `kiskadee.toml` passed. "Where" is the corner of the worst figure over
+the row's corners; rows with samples take the worst of 30 fixed-seed mismatch runs a corner (the
+read_ones rows of four), and the margin rows the worst of the sixteen columns in each. "From" names the
+netlist: the macro's benches run on sixteen columns as Magic's C-only extraction of the drawn column with
+every other block as its schematic (signoff labels them "schematic", pending row tool_netlist_label),
+block rows on the block's schematic, and the sense amplifier, precharge and reference sampler are the
+column's leaves, simulated alone from their schematics.
 
 | row | limit | figure | where | from | run | status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0 | 0 | tt | extracted columns | CI 90ddc04 | met |
-| checkerboard | at most 0 | 0 | tt | extracted columns | CI 90ddc04 | met |
-| read_access | at most 10 ns | 5.504 ns | ss_cold | extracted columns | CI 90ddc04 | met |
-| read_access_stretch | at most 6 ns | 5.504 ns | ss_cold | extracted columns | CI 90ddc04 | met (stretch) |
-| write_5ns | at most 0 | 0 | ss_cold | extracted columns | CI 90ddc04 | met |
-| retention | at least 5 us | 1686 us | ff_hot | extracted columns | CI 90ddc04 | met |
-| retention_stretch | at least 20 us | 1686 us | ff_hot | extracted columns | CI 90ddc04 | met (stretch) |
-| read_margin | at least 100 mV | 134.4 mV | ss_cold sample 6 | extracted columns | CI 90ddc04 | met |
-| tap_monotonic | at most 0 | 0 | tt | schematic | CI 90ddc04 | met |
-| tap_steps | at most 25 % | 0.3051 % | fs_hot | schematic | CI 90ddc04 | met |
-| read_energy | at most 6 pJ | 5.649 pJ | tt | extracted columns | CI 90ddc04 | met |
-| read_level_phase_margin | at least 45 deg | 48.21 deg | sf_cold | schematic | CI 90ddc04 | met |
-| retention_model | printed, gates nothing | 1692 us | ff_hot | model from block runs of the extracted column | CI 90ddc04 | printed; goal model_retention_error_pct 0.35 % against 25 %, met |
-| logic_bench | at most 0 | 0 | no analog corner | Icarus, behavioural macro | CI 90ddc04 | met |
-| logic_reset | at most 0 | 0 | no analog corner | Icarus, behavioural macro | CI 90ddc04 | met |
-| logic_routed | at most 0 | 0 | slow and fast Liberty, 5 % derate | stock flow | CI 90ddc04 | met |
-| logic_setup_slack | at least 0 ns | 0.0721 ns | slow and fast Liberty, 5 % derate | stock flow | CI 90ddc04 | met |
-| logic_hold_slack | at least 0 ns | 0.0981 ns | slow and fast Liberty, 5 % derate | stock flow | CI 90ddc04 | met |
-| cell_window (project) | at least 300 mV | 451.7 mV | sf_cold | schematic | CI 90ddc04 | met |
-| cell_zero_off (project) | at least 0 mV | 68.44 mV | sf_cold | schematic | CI 90ddc04 | met |
-| cell_one_on (project) | at least 0 mV | 114.2 mV | sf_cold | schematic | CI 90ddc04 | met |
-| weak_zero_sf (project) | at least 0 mV | 68.44 mV | sf_cold temp=-40 vdd=1.62 | schematic | CI 90ddc04 | met |
-| half_margin_zero (project) | at least 100 mV | 139.4 mV | sf_cold sample 29 | extracted columns | CI 90ddc04 | met |
-| half_margin_one (project) | at least 100 mV | 119 mV | ss_cold sample 6 | extracted columns | CI 90ddc04 | met |
-| pin_timing (project) | at most 0 | 0 | ss_cold | extracted columns | CI 90ddc04 | met |
-| read_level_data (project) | at most 30 mV | 77.59 mV | fs_hot | extracted columns | signoff sim on c4823f2 | missed, listed |
-| read_level_rise (project) | at most 30 mV | 69.87 mV | fs_hot | extracted columns | signoff sim on c4823f2 | missed, listed |
-| retention_model_floor (project) | at least 5 us | 1692 us | ff_hot | model from block runs of the extracted column | CI 90ddc04 | met |
-| retention_model_corners (project) | at least 5 us | 794.2 us | fs_hot | model from block runs of the extracted column | CI 90ddc04 | met |
-| model_leakage_fit (project) | at most 10 % | 1.06 % | fs_hot | model from block runs of the extracted column | CI 90ddc04 | met |
-| model_read_fit (project) | at most 5 mV | 0.5592 mV | ss_cold | model from block runs of the extracted column | CI 90ddc04 | met |
-| model_floor_fit (project) | at most 30 mV | 7.024 mV | ff_hot | model from block runs of the extracted column | CI 90ddc04 | met |
-| read_level_phase_margin_ss_1v98 (project) | at least 45 deg | 43.49 deg | ss_cold vdd=1.98 | schematic | signoff sim on ac9ef9e | missed, listed |
-| read_level_start (project) | at most 2500 ns | 1898 ns | sf_cold | schematic | CI 90ddc04 | met |
-| retention_fs_hot (project) | at least 5 us | 762.2 us | fs_hot | extracted columns | CI 90ddc04 | met |
-| sense_time (project) | at most 1.5 ns | 0.9734 ns | ss_cold | schematic (column leaves) | CI 90ddc04 | met |
-| sense_kick (project) | at most 10 mV | 3.883 mV | ff_hot | schematic (column leaves) | CI 90ddc04 | met |
-| sense_kick_sf_hot (project) | at most 10 mV | 3.77 mV | sf_cold temp=105 vdd=1.98 | schematic (column leaves) | CI 90ddc04 | met |
-| sense_kick_fs_cold (project) | at most 10 mV | 3.591 mV | fs_hot temp=-40 vdd=1.62 | schematic (column leaves) | CI 90ddc04 | met |
-| sense_offset (project) | at most 5 mV | 0.3125 mV | tt | schematic (column leaves) | CI 90ddc04 | met |
-| sense_offset_sigma (project) | at most 13 mV | 6.499 mV | tt, sigma of 30 samples | schematic (column leaves) | CI 90ddc04 | met |
-| cref_tracking (project) | 0.9 to 1.1 | 1.067 | ss_cold | extracted column | CI 90ddc04 | met |
-| rwl_delay (project) | at most 0.7 ns | 0.5044 ns | ss_cold | schematic | CI 90ddc04 | met |
-| rwl_release (project) | at most 1 ns | 0.61 ns | ss_cold | schematic | CI 90ddc04 | met |
-| rwl_hold_after_sense (project) | at least 0 ns | 0.3005 ns | ff_hot | schematic | CI 90ddc04 | met |
-| wwl_edge (project) | at most 0.5 ns | 0.1213 ns | ss_cold | schematic | CI 90ddc04 | met |
-| wwl_release (project) | at most 1 ns | 0.363 ns | ss_cold | schematic | CI 90ddc04 | met |
-| read_level_block_data (project) | at most 30 mV | 24.25 mV | tt | schematic | CI 90ddc04 | met |
-| read_level_block_rise (project) | at most 30 mV | 22.94 mV | tt | schematic | CI 90ddc04 | met |
-| vref_power_up (project) | at most 2500 ns | 268 ns | ss_cold | schematic | CI 90ddc04 | met |
-| ladder_resistance (project) | 150 to 300 kOhm | 197.2 kOhm | ff_hot | schematic | CI 90ddc04 | met |
-| decoder_one_hot (project) | at most 0 | 0 | tt | schematic | CI 90ddc04 | met |
-| precharge_restore (project) | at most 2 ns | 0.8501 ns | sf_cold | schematic (column leaves) | CI 90ddc04 | met |
-| ref_tracking (project) | at most 1 mV | 0.047 mV | fs_hot | schematic (column leaves) | CI 90ddc04 | met |
-| wbl_rise (project) | at most 0.5 ns | 0.1709 ns | sf_cold | schematic | CI 90ddc04 | met |
-| wbl_fall (project) | at most 0.5 ns | 0.09024 ns | ss_cold | schematic | CI 90ddc04 | met |
-| pre_release (project) | at most 0.5 ns | 0.2327 ns | ss_cold | schematic | CI 90ddc04 | met |
-| pre_edge (project) | at most 0.5 ns | 0.3674 ns | sf_cold | schematic | CI 90ddc04 | met |
-| sae_edge (project) | at most 0.5 ns | 0.2929 ns | sf_cold | schematic | CI 90ddc04 | met |
-| read_access, column | at most 10 ns | 5.504 ns | ss_cold | extracted column alone | CI 90ddc04 | met |
-| read_access_stretch, column | at most 6 ns | 5.504 ns | ss_cold | extracted column alone | CI 90ddc04 | met (stretch) |
+| function_typical | at most 0 | 0 | tt | extracted columns | CI 89603af | met |
+| checkerboard | at most 0 | 0 | tt | extracted columns | CI 89603af | met |
+| read_access | at most 10 ns | 5.506 ns | ss_cold | extracted columns | CI 89603af | met |
+| read_access_stretch | at most 6 ns | 5.506 ns | ss_cold | extracted columns | CI 89603af | met (stretch) |
+| write_5ns | at most 0 | 0 | ss_cold | extracted columns | CI 89603af | met |
+| retention | at least 5 us | 1686 us | ff_hot | extracted columns | CI 89603af | met |
+| retention_stretch | at least 20 us | 1686 us | ff_hot | extracted columns | CI 89603af | met (stretch) |
+| read_margin | at least 100 mV | 130.3 mV | ss_cold sample 13 | extracted columns | CI 89603af | met |
+| tap_monotonic | at most 0 | 0 | tt | schematic | CI 89603af | met |
+| tap_steps | at most 25 % | 0.3051 % | fs_hot | schematic | CI 89603af | met |
+| read_energy | at most 6 pJ | 5.65 pJ | tt | extracted columns | CI 89603af | met |
+| read_level_phase_margin | at least 45 deg | 49.97 deg | ss_cold | schematic | CI 89603af | met |
+| retention_model | printed, gates nothing | 1707 us | ff_hot | model from block runs of the extracted column | CI 89603af | printed; goal model_retention_error_pct 1.24 % against 25 %, met |
+| logic_bench | at most 0 | 0 | no analog corner | Icarus, behavioural macro | CI 89603af | met |
+| logic_reset | at most 0 | 0 | no analog corner | Icarus, behavioural macro | CI 89603af | met |
+| logic_routed | at most 0 | 0 | slow and fast Liberty, 5 % derate | stock flow | CI 89603af | met |
+| logic_setup_slack | at least 0 ns | 0.0721 ns | slow and fast Liberty, 5 % derate | stock flow | CI 89603af | met |
+| logic_hold_slack | at least 0 ns | 0.0981 ns | slow and fast Liberty, 5 % derate | stock flow | CI 89603af | met |
+| cell_window (project) | at least 300 mV | 451.7 mV | sf_cold | schematic | CI 89603af | met |
+| cell_zero_off (project) | at least 0 mV | 72.56 mV | sf_cold | schematic | CI 89603af | met |
+| cell_one_on (project) | at least 0 mV | 110.1 mV | sf_cold | schematic | CI 89603af | met |
+| weak_zero_sf (project) | at least 0 mV | 72.56 mV | sf_cold temp=-40 vdd=1.62 | schematic | CI 89603af | met |
+| half_margin_zero (project) | at least 100 mV | 114.4 mV | sf_cold sample 18 | extracted columns | CI 89603af | met |
+| half_margin_one (project) | at least 100 mV | 103.9 mV | ss_cold sample 13 | extracted columns | CI 89603af | met |
+| margin_read_errors (project) | at most 0 | 0 | every sample at the five corners | extracted columns | CI 89603af | met |
+| read_ones_errors (project) | at most 0 | 0 | every run at ss_cold and sf_cold | extracted columns | CI 89603af | met |
+| read_ones_window (project) | at least 0 mV | 62.79 mV | ss_cold sample 4 | extracted columns | CI 89603af | met |
+| pin_timing (project) | at most 0 | 0 | ss_cold | extracted columns | CI 89603af | met |
+| read_level_data (project) | at most 30 mV | 75.74 mV | fs_hot | extracted columns | CI 89603af | missed, listed |
+| read_level_rise (project) | at most 30 mV | 68.55 mV | fs_hot | extracted columns | CI 89603af | missed, listed |
+| retention_model_floor (project) | at least 5 us | 1707 us | ff_hot | model from block runs of the extracted column | CI 89603af | met |
+| retention_model_corners (project) | at least 5 us | 791.7 us | fs_hot | model from block runs of the extracted column | CI 89603af | met |
+| model_leakage_fit (project) | at most 10 % | 1.06 % | fs_hot | model from block runs of the extracted column | CI 89603af | met |
+| model_read_fit (project) | at most 5 mV | 0.551 mV | ss_cold | model from block runs of the extracted column | CI 89603af | met |
+| model_floor_fit (project) | at most 30 mV | 7.084 mV | ff_hot | model from block runs of the extracted column | CI 89603af | met |
+| read_level_phase_margin_ss_1v98 (project) | at least 45 deg | 45.35 deg | ss_cold vdd=1.98 | schematic | CI 89603af | met |
+| read_level_start (project) | at most 2500 ns | 1904 ns | sf_cold | schematic | CI 89603af | met |
+| retention_fs_hot (project) | at least 5 us | 762.2 us | fs_hot | extracted columns | CI 89603af | met |
+| sense_time (project) | at most 1.5 ns | 0.9734 ns | ss_cold | schematic (column leaves) | CI 89603af | met |
+| sense_kick (project) | at most 10 mV | 3.883 mV | ff_hot | schematic (column leaves) | CI 89603af | met |
+| sense_kick_sf_hot (project) | at most 10 mV | 3.77 mV | sf_cold temp=105 vdd=1.98 | schematic (column leaves) | CI 89603af | met |
+| sense_kick_fs_cold (project) | at most 10 mV | 3.591 mV | fs_hot temp=-40 vdd=1.62 | schematic (column leaves) | CI 89603af | met |
+| sense_offset (project) | at most 5 mV | 0.3125 mV | tt | schematic (column leaves) | CI 89603af | met |
+| sense_offset_sigma (project) | at most 13 mV | 6.499 mV | tt, sigma of 30 samples | schematic (column leaves) | CI 89603af | met |
+| cref_tracking (project) | 0.9 to 1.1 | 1.067 | ss_cold | extracted column | CI 89603af | met |
+| rwl_delay (project) | at most 0.7 ns | 0.5049 ns | ss_cold | schematic | CI 89603af | met |
+| rwl_release (project) | at most 1 ns | 0.61 ns | ss_cold | schematic | CI 89603af | met |
+| rwl_hold_after_sense (project) | at least 0 ns | 0.3005 ns | ff_hot | schematic | CI 89603af | met |
+| wwl_edge (project) | at most 0.5 ns | 0.1213 ns | ss_cold | schematic | CI 89603af | met |
+| wwl_release (project) | at most 1 ns | 0.363 ns | ss_cold | schematic | CI 89603af | met |
+| read_level_block_data (project) | at most 30 mV | 23.04 mV | ss_cold | schematic | CI 89603af | met |
+| read_level_block_rise (project) | at most 30 mV | 21.55 mV | ss_cold | schematic | CI 89603af | met |
+| vref_power_up (project) | at most 2500 ns | 268 ns | ss_cold | schematic | CI 89603af | met |
+| ladder_resistance (project) | 150 to 300 kOhm | 197.2 kOhm | ff_hot | schematic | CI 89603af | met |
+| decoder_one_hot (project) | at most 0 | 0 | tt | schematic | CI 89603af | met |
+| precharge_restore (project) | at most 2 ns | 0.8501 ns | sf_cold | schematic (column leaves) | CI 89603af | met |
+| ref_tracking (project) | at most 1 mV | 0.047 mV | fs_hot | schematic (column leaves) | CI 89603af | met |
+| wbl_rise (project) | at most 0.5 ns | 0.1709 ns | sf_cold | schematic | CI 89603af | met |
+| wbl_fall (project) | at most 0.5 ns | 0.09024 ns | ss_cold | schematic | CI 89603af | met |
+| pre_release (project) | at most 0.5 ns | 0.2327 ns | ss_cold | schematic | CI 89603af | met |
+| pre_edge (project) | at most 0.5 ns | 0.3674 ns | sf_cold | schematic | CI 89603af | met |
+| sae_edge (project) | at most 0.5 ns | 0.2929 ns | sf_cold | schematic | CI 89603af | met |
+| read_access, column | at most 10 ns | 5.506 ns | ss_cold | extracted column alone | CI 89603af | met |
+| read_access_stretch, column | at most 6 ns | 5.506 ns | ss_cold | extracted column alone | CI 89603af | met (stretch) |
 
 The read margin is the smaller of the CREF window, RBL(0) - RBL(1) - (vx0 - vx1), and the swing less the
 larger offset, RBL(0) - RBL(1) - max(|vx0|, |vx1|). Each read of the margin bench takes D at the opposite
-of the stored data, whose write bitline edge couples every storage node away from its level, the worse case
-for both bits. Each column's offset is found in situ by re-reading the
-array with that column's VREF forced, and the margins take each bracket's worse end, so they are bounds
-from below where a search found both sides of the flip; a search that found one side only bounds the
-window but not the offset's size, and the run counts those columns as unbounded_offsets. Row
-margin_read_errors counts the wrong bits of every sample's ordinary reads.
+of the stored data, whose write bitline edge couples every storage node away from its level, the worse
+case for both bits. Each column's offset is found in situ by re-reading the array with that column's VREF
+forced, and the margins take each bracket's worse end, so they are bounds from below where a search found
+both sides of the flip; a search that found one side only bounds the window but not the offset's size,
+and the run counts those columns as unbounded_offsets. Row margin_read_errors counts the wrong bits of
+every sample's ordinary reads.
 
 The whole macro's worst read of a 1 is bench `read_ones`: every row is written with 0s and then with 1s,
 D goes to 0, and every row is read, so each 1 was written over a 0, has its write bitline at 0 and shares
 its bitline with fifteen other 1s. Rows read_ones_errors and read_ones_window hold its wrong bits and its
-worst CREF - RBL(1) at SAE's edge at the pin over the 256 cells, at ss_cold and sf_cold, nominal and in
-the first four mismatch samples.
+worst CREF - RBL(1) at SAE's edge at the pin over the 256 cells, at ss_cold and sf_cold, in the first
+four mismatch samples. `make ones-sweep` runs the same bench in 30 samples at each of the two corners:
+on 89603af no bit read wrong and the worst CREF - RBL(1) was 61.6 mV (sf_cold, sample 6) and 62.1 mV
+(ss_cold, sample 6) (`doc/ones-sweep.md`).
 
 The read energy is that of the second of two reads of ones, so every Q starts at the 1 that an array of
-ones gives. By supply group at tt (CI 90ddc04, extracted columns):
+ones gives. By supply group at tt (CI 89603af, extracted columns):
 
 | group | blocks | energy |
 |---|---|---|
@@ -160,17 +162,16 @@ ones gives. By supply group at tt (CI 90ddc04, extracted columns):
 | pins | every pin source while it pulls its pin up | 0.02 pJ |
 | all | energy_pj | 5.65 pJ |
 
-A read in which every Q rises costs 6.74 pJ at tt (toggle_energy_pj, same run), about 68 fJ for each
+A read in which every Q rises costs 6.73 pJ at tt (toggle_energy_pj, same run), about 68 fJ for each
 output that changes.
 
 At the eight crossings of the supply, temperature and passive ranges that the five corners leave out,
-each block's shortest bench and the whole macro's checkerboard on the extracted columns pass 239 of 240
-entries (`doc/crossings.md`, from `make crossings`: the blocks on b0d94dc, the checkerboard on 7dd7fec,
-whose decks and cells are the same). The one miss is the read level's phase margin at ss, 1.98 V, -40 C,
-listed as row read_level_phase_margin_ss_1v98.
+each block's shortest bench and the whole macro's checkerboard on the extracted columns pass all 240
+entries (`doc/crossings.md`, from `make crossings` on 89603af); the read level's phase margin is least at
+ss, 1.98 V, -40 C, 45.35 degrees, which row read_level_phase_margin_ss_1v98 holds in CI.
 
 The drawn column (`signoff/column.toml`) is clean in KLayout's and Magic's DRC, matches its schematic in
-netgen (122 devices after flattening, CI 90ddc04) and covers 614.74 um2 (7.00 x 87.82 um). The planted
+netgen (122 devices after flattening, CI 89603af) and covers 614.74 um2 (7.00 x 87.82 um). The planted
 faults are caught: a via left out of RBL in the layout script (lvs, `column.toml`), a lengthened
 sense-amplifier tail (row sense_time), the write device changed to the low-Vt PMOS in the cell and in the
 layout, which LVS cannot see (row retention_model_floor), and a sequencer that records a failure at K_PIN
@@ -354,10 +355,10 @@ stored 1 fails at tap 2 and below on transistors and only at tap 0 in the model,
 `signoff/pending` is the one list of what is open, and CI prints it. It holds:
 
 - the read level's rows read_level_data and read_level_rise, missed at the hot corners (and the rise by
-  0.9 mV at tt) on the extracted columns: with every other bit at 1 the unselected rows feed the
+  4.9 mV at tt) on the extracted columns: with every other bit at 1 the unselected rows feed the
   falling bitlines a steady current, which drops across the rail, the driver and the wordline until the
   strobe (attempts in `doc/attempts/`);
-- CI's CPU time, 273.1 CPU-minutes in CI 90ddc04 against 150, most of it the 150 locked margin runs and
+- CI's CPU time, 262.5 CPU-minutes in CI 89603af against 150, most of it the 150 locked margin runs and
   this host's speed (see below, and `doc/attempts/ci_cpu_time.md`);
 - the margin bench's offset resolution: each column's offset is bracketed to 32 to 52 mV, not the 2 mV
   first aimed at, and every margin printed is the bracket's worse end;
@@ -369,44 +370,45 @@ stored 1 fails at tap 2 and below on transistors and only at tap 0 in the model,
 
 ## CPU time per bench
 
-CI 90ddc04 took 42.8 minutes on this machine's eight cores and 273.1 CPU-minutes (user and system time of
+CI 89603af took 40.9 minutes on this machine's eight cores and 262.5 CPU-minutes (user and system time of
 `.ci/run` and all it started, from `/usr/bin/time`), against the 150 CPU-minutes that CI must stay within;
-this is open (`ci_cpu_time`). On this host the benches whose decks did not change ran 1.5 to 2 times
-slower than in earlier runs, so a 2-core machine of the same speed would need about 137 minutes. The
-table gives the wall seconds of each bench's runs in CI 90ddc04, read by `make times`
-(`scripts/run_times.py`) from "Total elapsed time" in each ngspice log, or from the wall time that the
-logic's commands print; signoff ran eight at once, one ngspice thread each, and the flow on two threads.
-The faults' reruns (75 s) and the column's configuration (about 2.5 minutes) are not in the table. CI 38e7882, on the
-commit that adds the read level's crossing row and the screen's record, ended with the same verdicts
-(53 of 56 rows met, the three misses listed) in 269.3 CPU-minutes and 42.3 minutes.
+this is open (`ci_cpu_time`). On this host the benches whose decks did not change ran about 1.7 times
+slower than in CI 0fe3370 (blk_decoder4 26.4 against 15.4 s a run), so a 2-core machine of the same
+speed would need about 131 minutes. The table gives the wall seconds of each bench's runs in CI 89603af,
+read by `make times` (`scripts/run_times.py`) from "Total elapsed time" in each ngspice log, or from the
+wall time that the logic's commands print; signoff ran eight at once, one ngspice thread each, and the
+flow on two threads. The faults' reruns (105 s) and the column's configuration (about 2.5 minutes) are
+not in the table. CI 90ddc04, before the read level's mismatch was mended and bench
+`read_ones` added, took 273.1 CPU-minutes and 42.8 minutes.
 
 | bench | runs | seconds | seconds a run |
 |---|---|---|---|
-| margin | 150 | 9091 | 60.6 |
-| array_rw | 5 | 2394 | 478.8 |
-| retention | 2 | 1178 | 589.1 |
-| read_energy | 5 | 820 | 164.0 |
-| model | 5 | 557 | 111.4 |
-| blk_sense_amp | 37 | 444 | 12.0 |
-| logic_flow | 1 | 303 | 303.4 |
-| pin_timing | 2 | 281 | 140.7 |
-| read_access | 1 | 175 | 175.1 |
-| blk_rwl_release | 5 | 173 | 34.7 |
-| blk_decoder4 | 5 | 149 | 29.8 |
-| blk_control_buffer | 5 | 99 | 19.7 |
-| blk_tap_mux | 5 | 52 | 10.3 |
-| write | 1 | 51 | 50.6 |
-| blk_read_level | 5 | 24 | 4.8 |
-| logic_sim | 1 | 24 | 23.9 |
-| blk_wwl_driver | 5 | 23 | 4.6 |
-| blk_rwl_driver | 5 | 22 | 4.5 |
-| blk_read_level_loop | 5 | 16 | 3.1 |
-| column_caps | 5 | 15 | 2.9 |
-| cell | 9 | 14 | 1.6 |
-| blk_ref_sample | 5 | 12 | 2.4 |
-| taps | 5 | 9 | 1.7 |
-| blk_wbl_driver | 5 | 3 | 0.6 |
-| blk_precharge | 5 | 2 | 0.4 |
-| blk_ref_ladder | 5 | 1 | 0.2 |
-| all | 289 | 15932 | |
+| margin | 150 | 7331 | 48.9 |
+| read_ones | 8 | 2091 | 261.4 |
+| array_rw | 5 | 1958 | 391.7 |
+| retention | 2 | 928 | 464.2 |
+| model | 5 | 621 | 124.1 |
+| read_energy | 5 | 610 | 122.0 |
+| blk_sense_amp | 37 | 474 | 12.8 |
+| logic_flow | 1 | 281 | 281.1 |
+| pin_timing | 2 | 237 | 118.3 |
+| read_access | 1 | 138 | 138.2 |
+| blk_decoder4 | 5 | 132 | 26.4 |
+| blk_rwl_release | 5 | 118 | 23.6 |
+| blk_control_buffer | 5 | 66 | 13.2 |
+| blk_tap_mux | 5 | 57 | 11.4 |
+| write | 1 | 49 | 49.4 |
+| logic_sim | 1 | 26 | 26.0 |
+| blk_rwl_driver | 5 | 26 | 5.2 |
+| blk_read_level | 5 | 25 | 5.0 |
+| blk_read_level_loop | 6 | 25 | 4.1 |
+| blk_wwl_driver | 5 | 22 | 4.4 |
+| column_caps | 5 | 18 | 3.5 |
+| cell | 9 | 15 | 1.7 |
+| blk_ref_sample | 5 | 12 | 2.5 |
+| taps | 5 | 9 | 1.8 |
+| blk_wbl_driver | 5 | 4 | 0.8 |
+| blk_precharge | 5 | 2 | 0.3 |
+| blk_ref_ladder | 5 | 1 | 0.3 |
+| all | 298 | 15277 | |
 

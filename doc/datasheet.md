@@ -3,7 +3,7 @@
 Kiskadee-hold is a 256-bit gain-cell eDRAM macro for SKY130 (sky130A), organised as sixteen words of
 sixteen bits. It is meant as scratch memory beside an accelerator's datapath. Each bit is a two-transistor
 cell: a pfet_01v8 write device charges a storage node of about 14 fF (a cap_mim_m3_1 over the cell plus the
-devices' own capacitance; 13.7 fF at ff_hot in the model's fit to the extracted column, CI 90ddc04), and an nfet_01v8 read device, whose source is its row's read wordline, pulls the
+devices' own capacitance; 13.7 fF at ff_hot in the model's fit to the extracted column, CI 89603af), and an nfet_01v8 read device, whose source is its row's read wordline, pulls the
 read bitline down when the cell holds a 1. There is no latch in the cell, so data must be rewritten within
 the retention time. Every read compares the bitline with a reference taken from a 16-tap resistor ladder.
 With the normal tap the macro reads data. With the other taps the same read measures how much margin each
@@ -14,10 +14,10 @@ bit has left, which is how the retention screen finds weak bits.
 - 16 x 16 bits, one word a row, separate write port (WE, WA, D) and read port (RE, RA, Q)
 - 1.62 to 1.98 V, -40 to 105 C, no trim
 - retention of 1.69 ms at the fast, 1.98 V, 105 C corner with every write bitline held at the opposite data
-  (whole macro on the extracted columns, CI 90ddc04)
+  (whole macro on the extracted columns, CI 89603af)
 - read access of 5.5 ns at the slow, 1.62 V, -40 C corner, from the read wordline to Q (extracted
-  columns, CI 90ddc04)
-- 5.65 pJ per 16-bit read at the typical corner (extracted columns, CI 90ddc04)
+  columns, CI 89603af)
+- 5.65 pJ per 16-bit read at the typical corner (extracted columns, CI 89603af)
 - 16-tap reference from 0.50 to 0.95 VDD, selected at the pins, for margin reads
 - a retention-screen sequencer in SystemVerilog for sky130_fd_sc_hd, at 250 MHz
 - a Python model of retention and read margin, with its parameters taken from simulations of the drawn
@@ -107,7 +107,7 @@ The retention below is quoted for the worst case, every write bitline at the opp
 
 t_SA is the worst of the five corners for the sense amplifier on its schematic with the column's
 extracted input wire, t_VREF the worst for the ladder and multiplexer on their schematics, both from CI
-90ddc04; t_PU covers the read level's start-up (1.9 us at sf_cold, schematic, same run). The macro lets
+89603af; t_PU covers the read level's start-up (1.9 us at sf_cold, schematic, same run). The macro lets
 the selected read wordline go 0.30 ns or more after the far column's Q is valid at every corner (1.2 ns
 after SAE at tt), so RE may fall any time from t_latch after SAE until SAE falls. Keep D static
 from PRE falling until t_latch after SAE. The macro's benches run a 10 ns cycle. Q is
@@ -129,31 +129,34 @@ Figures are the minimum, typical (tt, 1.8 V, 27 C) and maximum over the five cor
 The corner of each extreme is given in parentheses. "Extracted" means the whole macro with its sixteen
 columns as Magic's C-only extraction of the drawn column and every other block as its schematic;
 "schematic" means the block alone on its schematic; "model" means the Python model. Unless another run is
-named, figures come from CI 90ddc04 (`.ci/run` on a clean clone of commit 90ddc04, with an empty HOME).
+named, figures come from CI 89603af (`.ci/run` on a clean clone of commit 89603af, with an empty HOME).
 
 | parameter | min | typ | max | from |
 |---|---|---|---|---|
 | retention, WBL opposite, at K_PIN | 762 us (fs_hot) | | | extracted, at ff_hot (1686 us) and fs_hot only |
-| retention predicted by the model | 0.79 ms (fs_hot) | 20.3 ms | 37.9 ms (ss_cold) | model |
-| read access, RWL to Q, other rows at the worst data | | | 5.50 ns (ss_cold) | extracted, at ss_cold only |
-| read margin, worst of 30 samples and 16 columns | 134.4 mV (ss_cold) | 671.3 mV | | extracted |
-| half-margin of a 0 | 139.4 mV (sf_cold) | 140.6 mV | | extracted |
-| half-margin of a 1 | 119.1 mV (ss_cold) | 498.6 mV | | extracted |
-| energy per 16-bit read, all bits 1, Q holding | 3.74 pJ (sf_cold) | 5.65 pJ | 8.56 pJ (ff_hot) | extracted |
-| energy per 16-bit read, all bits 1, every Q rising | 4.56 pJ (sf_cold) | 6.74 pJ | 10.06 pJ (ff_hot) | extracted |
+| retention predicted by the model | 0.79 ms (fs_hot) | 20.6 ms | 38.2 ms (ss_cold) | model |
+| read access, RWL to Q, other rows at the worst data | | | 5.51 ns (ss_cold) | extracted, at ss_cold only |
+| read margin, worst of 30 samples and 16 columns | 130.3 mV (ss_cold) | 662.7 mV | | extracted |
+| half-margin of a 0 | 114.4 mV (sf_cold) | 144.2 mV | | extracted |
+| half-margin of a 1 | 103.9 mV (ss_cold) | 491.4 mV | | extracted |
+| CREF above RBL(1) at SAE, worst of 256 cells and 30 samples, 1s written over 0s, D at 0 | 61.6 mV (sf_cold) | | | extracted, at ss_cold and sf_cold only (`make ones-sweep` on 89603af) |
+| energy per 16-bit read, all bits 1, Q holding | 3.73 pJ (sf_cold) | 5.65 pJ | 8.58 pJ (ff_hot) | extracted |
+| energy per 16-bit read, all bits 1, every Q rising | 4.54 pJ (sf_cold) | 6.73 pJ | 10.09 pJ (ff_hot) | extracted |
 | energy per 16-bit write, 16 ones over 16 zeros | 1.14 pJ (sf_cold) | 1.66 pJ | 2.73 pJ (ff_hot) | extracted |
 | standby current, idle, D at all 1 | 16.0 uA (ss_cold) | 24.0 uA | 58.8 uA (ff_hot) | extracted |
 | t_SA, SAE to Q into 10 fF | 0.59 ns (ff_hot) | 0.72 ns | 0.97 ns (ss_cold) | schematic |
 | sense offset sigma | | 6.5 mV | | schematic, 30 samples at tt |
 | comparator noise, rms | 0.84 mV (sf_cold) | 1.01 mV | 1.22 mV (fs_hot) | model, estimate from .noise |
 | t_VREF, full-scale tap change | 292 ns (ff_hot) | 362 ns | 477 ns (ss_cold) | schematic |
-| read level start-up | 677 ns (ff_hot) | 1080 ns | 1898 ns (sf_cold) | schematic |
-| read level supply current, idle | | 15.6 uA | | schematic, trial run of blk_read_level |
+| read level start-up | 679 ns (ff_hot) | 1082 ns | 1904 ns (sf_cold) | schematic |
+| read level supply current, idle | | 15.6 uA | | schematic |
 | tap step error, against the ideal 0.03 VDD | | 0.0003 % | 0.31 % (fs_hot) | extracted |
 | column area | | 614.74 um2 (7.00 x 87.82 um) | | layout |
 
 The read margin is the smaller of the CREF window, RBL(0) - RBL(1) - (vx0 - vx1), with each read's offset
-at its own common mode, and the swing less the larger offset, RBL(0) - RBL(1) - max(|vx0|, |vx1|). Each
+at its own common mode, and the swing less the larger offset, RBL(0) - RBL(1) - max(|vx0|, |vx1|). Every
+read of the margin bench has the other rows at the same data and D at the opposite of the stored data,
+whose write bitline edge couples the storage node away from its level, the worse case for either bit. Each
 column's sense offset is found in situ by re-reading the array with that column's VREF forced, and taken
 at the worse end of its bracket, 32 mV wide for a 0 and 48 mV (52 mV at -40 C) for a 1 when every re-read
 lands on its aim, so the margins are bounds from below wherever a search found both sides of the flip.
@@ -214,15 +217,15 @@ normal.
 The Python model in `model/` predicts the retention and each bit's failing taps against the pause from
 block runs of the drawn column at the corner (bench `model`). Its retention at K_PIN, with every write
 bitline at the opposite data, against the whole macro on the extracted columns (bench `retention`), both
-from CI 90ddc04:
+from CI 89603af:
 
 | corner | model | extracted macro |
 |---|---|---|
-| ff_hot | 1692.4 us | 1686 us (passes), 1771 us (fails) |
-| fs_hot | 794.2 us | 762 us (passes), 800 us (fails) |
-| tt | 20.3 ms | not simulated |
-| ss_cold | 37.9 ms | not simulated |
-| sf_cold | 31.5 ms | not simulated |
+| ff_hot | 1707.3 us | 1686 us (passes), 1771 us (fails) |
+| fs_hot | 791.7 us | 762 us (passes), 800 us (fails) |
+| tt | 20.6 ms | not simulated |
+| ss_cold | 38.2 ms | not simulated |
+| sf_cold | 32.4 ms | not simulated |
 
 A 0 climbing against a write bitline at VDD sets the retention at every corner. A 1 held against a write
 bitline at 0 settles where its junction leakage balances the write device, about 1.93 V at ff_hot, and

@@ -61,3 +61,8 @@ Trials on a copy of CI 90ddc04's margin run at tt, sample 1, three at once besid
 transistor runs: `.options reltol=2e-3` took 3163 Newton iterations against 3475 (9 % fewer) and moved
 the margins by up to 5.5 mV; `method=gear` left 17 flips bounded on one side against 1. Neither was
 kept: the first saves about 14 CPU-minutes of the 273 on this host, the second loses the searches.
+
+Not a cut: CI 89603af adds bench `read_ones`, the whole macro's worst read of a 1 at ss_cold and sf_cold
+in eight runs (2091 s, about 35 CPU-minutes), and took 262.5 CPU-minutes and 40.9 minutes on a host on
+which blk_decoder4 ran 26.4 s a run and the margin bench 48.9 s a run (60.6 s in CI 90ddc04, before its
+reads took D opposite the data). A 2-core machine of this speed would need about 131 minutes.

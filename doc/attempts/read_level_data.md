@@ -21,3 +21,7 @@ With attempt 5 the row is met at tt (19.7 mV), ss_cold (13.8 mV) and sf_cold (17
 (49.7 mV) and fs_hot (77.6 mV), on the extracted columns (`signoff sim signoff/kiskadee.toml read_energy`
 on c4823f2, its five corners). The release comes after the strobe, where the row reads the wordline, so it
 cannot move this figure.
+
+Not an attempt on this row: with the read level's mirror degenerated and its pair widened to halve its
+mismatch, the row is met at tt (20.6 mV), ss_cold (14.8 mV) and sf_cold (19.5 mV) and missed at ff_hot
+(44.0 mV) and fs_hot (75.7 mV) (CI 89603af, extracted columns).

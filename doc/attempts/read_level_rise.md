@@ -40,3 +40,10 @@ resistors (`doc/attempts/read_level_bias.md`) and the selected wordline released
 after the strobe, so it does not move the wordline where the row reads it. Taken on the second of two
 reads of ones, as the energy is, the rise was 35.5 mV at tt and 30.9 mV at ss_cold (CI 90ddc04): the first
 read has not quite let the rail settle 10 ns later, so the row reads the first read, from the rail at rest.
+
+Not an attempt on this row: the read level's mirror degeneration, wider pair and 0.8 pF on VB, which
+halve its mismatch (Design notes, "Stored 1s read as 0 on a mismatch sample at the cold corners"), move
+the rise to 34.9 mV at tt, 26.4 mV at ss_cold, 51.9 mV at ff_hot, 14.3 mV at sf_cold and 68.5 mV at
+fs_hot (CI 89603af, extracted columns). The VB decoupling, which keeps the phase margin at 45 degrees or
+more, slows the level's answer to the read's first current step; `doc/attempts/read_ones.md` holds the
+trials of smaller decoupling, which gave 25.3 to 32.1 mV at tt but less phase margin.

@@ -3,7 +3,7 @@
 Rows read_ones_errors (wrong bits, at most 0) and read_ones_window (CREF - RBL(1) at SAE's edge at the
 pin, worst of the 256 cells, at least 0 mV) hold the worst read of a 1 through the whole macro under
 mismatch: every row of sixteen 1s written over 0s and read back with D at 0 and the other rows at 1, on
-the extracted columns, at ss_cold and sf_cold, nominal and the first four fixed-seed samples (bench
+the extracted columns, at ss_cold and sf_cold, in the first four fixed-seed samples (bench
 `read_ones`). Row margin_read_errors counts the wrong bits of the margin bench's ordinary reads in each
 of its 150 runs.
 
@@ -32,6 +32,11 @@ read_ones deck with D at 1).
 |---|---|---|---|---|---|
 | 1 | error amplifier's mirror low-Vt with about 19 kOhm of source degeneration bypassed by 0.2 pF, pair 8 um wide, VB decoupled by 0.8 pF, decap series resistors 2.6 um; XN1 at twice the current, so V_RL stands 22 mV (ss_cold) to 34 mV (fs_hot) lower | no wrong bit in 30 samples; worst window 156.1 mV | 9.3 to 10.4 mV at the five corners, from 15.9 to 20.9 mV | read_energy 5.89 against 5.65 pJ; read_level_rise at ss_cold 30.1 mV, over its 30 mV where it was met (24.6 mV) | trial run of 30 samples on a copy; `signoff run signoff/kiskadee.toml` on the working tree |
 | 2 | as 1, XN1 at its former current, so V_RL stays where it was | no wrong bit in 30 samples; worst window 62.1 mV | 8.0 to 8.7 mV | read_energy 5.65 pJ; read_level_rise 34.9 mV at tt against 30.9, 26.4 mV at ss_cold, 51.9 and 68.5 mV at ff_hot and fs_hot against 53.0 and 69.9 | trial runs on a copy (30 samples of read_ones, read_energy at the five corners) |
+
+In CI 89603af attempt 2 reads no bit wrong in read_ones or in any of the 150 margin runs; the worst
+window is 62.8 mV (ss_cold, sample 4), the worst half-margin of a 1 103.9 mV (ss_cold, sample 13) and
+read_margin 130.3 mV (ss_cold, sample 13). `make ones-sweep` on 89603af, 30 samples at each corner: no
+wrong bit, worst window 61.6 mV (sf_cold, sample 6) and 62.1 mV (ss_cold, sample 6).
 
 Attempt 2 is the design now: attempt 1's lower V_RL sends more current through the unselected rows at 1,
 which costs read energy and raises the wordline at the strobe past a row's limit at a corner where it held.
