@@ -378,8 +378,10 @@ speed would need about 131 minutes. The table gives the wall seconds of each ben
 read by `make times` (`scripts/run_times.py`) from "Total elapsed time" in each ngspice log, or from the
 wall time that the logic's commands print; signoff ran eight at once, one ngspice thread each, and the
 flow on two threads. The faults' reruns (105 s) and the column's configuration (about 2.5 minutes) are
-not in the table. CI 90ddc04, before the read level's mismatch was mended and bench
-`read_ones` added, took 273.1 CPU-minutes and 42.8 minutes.
+not in the table. CI a80d54d, whose commit changes documents only, ended with the same verdicts and the
+same figures in 269.7 CPU-minutes and 41.5 minutes on the same machine, which puts a 2-core machine near
+135 minutes. CI 90ddc04, before the read level's mismatch was mended and bench `read_ones` added, took
+273.1 CPU-minutes and 42.8 minutes.
 
 | bench | runs | seconds | seconds a run |
 |---|---|---|---|

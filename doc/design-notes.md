@@ -269,7 +269,8 @@ decoupling, and the decap's series resistors are 2.6 um long for the higher unit
 sigma is 8.0 to 8.7 mV at the five corners (blk_read_level, 30 samples, schematic). In CI 89603af
 (extracted columns) no bit reads wrong in bench read_ones or in any margin run, the worst cell's
 CREF - RBL(1) at the strobe is 62.8 mV (ss_cold, sample 4), and the worst half-margin of a 1 is 103.9 mV
-(ss_cold, sample 13) against 76.5 mV on the former circuit with the same bench. The VB decoupling, which
+(ss_cold, sample 13) against 76.5 mV at ss_cold and 46.8 mV at sf_cold on the former circuit with the
+same bench. The VB decoupling, which
 the phase margin needs, leaves the far-end wordline of a read of ones at tt 34.9 mV above the rail at
 rest, against 30.9 mV before (25.3 mV with no decoupling, whose phase margin is about 45 degrees at
 ff_hot). The margin bench now reads with D opposite the data; rows read_ones_errors, read_ones_window and

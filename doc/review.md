@@ -33,4 +33,4 @@ review of the first landing, and each row below states its failing case in short
 | M4, an undecided Q corrupted a column's screen result | the sequencer passes only a bit equal to the data written; the transistor harness turns an undecided Q into the wrong bit; the logic bench injects an unknown Q before a real failure on two columns | shown: row logic_bench, 0 failures in CI 90ddc04 (6 failures on the same bench with the former sequencer, working copy) |
 | N1, the 4.5 pJ budget had two floors under it | budget of 5 pJ with charge-back at 0.85 pJ and the lines at 0.9 pJ; the split of `read_energy` | shown in CI 90ddc04 (extracted columns): 5.65 pJ at tt, over the 5 pJ aimed at and under the 6 pJ row; the lines with their buffers take 1.24 pJ and the row drivers with charge-back 1.16 pJ, above their 0.9 and 0.85 pJ budgets, the sense amplifiers 1.92 pJ against 1.4 pJ, since their offset at the stored-0 common mode needed the 1.5 um pair and cross-coupled NMOS |
 | N2, halving the read level's bias breaks its start-up | only the amplifier's tail is cut; the pull-up keeps its 4.3 uA; rows read_level_start and read_level_phase_margin | shown in CI 89603af (schematic): read_level_start 1904 ns at sf_cold against 2500 ns, phase margin 49.97 degrees or more at the five corners and 45.35 degrees at the crossing ss, 1.98 V, -40 C (row read_level_phase_margin_ss_1v98); the read level draws 15.6 uA at tt |
-| P1, a chip whose read level stands high read two 1s as 0 at the cold corners | bench `read_ones` (rows read_ones_errors, read_ones_window); margin reads with D opposite the data (row margin_read_errors) | shown in CI 89603af (extracted columns): no wrong bit, worst CREF - RBL(1) 62.8 mV at ss_cold, half-margin of a 1 103.9 mV |
+| P1, a chip whose read level stands high reads two 1s as 0 at the cold corners | bench `read_ones` (rows read_ones_errors, read_ones_window); margin reads with D opposite the data (row margin_read_errors) | shown in CI 89603af (extracted columns): no wrong bit, worst CREF - RBL(1) 62.8 mV at ss_cold, half-margin of a 1 103.9 mV |

@@ -15,6 +15,7 @@ and the loop's unity gain rises (130.9 MHz and 58.1 degrees at 25 uA, 374.6 MHz 
 | 4 | for the level's matching: pair 8 um wide, mirror low-Vt with 19 kOhm degeneration bypassed by 0.2 pF, VB decoupled by 0.8 pF, series resistors 2.6 um long | 45.35 deg at 400 uA | 49.97 deg at ss_cold; 45.35 deg at the eight crossings, ss, 1.98 V, -40 C being the worst | trial runs of blk_read_level_loop at the five corners and of the crossings configuration at the eight crossings |
 
 Attempt 4 is the design now, and the row is met: 45.35 degrees in CI 89603af, and 48.4 degrees at ss,
-1.62 V, -40 C with low passives (`make crossings` on 89603af, all 240 entries passing). The wider pair raises the loop's gain, and with it the
-margin at middle loads (54.7 against 50.1 degrees at sf_cold with 50 uA), so the shorter series resistors
-no longer cost the light-load crossings what they cost in attempt 3.
+1.62 V, -40 C with low passives (`make crossings` on 89603af, all 240 entries passing). The wider pair
+raises the loop's gain, and with it the margin at middle loads (54.7 against 50.1 degrees at sf_cold with
+50 uA), so the shorter series resistors no longer cost the light-load crossings what they cost in attempt
+3.
