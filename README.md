@@ -358,8 +358,8 @@ stored 1 fails at tap 2 and below on transistors and only at tap 0 in the model,
   4.9 mV at tt) on the extracted columns: with every other bit at 1 the unselected rows feed the
   falling bitlines a steady current, which drops across the rail, the driver and the wordline until the
   strobe (attempts in `doc/attempts/`);
-- CI's CPU time, 262.5 CPU-minutes in CI 89603af against 150, most of it the 150 locked margin runs and
-  this host's speed (see below, and `doc/attempts/ci_cpu_time.md`);
+- CI's CPU time, 262.5 to 283.5 CPU-minutes in CI 89603af to b91bdf5 against 150, most of it the 150
+  locked margin runs and this host's speed (see below, and `doc/attempts/ci_cpu_time.md`);
 - the margin bench's offset resolution: each column's offset is bracketed to 32 to 52 mV, not the 2 mV
   first aimed at, and every margin printed is the bracket's worse end;
 - the cases mended at the crossings with the kit's low or high passives, which a project row cannot hold
@@ -378,9 +378,9 @@ speed would need about 131 minutes. The table gives the wall seconds of each ben
 read by `make times` (`scripts/run_times.py`) from "Total elapsed time" in each ngspice log, or from the
 wall time that the logic's commands print; signoff ran eight at once, one ngspice thread each, and the
 flow on two threads. The faults' reruns (105 s) and the column's configuration (about 2.5 minutes) are
-not in the table. CI a80d54d, whose commit changes documents only, ended with the same verdicts and the
-same figures in 269.7 CPU-minutes and 41.5 minutes on the same machine, which puts a 2-core machine near
-135 minutes. CI 90ddc04, before the read level's mismatch was mended and bench `read_ones` added, took
+not in the table. CI a80d54d and CI b91bdf5, whose commits change documents only, ended with the same
+verdicts and the same figures in 269.7 CPU-minutes and 41.5 minutes, and in 283.5 CPU-minutes and 43.0
+minutes, on the same machine; at the slowest of the three a 2-core machine would need about 142 minutes. CI 90ddc04, before the read level's mismatch was mended and bench `read_ones` added, took
 273.1 CPU-minutes and 42.8 minutes.
 
 | bench | runs | seconds | seconds a run |
