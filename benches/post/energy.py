@@ -4,13 +4,15 @@ RWL at the strobe with ones and zeros.
 
 The deck feeds each group of blocks from its own supply source (Vsupply_GROUP) and integrates every
 source's delivered charge on a 1 pF capacitor (charge_NAME, 1 V a picocoulomb). It finds each charge at
-both ends of numbered intervals: charge_NAME_K_from and charge_NAME_K_to over the read cycle (a read of
-ones after a read of ones, so every Q holds), toggle_charge_NAME_K_from and _to over a read of ones in
-which every Q rises, write_charge_NAME_K_from and _to over the write cycle, and idle_charge_GROUP_0_from
-and _to over an idle window. For a supply the interval is the cycle; for a pin, each stretch of the cycle in which its driver
-pulls it up, so a pin's charge is what a CMOS driver at VDD would draw from its own supply. Each charge
-times VDD is an energy, and the groups and the pins add up to the read's energy. A group missing from the
-deck, a source without an integrator, and a pin's or the groups' summed charge that runs backwards fail.
+both ends of numbered intervals: charge_NAME_K_from and charge_NAME_K_to over a read of ones after a read
+of ones (every Q holds), toggle_charge_NAME_K_from and _to over a read of ones after a read of zeros
+(every Q rises), write_charge_NAME_K_from and _to over the write cycle, and idle_charge_GROUP_0_from and
+_to over an idle window. For a supply the interval is the cycle; for a pin, each stretch of the cycle in
+which its driver pulls it up, so a pin's charge is what a CMOS driver at VDD would draw from its own
+supply. Each charge times VDD is an energy. The read's energy, energy_pj, is the worse of the two reads,
+and its groups and pins (energy_GROUP_pj, energy_pin_NAME_pj) are that read's; both reads are printed
+(repeat_energy_pj, toggle_energy_pj). A group missing from the deck, a source without an integrator,
+and a pin's or the groups' summed charge that runs backwards fail.
 """
 import re
 
@@ -116,22 +118,24 @@ def charges(values, spans, phase="read"):
 
 
 def energy(values, spans, window, vdd):
-    """Figures in pJ, uA and mV."""
-    read = charges(values, spans["read"])
+    """Figures in pJ, uA and mV; the read's figures are those of the worse of the two reads."""
+    reads = {"repeat": charges(values, spans["read"]), "toggle": charges(values, spans["toggle"], "toggle")}
+    totals = {name: sum(charge.values()) * vdd * 1e12 for name, charge in reads.items()}
+    worse = "toggle" if totals["toggle"] > totals["repeat"] else "repeat"
+    read = reads[worse]
     figures = {f"energy_{group}_pj": read[group] * vdd * 1e12 for group in GROUPS}
     pins = sorted(name for name in read if name not in GROUPS)
     figures.update({f"energy_pin_{name}_pj": read[name] * vdd * 1e12 for name in pins})
-    supply = sum(figures[f"energy_{group}_pj"] for group in GROUPS)
-    pin_sum = sum(read[name] for name in pins) * vdd * 1e12
-    toggles = charges(values, spans["toggle"], "toggle")
     writes = charges(values, spans["write"], "write")
     idle = charges(values, spans["idle"], "idle")
     write_pins = sum(charge for name, charge in writes.items() if name not in GROUPS) * vdd * 1e12
     figures.update({
-        "energy_supply_pj": supply,
-        "energy_pins_pj": pin_sum,
-        "energy_pj": supply + pin_sum,
-        "toggle_energy_pj": sum(toggles.values()) * vdd * 1e12,
+        "energy_supply_pj": sum(figures[f"energy_{group}_pj"] for group in GROUPS),
+        "energy_pins_pj": sum(read[name] for name in pins) * vdd * 1e12,
+        "energy_pj": totals[worse],
+        "worse_read_toggle": 1 if worse == "toggle" else 0,
+        "repeat_energy_pj": totals["repeat"],
+        "toggle_energy_pj": totals["toggle"],
         "write_energy_pins_pj": write_pins,
         "write_energy_pj": sum(writes[group] for group in GROUPS) * vdd * 1e12 + write_pins,
         "standby_ua": sum(idle[group] for group in GROUPS) / window * 1e6,

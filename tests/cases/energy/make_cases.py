@@ -79,6 +79,8 @@ def main():
                     "toggle_charge_re_0_from": 0.0, "toggle_charge_re_0_to": 0.030,
                     "write_charge_d0_0_from": 0.001, "write_charge_d0_0_to": 0.011})
     zeros_higher = dict(nominal, rwl_far=0.61, rwl_far0=0.64)
+    # the read whose outputs rise takes 0.3 pC less from sense, so the repeated read is the worse
+    repeat_worse = dict(nominal, toggle_charge_sense_0_to=3.6)
     # the column group hands 0.05 pC back over the write while the others draw more
     column_returns = dict(nominal, write_charge_column_0_to=4.95)
     # the groups together run backwards over the read
@@ -90,6 +92,7 @@ def main():
              "deck_no_level.sp": deck(without="level"), "deck_unknown_group.sp": deck(extra="spare"),
              "deck_no_write.sp": deck(write=False), "deck_no_toggle.sp": deck(toggle=False), "deck_idle_reversed.sp": deck(idle=("70.0000n", "50.0000n")),
              "nominal.log": log(nominal), "zeros_higher.log": log(zeros_higher),
+             "repeat_worse.log": log(repeat_worse),
              "column_returns.log": log(column_returns), "backwards.log": log(backwards),
              "pin_backwards.log": log(pin_backwards), "missing.log": log(missing),
              "missing_group.log": log(missing_group),

@@ -74,7 +74,7 @@ column's leaves, simulated alone from their schematics.
 | read_margin | at least 100 mV | 130.3 mV | ss_cold sample 13 | extracted columns | CI 89603af | met |
 | tap_monotonic | at most 0 | 0 | tt | schematic | CI 89603af | met |
 | tap_steps | at most 25 % | 0.3051 % | fs_hot | schematic | CI 89603af | met |
-| read_energy | at most 6 pJ | 5.65 pJ | tt | extracted columns | CI 89603af | met |
+| read_energy | at most 6 pJ | 6.73 pJ | tt | extracted columns | CI 89603af | missed, listed |
 | read_level_phase_margin | at least 45 deg | 49.97 deg | ss_cold | schematic | CI 89603af | met |
 | retention_model | printed, gates nothing | 1707 us | ff_hot | model from block runs of the extracted column | CI 89603af | printed; goal model_retention_error_pct 1.24 % against 25 %, met |
 | logic_bench | at most 0 | 0 | no analog corner | Icarus, behavioural macro | CI 89603af | met |
@@ -146,8 +146,10 @@ four mismatch samples. `make ones-sweep` runs the same bench in 30 samples at ea
 on 89603af no bit read wrong and the worst CREF - RBL(1) was 61.6 mV (sf_cold, sample 6) and 62.1 mV
 (ss_cold, sample 6) (`doc/ones-sweep.md`).
 
-The read energy is that of the second of two reads of ones, so every Q starts at the 1 that an array of
-ones gives. By supply group at tt (CI 89603af, extracted columns):
+The read energy is the worse of two reads of sixteen 1s with every bit at 1 and 10 fF on each Q: a read
+after a read of zeros, in which every Q rises (6.73 pJ at tt, CI 89603af, where the bench printed it as
+toggle_energy_pj), and a repeated read, in which every Q holds (5.65 pJ). The repeated read splits by
+supply group at tt (CI 89603af, extracted columns):
 
 | group | blocks | energy |
 |---|---|---|
@@ -160,10 +162,9 @@ ones gives. By supply group at tt (CI 89603af, extracted columns):
 | decode | write, read and tap decoders | 0.04 pJ |
 | write | write bitline drivers | 0.00 pJ |
 | pins | every pin source while it pulls its pin up | 0.02 pJ |
-| all | energy_pj | 5.65 pJ |
+| all | repeat_energy_pj | 5.65 pJ |
 
-A read in which every Q rises costs 6.73 pJ at tt (toggle_energy_pj, same run), about 68 fJ for each
-output that changes.
+The read in which every Q rises adds about 68 fJ for each output that changes.
 
 At the eight crossings of the supply, temperature and passive ranges that the five corners leave out,
 each block's shortest bench and the whole macro's checkerboard on the extracted columns pass all 240

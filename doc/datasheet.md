@@ -17,7 +17,8 @@ bit has left, which is how the retention screen finds weak bits.
   (whole macro on the extracted columns, CI 89603af)
 - read access of 5.5 ns at the slow, 1.62 V, -40 C corner, from the read wordline to Q (extracted
   columns, CI 89603af)
-- 5.65 pJ per 16-bit read at the typical corner (extracted columns, CI 89603af)
+- 6.73 pJ per 16-bit read of ones at the typical corner when every Q rises into 10 fF, 5.65 pJ when every Q
+  holds (extracted columns, CI 89603af); the specification's 6 pJ is not met yet
 - 16-tap reference from 0.50 to 0.95 VDD, selected at the pins, for margin reads
 - a retention-screen sequencer in SystemVerilog for sky130_fd_sc_hd, at 250 MHz
 - a Python model of retention and read margin, with its parameters taken from simulations of the drawn
@@ -161,8 +162,9 @@ column's sense offset is found in situ by re-reading the array with that column'
 at the worse end of its bracket, 32 mV wide for a 0 and 48 mV (52 mV at -40 C) for a 1 when every re-read
 lands on its aim, so the margins are bounds from below wherever a search found both sides of the flip.
 Energies count the charge of every supply group over the cycle and the charge each pin's source sends
-while it pulls its pin up, times VDD (bench `read_energy`). The read of ones is the second of two, so
-every Q starts at 1; each output that changes adds about 68 fJ at tt. At tt the read splits into the
+while it pulls its pin up, times VDD (bench `read_energy`). A read's energy is the worse of a read of
+ones after a read of zeros, in which every Q rises into its 10 fF load, and a repeated read of ones, in
+which every Q holds; each output that changes adds about 68 fJ at tt. At tt the repeated read splits into the
 sixteen sense amplifiers 1.92 pJ, the PRE and SAE lines with their buffers and the wordline release
 1.24 pJ, the row drivers with the charge that idle rows feed back 1.16 pJ, precharge, reference samplers
 and cell wells 0.84 pJ, the read level 0.28 pJ, the ladder and tap multiplexer 0.15 pJ, the decoders
