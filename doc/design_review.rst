@@ -145,3 +145,8 @@ macro fails a binding row, medium where a figure or test is wrong, and low where
      - High
      - Read level's mirror degenerated and low-Vt, pair widened: its sigma halves.
      - Rows read_ones_errors, read_ones_window, margin_read_errors.
+   * - P2
+     - The read energy row took a repeated read; a read whose outputs all rise costs 6.73 pJ at tt.
+     - High
+     - energy_pj takes the worse read; the row is listed as unmet.
+     - Row read_energy; ``tests/test_energy.py``.

@@ -230,10 +230,19 @@ Cause: the energy bench's read of ones was the first read after power-up, so eac
 whatever the operating point left, and each output that rose cost about 53 fJ more (108 against 55 fJ a
 decision, one amplifier on the schematic, trial deck). Two runs of netlists that differ in an unrelated
 block moved the sense amplifiers' energy by 0.24 pJ, one way or the other.
-Fix: a strobe of the precharged bitlines first sets every Q to 0. The row's figure, energy_pj, is the
-second of two reads of ones, in which every Q starts at the 1 that an array of ones gives, and the first,
+Fix: a strobe of the precharged bitlines first sets every Q to 0. The row's figure, energy_pj, was then
+the second of two reads of ones, in which every Q starts at the 1 that an array of ones gives, and the first,
 in which every Q rises, is printed beside it as toggle_energy_pj (6.74 pJ against 5.65 pJ at tt on the
 extracted columns, CI 90ddc04).
+
+### Read energy judged on the cheapest read
+
+Cause: energy_pj took the second of two reads of ones, in which every Q holds its 1. A read after a read
+of zeros, in which every Q rises into its 10 fF load, is just as ordinary a read, and it cost 6.73 pJ at
+tt against 5.65 pJ (CI 89603af, printed then as toggle_energy_pj).
+Fix: energy_pj is the worse of the two reads, and each group's and pin's share is that read's. The row is
+missed and listed. The releases of the wordline before the strobe that were tried, and why they are left
+out, are in `doc/attempts/read_energy.md`.
 
 ### The read margin let offsets of one sign cancel
 

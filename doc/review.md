@@ -11,7 +11,7 @@ review of the first landing, and each row below states its failing case in short
 |---|---|---|
 | F1, a stored 0 turns its read device on | bench `cell` (rows cell_window, cell_zero_off, cell_one_on, weak_zero_sf); checkerboard and margin rows | shown: the selected RWL falls to V_RL from `read_level`; off margin 72.6 mV and on margin 110.1 mV at sf_cold, window 452 mV at sf_cold (CI 89603af, schematic) |
 | F2, skew labels | corners sf_cold and fs_hot; rows weak_zero_sf (sf at -40 and 105 C, 1.62 and 1.98 V) and retention_fs_hot | shown for weak_zero_sf; retention_fs_hot as the retention bench gives it |
-| F3, charge-back is a DC current | bench `read_energy` (all 256 bits at 1; then row 0 at zeros), its `rwl_rise_mv` and `rwl_data_mv`; `rwl_release` ends the selected read wordline once SAE_LINE has passed a delay that tracks t_SA (row rwl_hold_after_sense) | energy shown (5.65 pJ at tt, CI 89603af, extracted columns); the far-end RWL stands 34.9 mV above the idle level at tt and 51.9 mV at ff_hot against the plan's 30 mV (CI 89603af), open (R2, rows read_level_rise and read_level_data) |
+| F3, charge-back is a DC current | bench `read_energy` (all 256 bits at 1; then row 0 at zeros), its `rwl_rise_mv` and `rwl_data_mv`; `rwl_release` ends the selected read wordline once SAE_LINE has passed a delay that tracks t_SA (row rwl_hold_after_sense) | energy shown (the worse read 6.73 pJ at tt against 6 pJ, the repeated read 5.65 pJ, CI 89603af, extracted columns; read_energy listed); the far-end RWL stands 34.9 mV above the idle level at tt and 51.9 mV at ff_hot against the plan's 30 mV (CI 89603af), open (R2, rows read_level_rise and read_level_data) |
 | F4, lopsided kickback | `ref_sample` in every column with C_REF drawn as a replica of the bitline; margin bench takes the offset in situ on the floating nodes; `blk_sense_amp` prints `kick_mv` on the column's extracted input wire | shown (CI 21ad411): kick 4.97 mV at worst (ff_hot, row sense_kick, schematic leaves with the extracted wire); C_REF/C_RBL 1.02 to 1.06 over the five corners on the extracted column (row cref_tracking) |
 | F5, the locked margin row hides the failing side | rows half_margin_zero and half_margin_one (30 samples, every corner) | rows run in CI; figures in the README |
 | F6, VREF settling, dead zone, strobe edge | low-Vt tap gates; `blk_tap_mux` prints t_vref_step_ns and t_vref_full_ns; all timing referred to the pins | shown for the mux (every tap conducts at ss_cold; 176 ns one step, 477 ns full scale at ss_cold); the sequencer waits at least 128 clocks (512 ns at 250 MHz) after every tap change and holds busy 128 clocks after restoring K_PIN, and its bench's macro settles VREF through the model's RC |
@@ -27,10 +27,10 @@ review of the first landing, and each row below states its failing case in short
 | L3, mismatch sampled one sense amplifier and one cell | `margin` reads all sixteen columns of the array and searches each column's offset in situ at both common modes by re-reading row 0 with its VREF forced; the worst column of each sample is printed; rows read_margin, half_margin_zero and half_margin_one judge 30 samples at five corners | shown by the CI run (figures in the README); the first landing's one-column figures stand beside the new ones in the design notes |
 | L4, read access held worst data on 14 of 15 other rows | `read_access` (and the column's `column_read`, the same deck) fills all sixteen rows with the read data before each read | shown: 5.32 ns at ss_cold on the extracted columns (`signoff sim signoff/kiskadee.toml read_access --corner ss_cold`) |
 | L5, the taps bench skipped the pins and the decoder | `taps` drives TAP[3:0] at the pins through the tap decoder and the multiplexer, one code a step | shown at all five corners (`signoff sim ... taps`): no reversal, worst step error 0.31 % at fs_hot |
-| M1, the read energy's miss put down to the wrong cause | `read_energy` feeds each group of blocks from its own source (`kiskadee_core`) and prints each group's energy beside energy_pj; `tests/test_energy.py` holds that the groups and pins sum to energy_pj and fails on a missing group | shown in CI 90ddc04 (extracted columns): read_energy 5.65 pJ at tt against 6 pJ, met and off the pending list; sense amplifiers 1.92 pJ, lines 1.24, row drivers with charge-back 1.16, precharge and samplers 0.84, read level 0.28, reference 0.15, decoders 0.04, pins 0.02 |
+| M1, the read energy's miss put down to the wrong cause | `read_energy` feeds each group of blocks from its own source (`kiskadee_core`) and prints each group's energy beside energy_pj; `tests/test_energy.py` holds that the groups and pins sum to energy_pj and fails on a missing group | shown in CI 90ddc04 (extracted columns): the repeated read of ones 5.65 pJ at tt; sense amplifiers 1.92 pJ, lines 1.24, row drivers with charge-back 1.16, precharge and samplers 0.84, read level 0.28, reference 0.15, decoders 0.04, pins 0.02; energy_pj now takes the read whose outputs all rise, 6.73 pJ at tt (CI 89603af), missed and listed |
 | M2, the read margin could exceed its own definition | `benches/post/margin.py` prints read_margin as min(RBL(0) - RBL(1) - (vx0 - vx1), RBL(0) - RBL(1) - max(abs(vx0), abs(vx1))); `tests/test_margin.py` with both offsets at +20 mV and at -20 mV, and the larger offset on either side | shown: the tests pass, and row read_margin in CI 89603af gives 130.3 mV at ss_cold, sample 13, against 100 mV |
 | M3, two screen runs from an older working copy | the record writer refuses a run whose sequencer hash is missing or differs between folders or from the committed file (`tests/test_screen_record.py`, mixed and missing hashes fail) | shown: the tests pass, and all six runs were made again on the committed sequencer (`make screen-transistor` on a clean clone of 90ddc04, SHA-256 f7e3e353 in every run folder, `doc/screen-run.md`): around K_PIN no column fails and no bit was undecided; at taps 2 to 0 every stored 1 fails, as before |
 | M4, an undecided Q corrupted a column's screen result | the sequencer passes only a bit equal to the data written; the transistor harness turns an undecided Q into the wrong bit; the logic bench injects an unknown Q before a real failure on two columns | shown: row logic_bench, 0 failures in CI 90ddc04 (6 failures on the same bench with the former sequencer, working copy) |
-| N1, the 4.5 pJ budget had two floors under it | budget of 5 pJ with charge-back at 0.85 pJ and the lines at 0.9 pJ; the split of `read_energy` | shown in CI 90ddc04 (extracted columns): 5.65 pJ at tt, over the 5 pJ aimed at and under the 6 pJ row; the lines with their buffers take 1.24 pJ and the row drivers with charge-back 1.16 pJ, above their 0.9 and 0.85 pJ budgets, the sense amplifiers 1.92 pJ against 1.4 pJ, since their offset at the stored-0 common mode needed the 1.5 um pair and cross-coupled NMOS |
+| N1, the 4.5 pJ budget had two floors under it | budget of 5 pJ with charge-back at 0.85 pJ and the lines at 0.9 pJ; the split of `read_energy` | shown in CI 90ddc04 (extracted columns): the repeated read of ones 5.65 pJ at tt, over the 5 pJ aimed at; the lines with their buffers take 1.24 pJ and the row drivers with charge-back 1.16 pJ, above their 0.9 and 0.85 pJ budgets, the sense amplifiers 1.92 pJ against 1.4 pJ, since their offset at the stored-0 common mode needed the 1.5 um pair and cross-coupled NMOS |
 | N2, halving the read level's bias breaks its start-up | only the amplifier's tail is cut; the pull-up keeps its 4.3 uA; rows read_level_start and read_level_phase_margin | shown in CI 89603af (schematic): read_level_start 1904 ns at sf_cold against 2500 ns, phase margin 49.97 degrees or more at the five corners and 45.35 degrees at the crossing ss, 1.98 V, -40 C (row read_level_phase_margin_ss_1v98); the read level draws 15.6 uA at tt |
 | P1, a chip whose read level stands high reads two 1s as 0 at the cold corners | bench `read_ones` (rows read_ones_errors, read_ones_window); margin reads with D opposite the data (row margin_read_errors) | shown in CI 89603af (extracted columns): no wrong bit, worst CREF - RBL(1) 62.8 mV at ss_cold, half-margin of a 1 103.9 mV |
