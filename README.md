@@ -51,9 +51,10 @@ group from its own source.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 89603af with an empty HOME
-(named "CI 89603af"). In it `signoff run` ended SIGNOFF PASS on `signoff/column.toml` and SIGNOFF OPEN on
-`signoff/kiskadee.toml` (57 of its 59 rows met, the two read-level rows missed and listed), with the goal
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit ee3017f with an empty HOME
+(named "CI ee3017f"). In it `signoff run` ended SIGNOFF PASS on `signoff/column.toml` and SIGNOFF OPEN on
+`signoff/kiskadee.toml` (56 of its 59 rows met, the read energy and the two read-level rows missed and
+listed), with the goal
 and the three planted faults of `kiskadee.toml` passed. "Where" is the corner of the worst figure over
 the row's corners; rows with samples take the worst of 30 fixed-seed mismatch runs a corner (the
 read_ones rows of four), and the margin rows the worst of the sixteen columns in each. "From" names the
@@ -64,70 +65,70 @@ column's leaves, simulated alone from their schematics.
 
 | row | limit | figure | where | from | run | status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0 | 0 | tt | extracted columns | CI 89603af | met |
-| checkerboard | at most 0 | 0 | tt | extracted columns | CI 89603af | met |
-| read_access | at most 10 ns | 5.506 ns | ss_cold | extracted columns | CI 89603af | met |
-| read_access_stretch | at most 6 ns | 5.506 ns | ss_cold | extracted columns | CI 89603af | met (stretch) |
-| write_5ns | at most 0 | 0 | ss_cold | extracted columns | CI 89603af | met |
-| retention | at least 5 us | 1686 us | ff_hot | extracted columns | CI 89603af | met |
-| retention_stretch | at least 20 us | 1686 us | ff_hot | extracted columns | CI 89603af | met (stretch) |
-| read_margin | at least 100 mV | 130.3 mV | ss_cold sample 13 | extracted columns | CI 89603af | met |
-| tap_monotonic | at most 0 | 0 | tt | schematic | CI 89603af | met |
-| tap_steps | at most 25 % | 0.3051 % | fs_hot | schematic | CI 89603af | met |
-| read_energy | at most 6 pJ | 6.73 pJ | tt | extracted columns | CI 89603af | missed, listed |
-| read_level_phase_margin | at least 45 deg | 49.97 deg | ss_cold | schematic | CI 89603af | met |
-| retention_model | printed, gates nothing | 1707 us | ff_hot | model from block runs of the extracted column | CI 89603af | printed; goal model_retention_error_pct 1.24 % against 25 %, met |
-| logic_bench | at most 0 | 0 | no analog corner | Icarus, behavioural macro | CI 89603af | met |
-| logic_reset | at most 0 | 0 | no analog corner | Icarus, behavioural macro | CI 89603af | met |
-| logic_routed | at most 0 | 0 | slow and fast Liberty, 5 % derate | stock flow | CI 89603af | met |
-| logic_setup_slack | at least 0 ns | 0.0721 ns | slow and fast Liberty, 5 % derate | stock flow | CI 89603af | met |
-| logic_hold_slack | at least 0 ns | 0.0981 ns | slow and fast Liberty, 5 % derate | stock flow | CI 89603af | met |
-| cell_window (project) | at least 300 mV | 451.7 mV | sf_cold | schematic | CI 89603af | met |
-| cell_zero_off (project) | at least 0 mV | 72.56 mV | sf_cold | schematic | CI 89603af | met |
-| cell_one_on (project) | at least 0 mV | 110.1 mV | sf_cold | schematic | CI 89603af | met |
-| weak_zero_sf (project) | at least 0 mV | 72.56 mV | sf_cold temp=-40 vdd=1.62 | schematic | CI 89603af | met |
-| half_margin_zero (project) | at least 100 mV | 114.4 mV | sf_cold sample 18 | extracted columns | CI 89603af | met |
-| half_margin_one (project) | at least 100 mV | 103.9 mV | ss_cold sample 13 | extracted columns | CI 89603af | met |
-| margin_read_errors (project) | at most 0 | 0 | every sample at the five corners | extracted columns | CI 89603af | met |
-| read_ones_errors (project) | at most 0 | 0 | every run at ss_cold and sf_cold | extracted columns | CI 89603af | met |
-| read_ones_window (project) | at least 0 mV | 62.79 mV | ss_cold sample 4 | extracted columns | CI 89603af | met |
-| pin_timing (project) | at most 0 | 0 | ss_cold | extracted columns | CI 89603af | met |
-| read_level_data (project) | at most 30 mV | 75.74 mV | fs_hot | extracted columns | CI 89603af | missed, listed |
-| read_level_rise (project) | at most 30 mV | 68.55 mV | fs_hot | extracted columns | CI 89603af | missed, listed |
-| retention_model_floor (project) | at least 5 us | 1707 us | ff_hot | model from block runs of the extracted column | CI 89603af | met |
-| retention_model_corners (project) | at least 5 us | 791.7 us | fs_hot | model from block runs of the extracted column | CI 89603af | met |
-| model_leakage_fit (project) | at most 10 % | 1.06 % | fs_hot | model from block runs of the extracted column | CI 89603af | met |
-| model_read_fit (project) | at most 5 mV | 0.551 mV | ss_cold | model from block runs of the extracted column | CI 89603af | met |
-| model_floor_fit (project) | at most 30 mV | 7.084 mV | ff_hot | model from block runs of the extracted column | CI 89603af | met |
-| read_level_phase_margin_ss_1v98 (project) | at least 45 deg | 45.35 deg | ss_cold vdd=1.98 | schematic | CI 89603af | met |
-| read_level_start (project) | at most 2500 ns | 1904 ns | sf_cold | schematic | CI 89603af | met |
-| retention_fs_hot (project) | at least 5 us | 762.2 us | fs_hot | extracted columns | CI 89603af | met |
-| sense_time (project) | at most 1.5 ns | 0.9734 ns | ss_cold | schematic (column leaves) | CI 89603af | met |
-| sense_kick (project) | at most 10 mV | 3.883 mV | ff_hot | schematic (column leaves) | CI 89603af | met |
-| sense_kick_sf_hot (project) | at most 10 mV | 3.77 mV | sf_cold temp=105 vdd=1.98 | schematic (column leaves) | CI 89603af | met |
-| sense_kick_fs_cold (project) | at most 10 mV | 3.591 mV | fs_hot temp=-40 vdd=1.62 | schematic (column leaves) | CI 89603af | met |
-| sense_offset (project) | at most 5 mV | 0.3125 mV | tt | schematic (column leaves) | CI 89603af | met |
-| sense_offset_sigma (project) | at most 13 mV | 6.499 mV | tt, sigma of 30 samples | schematic (column leaves) | CI 89603af | met |
-| cref_tracking (project) | 0.9 to 1.1 | 1.067 | ss_cold | extracted column | CI 89603af | met |
-| rwl_delay (project) | at most 0.7 ns | 0.5049 ns | ss_cold | schematic | CI 89603af | met |
-| rwl_release (project) | at most 1 ns | 0.61 ns | ss_cold | schematic | CI 89603af | met |
-| rwl_hold_after_sense (project) | at least 0 ns | 0.3005 ns | ff_hot | schematic | CI 89603af | met |
-| wwl_edge (project) | at most 0.5 ns | 0.1213 ns | ss_cold | schematic | CI 89603af | met |
-| wwl_release (project) | at most 1 ns | 0.363 ns | ss_cold | schematic | CI 89603af | met |
-| read_level_block_data (project) | at most 30 mV | 23.04 mV | ss_cold | schematic | CI 89603af | met |
-| read_level_block_rise (project) | at most 30 mV | 21.55 mV | ss_cold | schematic | CI 89603af | met |
-| vref_power_up (project) | at most 2500 ns | 268 ns | ss_cold | schematic | CI 89603af | met |
-| ladder_resistance (project) | 150 to 300 kOhm | 197.2 kOhm | ff_hot | schematic | CI 89603af | met |
-| decoder_one_hot (project) | at most 0 | 0 | tt | schematic | CI 89603af | met |
-| precharge_restore (project) | at most 2 ns | 0.8501 ns | sf_cold | schematic (column leaves) | CI 89603af | met |
-| ref_tracking (project) | at most 1 mV | 0.047 mV | fs_hot | schematic (column leaves) | CI 89603af | met |
-| wbl_rise (project) | at most 0.5 ns | 0.1709 ns | sf_cold | schematic | CI 89603af | met |
-| wbl_fall (project) | at most 0.5 ns | 0.09024 ns | ss_cold | schematic | CI 89603af | met |
-| pre_release (project) | at most 0.5 ns | 0.2327 ns | ss_cold | schematic | CI 89603af | met |
-| pre_edge (project) | at most 0.5 ns | 0.3674 ns | sf_cold | schematic | CI 89603af | met |
-| sae_edge (project) | at most 0.5 ns | 0.2929 ns | sf_cold | schematic | CI 89603af | met |
-| read_access, column | at most 10 ns | 5.506 ns | ss_cold | extracted column alone | CI 89603af | met |
-| read_access_stretch, column | at most 6 ns | 5.506 ns | ss_cold | extracted column alone | CI 89603af | met (stretch) |
+| function_typical | at most 0 | 0 | tt | extracted columns | CI ee3017f | met |
+| checkerboard | at most 0 | 0 | tt | extracted columns | CI ee3017f | met |
+| read_access | at most 10 ns | 5.506 ns | ss_cold | extracted columns | CI ee3017f | met |
+| read_access_stretch | at most 6 ns | 5.506 ns | ss_cold | extracted columns | CI ee3017f | met (stretch) |
+| write_5ns | at most 0 | 0 | ss_cold | extracted columns | CI ee3017f | met |
+| retention | at least 5 us | 1686 us | ff_hot | extracted columns | CI ee3017f | met |
+| retention_stretch | at least 20 us | 1686 us | ff_hot | extracted columns | CI ee3017f | met (stretch) |
+| read_margin | at least 100 mV | 130.3 mV | ss_cold sample 13 | extracted columns | CI ee3017f | met |
+| tap_monotonic | at most 0 | 0 | tt | schematic | CI ee3017f | met |
+| tap_steps | at most 25 % | 0.3051 % | fs_hot | schematic | CI ee3017f | met |
+| read_energy | at most 6 pJ | 6.735 pJ | tt | extracted columns | CI ee3017f | missed, listed |
+| read_level_phase_margin | at least 45 deg | 49.97 deg | ss_cold | schematic | CI ee3017f | met |
+| retention_model | printed, gates nothing | 1707 us | ff_hot | model from block runs of the extracted column | CI ee3017f | printed; goal model_retention_error_pct 1.24 % against 25 %, met |
+| logic_bench | at most 0 | 0 | no analog corner | Icarus, behavioural macro | CI ee3017f | met |
+| logic_reset | at most 0 | 0 | no analog corner | Icarus, behavioural macro | CI ee3017f | met |
+| logic_routed | at most 0 | 0 | slow and fast Liberty, 5 % derate | stock flow | CI ee3017f | met |
+| logic_setup_slack | at least 0 ns | 0.0721 ns | slow and fast Liberty, 5 % derate | stock flow | CI ee3017f | met |
+| logic_hold_slack | at least 0 ns | 0.0981 ns | slow and fast Liberty, 5 % derate | stock flow | CI ee3017f | met |
+| cell_window (project) | at least 300 mV | 451.7 mV | sf_cold | schematic | CI ee3017f | met |
+| cell_zero_off (project) | at least 0 mV | 72.56 mV | sf_cold | schematic | CI ee3017f | met |
+| cell_one_on (project) | at least 0 mV | 110.1 mV | sf_cold | schematic | CI ee3017f | met |
+| weak_zero_sf (project) | at least 0 mV | 72.56 mV | sf_cold temp=-40 vdd=1.62 | schematic | CI ee3017f | met |
+| half_margin_zero (project) | at least 100 mV | 114.4 mV | sf_cold sample 18 | extracted columns | CI ee3017f | met |
+| half_margin_one (project) | at least 100 mV | 103.9 mV | ss_cold sample 13 | extracted columns | CI ee3017f | met |
+| margin_read_errors (project) | at most 0 | 0 | every sample at the five corners | extracted columns | CI ee3017f | met |
+| read_ones_errors (project) | at most 0 | 0 | every run at ss_cold and sf_cold | extracted columns | CI ee3017f | met |
+| read_ones_window (project) | at least 0 mV | 62.79 mV | ss_cold sample 4 | extracted columns | CI ee3017f | met |
+| pin_timing (project) | at most 0 | 0 | ss_cold | extracted columns | CI ee3017f | met |
+| read_level_data (project) | at most 30 mV | 75.74 mV | fs_hot | extracted columns | CI ee3017f | missed, listed |
+| read_level_rise (project) | at most 30 mV | 68.55 mV | fs_hot | extracted columns | CI ee3017f | missed, listed |
+| retention_model_floor (project) | at least 5 us | 1707 us | ff_hot | model from block runs of the extracted column | CI ee3017f | met |
+| retention_model_corners (project) | at least 5 us | 791.7 us | fs_hot | model from block runs of the extracted column | CI ee3017f | met |
+| model_leakage_fit (project) | at most 10 % | 1.06 % | fs_hot | model from block runs of the extracted column | CI ee3017f | met |
+| model_read_fit (project) | at most 5 mV | 0.551 mV | ss_cold | model from block runs of the extracted column | CI ee3017f | met |
+| model_floor_fit (project) | at most 30 mV | 7.084 mV | ff_hot | model from block runs of the extracted column | CI ee3017f | met |
+| read_level_phase_margin_ss_1v98 (project) | at least 45 deg | 45.35 deg | ss_cold vdd=1.98 | schematic | CI ee3017f | met |
+| read_level_start (project) | at most 2500 ns | 1904 ns | sf_cold | schematic | CI ee3017f | met |
+| retention_fs_hot (project) | at least 5 us | 762.2 us | fs_hot | extracted columns | CI ee3017f | met |
+| sense_time (project) | at most 1.5 ns | 0.9734 ns | ss_cold | schematic (column leaves) | CI ee3017f | met |
+| sense_kick (project) | at most 10 mV | 3.883 mV | ff_hot | schematic (column leaves) | CI ee3017f | met |
+| sense_kick_sf_hot (project) | at most 10 mV | 3.77 mV | sf_cold temp=105 vdd=1.98 | schematic (column leaves) | CI ee3017f | met |
+| sense_kick_fs_cold (project) | at most 10 mV | 3.591 mV | fs_hot temp=-40 vdd=1.62 | schematic (column leaves) | CI ee3017f | met |
+| sense_offset (project) | at most 5 mV | 0.3125 mV | tt | schematic (column leaves) | CI ee3017f | met |
+| sense_offset_sigma (project) | at most 13 mV | 6.499 mV | tt, sigma of 30 samples | schematic (column leaves) | CI ee3017f | met |
+| cref_tracking (project) | 0.9 to 1.1 | 1.067 | ss_cold | extracted column | CI ee3017f | met |
+| rwl_delay (project) | at most 0.7 ns | 0.5049 ns | ss_cold | schematic | CI ee3017f | met |
+| rwl_release (project) | at most 1 ns | 0.61 ns | ss_cold | schematic | CI ee3017f | met |
+| rwl_hold_after_sense (project) | at least 0 ns | 0.3005 ns | ff_hot | schematic | CI ee3017f | met |
+| wwl_edge (project) | at most 0.5 ns | 0.1213 ns | ss_cold | schematic | CI ee3017f | met |
+| wwl_release (project) | at most 1 ns | 0.363 ns | ss_cold | schematic | CI ee3017f | met |
+| read_level_block_data (project) | at most 30 mV | 23.04 mV | ss_cold | schematic | CI ee3017f | met |
+| read_level_block_rise (project) | at most 30 mV | 21.55 mV | ss_cold | schematic | CI ee3017f | met |
+| vref_power_up (project) | at most 2500 ns | 268 ns | ss_cold | schematic | CI ee3017f | met |
+| ladder_resistance (project) | 150 to 300 kOhm | 197.2 kOhm | ff_hot | schematic | CI ee3017f | met |
+| decoder_one_hot (project) | at most 0 | 0 | tt | schematic | CI ee3017f | met |
+| precharge_restore (project) | at most 2 ns | 0.8501 ns | sf_cold | schematic (column leaves) | CI ee3017f | met |
+| ref_tracking (project) | at most 1 mV | 0.047 mV | fs_hot | schematic (column leaves) | CI ee3017f | met |
+| wbl_rise (project) | at most 0.5 ns | 0.1709 ns | sf_cold | schematic | CI ee3017f | met |
+| wbl_fall (project) | at most 0.5 ns | 0.09024 ns | ss_cold | schematic | CI ee3017f | met |
+| pre_release (project) | at most 0.5 ns | 0.2327 ns | ss_cold | schematic | CI ee3017f | met |
+| pre_edge (project) | at most 0.5 ns | 0.3674 ns | sf_cold | schematic | CI ee3017f | met |
+| sae_edge (project) | at most 0.5 ns | 0.2929 ns | sf_cold | schematic | CI ee3017f | met |
+| read_access, column | at most 10 ns | 5.506 ns | ss_cold | extracted column alone | CI ee3017f | met |
+| read_access_stretch, column | at most 6 ns | 5.506 ns | ss_cold | extracted column alone | CI ee3017f | met (stretch) |
 
 The read margin is the smaller of the CREF window, RBL(0) - RBL(1) - (vx0 - vx1), and the swing less the
 larger offset, RBL(0) - RBL(1) - max(|vx0|, |vx1|). Each read of the margin bench takes D at the opposite
@@ -147,24 +148,25 @@ on 89603af no bit read wrong and the worst CREF - RBL(1) was 61.6 mV (sf_cold, s
 (ss_cold, sample 6) (`doc/ones-sweep.md`).
 
 The read energy is the worse of two reads of sixteen 1s with every bit at 1 and 10 fF on each Q: a read
-after a read of zeros, in which every Q rises (6.73 pJ at tt, CI 89603af, where the bench printed it as
-toggle_energy_pj), and a repeated read, in which every Q holds (5.65 pJ). The repeated read splits by
-supply group at tt (CI 89603af, extracted columns):
+after a read of zeros, in which every Q rises (6.73 pJ at tt), and a repeated read, in which every Q
+holds (5.65 pJ, repeat_energy_pj). The worse read splits by supply group at tt (CI ee3017f, extracted
+columns):
 
 | group | blocks | energy |
 |---|---|---|
-| sense | the sixteen sense amplifiers | 1.92 pJ |
-| lines | PRE and SAE line buffers with their lines, and the read wordline's release | 1.24 pJ |
-| rows | write and read wordline drivers, with the charge that idle rows feed back through their read wordlines | 1.16 pJ |
+| sense | the sixteen sense amplifiers with their output latches and Q loads | 2.94 pJ |
+| lines | PRE and SAE line buffers with their lines, and the read wordline's release | 1.23 pJ |
+| rows | write and read wordline drivers, with the charge that idle rows feed back through their read wordlines | 1.18 pJ |
 | column | precharge, reference samplers and the cells' wells | 0.84 pJ |
 | level | read level | 0.28 pJ |
 | ref | ladder and tap multiplexer | 0.15 pJ |
-| decode | write, read and tap decoders | 0.04 pJ |
+| decode | write, read and tap decoders | 0.10 pJ |
 | write | write bitline drivers | 0.00 pJ |
 | pins | every pin source while it pulls its pin up | 0.02 pJ |
-| all | repeat_energy_pj | 5.65 pJ |
+| all | energy_pj | 6.73 pJ |
 
-The read in which every Q rises adds about 68 fJ for each output that changes.
+Against the repeated read, the sense group takes 1.02 pJ more, about 64 fJ for each output that rises, of
+which its 10 fF load takes 32 fJ.
 
 At the eight crossings of the supply, temperature and passive ranges that the five corners leave out,
 each block's shortest bench and the whole macro's checkerboard on the extracted columns pass all 240
@@ -355,12 +357,15 @@ stored 1 fails at tap 2 and below on transistors and only at tap 0 in the model,
 
 `signoff/pending` is the one list of what is open, and CI prints it. It holds:
 
+- the read energy, 6.73 pJ at tt against 6 pJ for a read of ones after a read of zeros, in which every Q
+  rises into its 10 fF load (the repeated read takes 5.65 pJ); the releases of the wordline before the
+  strobe that were tried worsen the read level's rows (`doc/attempts/read_energy.md`);
 - the read level's rows read_level_data and read_level_rise, missed at the hot corners (and the rise by
   4.9 mV at tt) on the extracted columns: with every other bit at 1 the unselected rows feed the
   falling bitlines a steady current, which drops across the rail, the driver and the wordline until the
   strobe (attempts in `doc/attempts/`);
-- CI's CPU time, 262.5 to 283.5 CPU-minutes in CI 89603af to b91bdf5 against 150, most of it the 150
-  locked margin runs and this host's speed (see below, and `doc/attempts/ci_cpu_time.md`);
+- CI's CPU time, 201.0 CPU-minutes in CI ee3017f (262.5 to 283.5 in CI 89603af to b91bdf5) against 150,
+  most of it the 150 locked margin runs (see below, and `doc/attempts/ci_cpu_time.md`);
 - the margin bench's offset resolution: each column's offset is bracketed to 32 to 52 mV, not the 2 mV
   first aimed at, and every margin printed is the bracket's worse end;
 - the cases mended at the crossings with the kit's low or high passives, which a project row cannot hold
@@ -371,47 +376,44 @@ stored 1 fails at tap 2 and below on transistors and only at tap 0 in the model,
 
 ## CPU time per bench
 
-CI 89603af took 40.9 minutes on this machine's eight cores and 262.5 CPU-minutes (user and system time of
+CI ee3017f took 30.5 minutes on this machine's eight cores and 201.0 CPU-minutes (user and system time of
 `.ci/run` and all it started, from `/usr/bin/time`), against the 150 CPU-minutes that CI must stay within;
-this is open (`ci_cpu_time`). On this host the benches whose decks did not change ran about 1.7 times
-slower than in CI 0fe3370 (blk_decoder4 26.4 against 15.4 s a run), so a 2-core machine of the same
-speed would need about 131 minutes. The table gives the wall seconds of each bench's runs in CI 89603af,
-read by `make times` (`scripts/run_times.py`) from "Total elapsed time" in each ngspice log, or from the
-wall time that the logic's commands print; signoff ran eight at once, one ngspice thread each, and the
-flow on two threads. The faults' reruns (105 s) and the column's configuration (about 2.5 minutes) are
-not in the table. CI a80d54d and CI b91bdf5, whose commits change documents only, ended with the same
-verdicts and the same figures in 269.7 CPU-minutes and 41.5 minutes, and in 283.5 CPU-minutes and 43.0
-minutes, on the same machine; at the slowest of the three a 2-core machine would need about 142 minutes. CI 90ddc04, before the read level's mismatch was mended and bench `read_ones` added, took
-273.1 CPU-minutes and 42.8 minutes.
+this is open (`ci_cpu_time`). A 2-core machine of the same speed would need about 101 minutes. The table
+gives the wall seconds of each bench's runs in CI ee3017f, read by `make times` (`scripts/run_times.py`)
+from "Total elapsed time" in each ngspice log, or from the wall time that the logic's commands print;
+signoff ran eight at once, one ngspice thread each, and the flow on two threads. The faults' reruns
+(84 s) and the column's configuration (about 2 minutes) are not in the table. The same host has run
+slower: CI 89603af, on the same circuits, took 262.5 CPU-minutes and 40.9 minutes (blk_decoder4 26.4
+against 15.6 s a run), CI b91bdf5 283.5 CPU-minutes and 43.0 minutes.
 
 | bench | runs | seconds | seconds a run |
 |---|---|---|---|
-| margin | 150 | 7331 | 48.9 |
-| read_ones | 8 | 2091 | 261.4 |
-| array_rw | 5 | 1958 | 391.7 |
-| retention | 2 | 928 | 464.2 |
-| model | 5 | 621 | 124.1 |
-| read_energy | 5 | 610 | 122.0 |
-| blk_sense_amp | 37 | 474 | 12.8 |
-| logic_flow | 1 | 281 | 281.1 |
-| pin_timing | 2 | 237 | 118.3 |
-| read_access | 1 | 138 | 138.2 |
-| blk_decoder4 | 5 | 132 | 26.4 |
-| blk_rwl_release | 5 | 118 | 23.6 |
-| blk_control_buffer | 5 | 66 | 13.2 |
-| blk_tap_mux | 5 | 57 | 11.4 |
-| write | 1 | 49 | 49.4 |
-| logic_sim | 1 | 26 | 26.0 |
-| blk_rwl_driver | 5 | 26 | 5.2 |
-| blk_read_level | 5 | 25 | 5.0 |
-| blk_read_level_loop | 6 | 25 | 4.1 |
-| blk_wwl_driver | 5 | 22 | 4.4 |
-| column_caps | 5 | 18 | 3.5 |
-| cell | 9 | 15 | 1.7 |
-| blk_ref_sample | 5 | 12 | 2.5 |
-| taps | 5 | 9 | 1.8 |
-| blk_wbl_driver | 5 | 4 | 0.8 |
-| blk_precharge | 5 | 2 | 0.3 |
-| blk_ref_ladder | 5 | 1 | 0.3 |
-| all | 298 | 15277 | |
+| margin | 150 | 5748 | 38.3 |
+| read_ones | 8 | 1696 | 212.1 |
+| array_rw | 5 | 1530 | 306.0 |
+| retention | 2 | 671 | 335.3 |
+| model | 5 | 447 | 89.5 |
+| read_energy | 5 | 445 | 89.1 |
+| blk_sense_amp | 37 | 298 | 8.1 |
+| logic_flow | 1 | 222 | 222.4 |
+| pin_timing | 2 | 154 | 77.0 |
+| read_access | 1 | 110 | 109.9 |
+| blk_decoder4 | 5 | 78 | 15.6 |
+| blk_rwl_release | 5 | 59 | 11.7 |
+| blk_control_buffer | 5 | 38 | 7.5 |
+| blk_tap_mux | 5 | 36 | 7.2 |
+| write | 1 | 35 | 34.5 |
+| logic_sim | 1 | 21 | 21.4 |
+| blk_read_level_loop | 6 | 18 | 3.1 |
+| blk_rwl_driver | 5 | 15 | 3.0 |
+| blk_read_level | 5 | 14 | 2.9 |
+| blk_wwl_driver | 5 | 14 | 2.7 |
+| cell | 9 | 13 | 1.5 |
+| column_caps | 5 | 9 | 1.9 |
+| blk_ref_sample | 5 | 7 | 1.4 |
+| taps | 5 | 7 | 1.3 |
+| blk_wbl_driver | 5 | 2 | 0.4 |
+| blk_precharge | 5 | 1 | 0.2 |
+| blk_ref_ladder | 5 | 1 | 0.2 |
+| all | 298 | 11690 | |
 

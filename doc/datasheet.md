@@ -18,7 +18,7 @@ bit has left, which is how the retention screen finds weak bits.
 - read access of 5.5 ns at the slow, 1.62 V, -40 C corner, from the read wordline to Q (extracted
   columns, CI 89603af)
 - 6.73 pJ per 16-bit read of ones at the typical corner when every Q rises into 10 fF, 5.65 pJ when every Q
-  holds (extracted columns, CI 89603af); the specification's 6 pJ is not met yet
+  holds (extracted columns, CI ee3017f); the specification's 6 pJ is not met yet
 - 16-tap reference from 0.50 to 0.95 VDD, selected at the pins, for margin reads
 - a retention-screen sequencer in SystemVerilog for sky130_fd_sc_hd, at 250 MHz
 - a Python model of retention and read margin, with its parameters taken from simulations of the drawn
