@@ -150,3 +150,8 @@ macro fails a binding row, medium where a figure or test is wrong, and low where
      - High
      - energy_pj takes the worse read; the row is listed as unmet.
      - Row read_energy; ``tests/test_energy.py``.
+   * - P3
+     - Q was given as valid t_SA after the SAE pin, but 0.97 ns is the amplifier alone on its schematic.
+     - Medium
+     - t_SA is no pin time; Q is taken 4.5 ns after SAE.
+     - Row checkerboard (array_rw samples there).

@@ -224,12 +224,12 @@ The macro is the subcircuit `kiskadee` in `cells/kiskadee.spice`, with its ports
 | WE | in | while WE = 1, WWL[WA] is driven to 0 and row WA takes D | 28.9 fF |
 | WA[3:0] | in | write row address, stable while WE = 1 | 5.3 to 5.9 fF |
 | D[15:0] | in | write data, driven onto the write bitlines at all times; static from PRE falling to t_latch after SAE | 1.9 fF |
-| RE | in | while RE = 1, RWL[RA] falls from VDD to V_RL, until the release one t_SA after SAE | 3.4 fF |
+| RE | in | while RE = 1, RWL[RA] falls from VDD to V_RL, until the macro releases it after SAE | 3.4 fF |
 | RA[3:0] | in | read row address | 5.3 to 5.9 fF |
 | PRE | in | PRE = 1 holds every RBL at VDD and samples VREF onto each column's C_REF | 1.9 fF |
 | SAE | in | the rising edge fires the sixteen sense amplifiers; SAE = 0 resets them, and Q holds | 1.9 fF |
 | TAP[3:0] | in | VREF = (0.50 + 0.03 k) VDD for code k; normal reads use K_PIN = 13 | 5.4 to 5.9 fF |
-| Q[15:0] | out | read data, valid t_SA after SAE; undefined from power-up until t_PU has passed and a read is done | |
+| Q[15:0] | out | read data, valid 4.5 ns after SAE rises with SAE high for 3.5 ns; undefined from power-up until t_PU has passed and a read is done | |
 
 An input's capacitance is the charge its 200 Ohm source sends into the pin as it rises, over the swing
 (`signoff sim signoff/kiskadee.toml pin_caps --corner tt` on commit 90ddc04, extracted columns).
@@ -257,9 +257,13 @@ A read: PRE falls, RE rises t_pre_re later, SAE rises t_RE_SAE after RE, RE fall
 PRE rises t_re_pre after that. The selected read wordline goes back to VDD by itself once SAE_LINE has
 passed the release delay (it leaves the read level 1.2 ns after SAE at tt), so the read's energy does not
 depend on when RE falls, as long as it falls before SAE does. Q is sampled after SAE and holds while SAE
-is low. A write: D and WA are set t_su before WE rises and held t_hold after it falls. The figures behind
-the constants (the read wordline's release and the far-end write wordline's close at ss_cold, t_VREF,
-the read level's start-up) are in the results table and the datasheet.
+is low. Every macro bench holds SAE high for 3.5 ns and samples Q 4.5 ns after SAE rises, where every bit
+of the checkerboard and its inverse reads right at the five corners (array_rw, CI ee3017f); take Q no
+sooner. The sense amplifier's own t_SA (0.97 ns at ss_cold, row sense_time) is measured from SAE at its
+input on its schematic and is not a pin time. A write: D and WA are set t_su before WE rises and held
+t_hold after it falls. The figures behind the constants (the read wordline's release and the far-end
+write wordline's close at ss_cold, t_VREF, the read level's start-up) are in the results table and the
+datasheet.
 
 ## Model
 

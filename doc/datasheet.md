@@ -70,7 +70,7 @@ The macro is the subcircuit `kiskadee` in `cells/kiskadee.spice`. Its ports, in 
 | PRE | in | PRE = 1 precharges the read bitlines and samples VREF | 1.9 fF |
 | SAE | in | the rising edge fires the sense amplifiers; SAE = 0 resets them and Q holds | 1.9 fF |
 | TAP[3:0] | in | VREF = (0.50 + 0.03 k) VDD for code k; use K_PIN = 13 for normal reads | 5.4 to 5.9 fF |
-| Q[15:0] | out | read data, valid t_SA after SAE | |
+| Q[15:0] | out | read data, valid t_Q after SAE | |
 
 The input capacitances are the charge each pin's 200 Ohm source sends as the pin rises, over the swing
 (`signoff sim signoff/kiskadee.toml pin_caps --corner tt` on commit 90ddc04, extracted columns).
@@ -99,20 +99,25 @@ The retention below is quoted for the worst case, every write bitline at the opp
 | t_RE_SAE | 4 ns | RE rising to SAE rising |
 | t_latch | 1.5 ns min | SAE rising to RE falling; RE must fall before SAE falls |
 | t_re_pre | 1 ns min | RE falling to PRE rising |
-| t_SA | 0.97 ns max | SAE rising to Q valid, into 10 fF (ss_cold) |
+| SAE high | 3.5 ns min | SAE rising to SAE falling |
+| t_Q | 4.5 ns max | SAE rising to Q valid, into 10 fF |
 | t_su | 1 ns min | WA and D setup to WE rising |
 | t_we | 5 ns min | WE pulse |
 | t_hold | 1 ns min | WA and D hold after WE falling |
 | t_VREF | 477 ns max | VREF settling after a full-scale tap change (ss_cold) |
 | t_PU | 2.5 us min | supply at its level to the first read |
 
-t_SA is the worst of the five corners for the sense amplifier on its schematic with the column's
-extracted input wire, t_VREF the worst for the ladder and multiplexer on their schematics, both from CI
-89603af; t_PU covers the read level's start-up (1.9 us at sf_cold, schematic, same run). The macro lets
-the selected read wordline go 0.30 ns or more after the far column's Q is valid at every corner (1.2 ns
-after SAE at tt), so RE may fall any time from t_latch after SAE until SAE falls. Keep D static
-from PRE falling until t_latch after SAE. The macro's benches run a 10 ns cycle. Q is
-undefined from power-up until t_PU has passed and one read is done.
+t_Q is where every macro bench samples Q, 4.5 ns after SAE rises with SAE high for 3.5 ns: there every
+bit of the checkerboard and its inverse reads right at the five corners (array_rw, CI ee3017f, extracted
+columns), so it is a bound and not the delay itself. The sense amplifier alone on its schematic, with SAE
+at its own input, gives Q 0.97 ns after SAE at worst (t_SA, ss_cold); that is not a pin time, since SAE
+reaches the amplifiers through the SAE line buffer and line. t_VREF is the worst for the ladder and
+multiplexer on their schematics (CI 89603af); t_PU covers the read level's start-up (1.9 us at sf_cold,
+schematic, same run). The macro lets the selected read wordline go 0.30 ns or more after the far column's
+amplifier has set its Q at every corner (block bench blk_rwl_release; 1.2 ns after SAE at tt), so RE may
+fall any time from t_latch after SAE until SAE falls. Keep D static from PRE falling until t_latch after
+SAE. The macro's benches run a 10 ns cycle. Q is undefined from power-up until t_PU has passed and one
+read is done.
 
 ## Operating range
 
@@ -145,7 +150,7 @@ named, figures come from CI 89603af (`.ci/run` on a clean clone of commit 89603a
 | energy per 16-bit read, all bits 1, every Q rising | 4.54 pJ (sf_cold) | 6.73 pJ | 10.09 pJ (ff_hot) | extracted |
 | energy per 16-bit write, 16 ones over 16 zeros | 1.14 pJ (sf_cold) | 1.66 pJ | 2.73 pJ (ff_hot) | extracted |
 | standby current, idle, D at all 1 | 16.0 uA (ss_cold) | 24.0 uA | 58.8 uA (ff_hot) | extracted |
-| t_SA, SAE to Q into 10 fF | 0.59 ns (ff_hot) | 0.72 ns | 0.97 ns (ss_cold) | schematic |
+| t_SA, the sense amplifier alone, its SAE input to Q into 10 fF (not a pin time) | 0.59 ns (ff_hot) | 0.72 ns | 0.97 ns (ss_cold) | schematic |
 | sense offset sigma | | 6.5 mV | | schematic, 30 samples at tt |
 | comparator noise, rms | 0.84 mV (sf_cold) | 1.01 mV | 1.22 mV (fs_hot) | model, estimate from .noise |
 | t_VREF, full-scale tap change | 292 ns (ff_hot) | 362 ns | 477 ns (ss_cold) | schematic |
