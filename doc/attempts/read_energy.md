@@ -74,28 +74,32 @@ sense_kick 3.88 mV worst (ff_hot), sense_kick_sf_hot 3.77 mV and sense_kick_fs_c
 Timeline of the read in which every Q rises, at tt on the extracted columns (trial copy of the
 `read_energy` deck of d2c494b with more nodes saved): a 1 bitline falls from 1.80 V to the idle rows'
 charge-back floor, 0.99 V, about 3.1 ns after RE; from then until the wordline lets go, 1.6 ns after SAE,
-the idle rows feed the selected cells about 150 uA, and the rows' group takes 0.95 pJ in all. The sense
-amplifiers' reset takes 1.5 pJ, SAE's rising edge 0.66 pJ (about 200 fF of line, half of it the drawn
-column's own SAE wire), and the sixteen outputs that rise about 1.08 pJ, of which their 10 fF loads take
-0.52 pJ.
+the idle rows feed the selected cells about 150 uA, which takes about 0.95 pJ of the rows group's 1.18
+pJ. The sense amplifiers' reset takes 1.5 pJ, SAE's rising edge 0.66 pJ (about 200 fF of line, half of it
+the drawn column's own SAE wire), and the sixteen outputs that rise about 1.08 pJ, of which their 10 fF
+loads take 0.52 pJ.
 
 Attempts 6 to 8 let the selected wordline go before the strobe, once a replica of a stored 1 has swung
 its own bitline: one read device (0.6/0.5, gate at VDD) on a replica bitline with a MIM capacitor, its
 source on a replica wordline that falls to V_RL with the read, and a detector that pulls HOLD low, which
 a third NMOS in the release gate's NAND turns into REN falling. With the wordline let go while the 1
 bitlines sit above the floor, the selected and idle cells stay off and each bitline holds its level for
-the strobe.
+the strobe. In attempts 7 and 8 the replica wordline's inverters (four, then two) were 0.42/0.84 um, its
+pull-down an nfet_01v8_lvt 1/0.15 to V_RL and its pull-up 0.42/0.15; the replica bitline's precharge
+0.42/0.15 from a local inverter on PRE; the detector a 0.84/0.15 PMOS on the replica bitline (in attempt
+8 in series with a 0.84/0.15 PMOS on SAE) into a node that a 0.42/0.15 NMOS on PRE clears, then a
+0.84/0.42 inverter to HOLD; the release gate's third input 1.5/0.15 NMOS and 1/0.15 PMOS.
 
 | attempt | change | worse read at tt | other figures | run |
 |---|---|---|---|---|
 | 6 | replica driven from RE through five inverters; static detector, a 1/0.15 PMOS on the replica bitline against a 0.42/2 NMOS | 6.39 pJ (3.8 um MIM), 6.09 pJ (3 um), 6.03 pJ (2.5 um) | the detector draws current from its trip until PRE, with the replica bitline near V_RL; 0.15 to 0.19 pJ for the replica in all | trial copies of the tt deck, not kept |
 | 7 | replica driven from REN through three inverters and let go with the row; dynamic detector that PRE clears and a 0.84/0.15 PMOS on the replica bitline sets | 5.74 pJ (2 um MIM) to 5.85 pJ (3 um); 5.79 pJ (2.5 um) with a 0.1 ns step | the 1 bitline held 0.56 V below VDD at tt, 0.44 V at ff_hot (CREF 193 mV above it); at ss_cold and sf_cold the row went 4.9 to 5.0 ns after RE, while the amplifiers decide | trial copies of the decks at tt, ff_hot, fs_hot, sf_cold, ss_cold, not kept |
-| 8 | as 7, with a PMOS on SAE in series with the detector's, so that it sets only before the strobe (`cells/read_replica.spice`, 2.5 um MIM) | 5.96 pJ (repeated read 4.83 pJ) | the row goes 1.6 ns before the strobe at tt, 2.8 ns at ff_hot, 2.5 ns at fs_hot, and after it at the cold corners as before; the far-end RWL stands 44 to 51 mV above the idle level where the row goes at tt and 113 to 115 mV at fs_hot, against 34.9 and 68.5 mV at the strobe before (read_level_rise), and the read-level rows taken as REN falls print 96.8 mV at tt (rise) and 88.8 mV (data, 20.6 mV and met before) | `signoff sim signoff/kiskadee.toml read_energy --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 5` on a working copy of d2c494b; left out |
+| 8 | as 7, with a PMOS on SAE in series with the detector's, so that it sets only before the strobe (a block read_replica, 2.5 um MIM, not committed) | 5.96 pJ (repeated read 4.83 pJ) | the row goes 1.6 ns before the strobe at tt, 2.8 ns at ff_hot, 2.5 ns at fs_hot, and after it at the cold corners as before; the far-end RWL stands 44 to 51 mV above the idle level where the row goes at tt and 113 to 115 mV at fs_hot, against 34.9 and 68.5 mV at the strobe before (read_level_rise), and the read-level rows taken as REN falls print 96.8 mV at tt (rise) and 88.8 mV (data, 20.6 mV and met before) | `signoff sim signoff/kiskadee.toml read_energy --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 5` on a working copy of d2c494b; left out |
 
-Attempt 8 meets 6 pJ, but it ends the bitlines' development 1.3 to 2.2 ns after RE, while the read level
-is still recovering from the row's fall and the onset of the read current (V_RL 22 to 28 mV above idle
-at tt, 76 to 84 mV at fs_hot). Taken where the bitlines stop, the listed read-level rows grow by far more
-than a tenth, and read_level_data at tt, met now, would be missed. At tt the far-end RWL comes back to about 35 mV above idle
-only 2.6 ns after RE, and a release 2.4 to 2.8 ns after RE cost 6.06 pJ in attempt 7's trials (3.25 and
-3.5 um MIM); at fs_hot the replica lets go earlier still. The change is left
-out, and the row stands listed at 6.73 pJ, the best figure of the kept circuit.
+Attempt 8 meets 6 pJ, but it ends the bitlines' development 1.2 to 2.2 ns after RE, while the read level
+is still recovering from the row's fall and the onset of the read current (V_RL 22 to 28 mV above idle at
+tt, 76 to 84 mV at fs_hot). Taken where the bitlines stop, the listed read-level rows grow by far more
+than a tenth, and read_level_data at tt, met now, would be missed. At tt the far-end RWL comes back to
+about 35 mV above idle only 2.6 ns after RE, and a release 2.4 to 2.8 ns after RE cost 6.06 pJ in attempt
+7's trials (3.25 and 3.5 um MIM); at fs_hot the replica lets go earlier still. The change is left out,
+and the row stands listed at 6.73 pJ, the best figure of the kept circuit.
