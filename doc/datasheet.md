@@ -169,14 +169,14 @@ lands on its aim, so the margins are bounds from below wherever a search found b
 Energies count the charge of every supply group over the cycle and the charge each pin's source sends
 while it pulls its pin up, times VDD (bench `read_energy`). A read's energy is the worse of a read of
 ones after a read of zeros, in which every Q rises into its 10 fF load, and a repeated read of ones, in
-which every Q holds; each output that changes adds about 68 fJ at tt. At tt the repeated read splits into the
-sixteen sense amplifiers 1.92 pJ, the PRE and SAE lines with their buffers and the wordline release
+which every Q holds; each output that changes adds about 68 fJ at tt. At tt the repeated read splits into
+the sixteen sense amplifiers 1.92 pJ, the PRE and SAE lines with their buffers and the wordline release
 1.24 pJ, the row drivers with the charge that idle rows feed back 1.16 pJ, precharge, reference samplers
 and cell wells 0.84 pJ, the read level 0.28 pJ, the ladder and tap multiplexer 0.15 pJ, the decoders
-0.04 pJ and the pins 0.02 pJ. The standby current is the supply's mean
-current over 20 ns of idle, 20 ns after a write, with every pin static (same bench). The array of sixteen
-columns side by side covers 9836 um2 (112.0 x 87.82 um); the row decoders, drivers, read level and
-reference are not drawn, so the macro's whole area is not given.
+0.04 pJ and the pins 0.02 pJ. The standby current is the supply's mean current over 20 ns of idle, 20 ns after
+a write, with every pin static (same bench). The array of sixteen columns side by side covers 9836 um2
+(112.0 x 87.82 um); the row decoders, drivers, read level and reference are not drawn, so the macro's
+whole area is not given.
 
 ## Curves
 
