@@ -5,9 +5,11 @@ The plan was reviewed twice before and during the first cut. The first round fou
 plan was fixed before any circuit. The second round, also done by reading the plan alone, found R1 to R3,
 and each was then tried on the first-cut circuits where a circuit existed. A review of the drawn column,
 the margin and energy benches, the model and the sequencer found M1 to M4, and a review of the plan for
-the later stages found N1 to N5, of which N1 and N2 bear on the read's energy and are repaired here. A mismatch
-run of the whole macro found P1. Severity is high where the
-macro fails a binding row, medium where a figure or test is wrong, and low where only a budget moves.
+the later stages found N1 to N5, of which N1 and N2 bear on the read's energy and are repaired here. A
+mismatch run of the whole macro found P1, a run of the read energy with every output rising P2, a reading
+of the pin times P3, and KLayout's DRC with a deck that holds the implants' enclosure rule P4. Severity is
+high where the macro fails a binding row, medium where a figure or test is wrong, and low where only a
+budget moves.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +157,9 @@ macro fails a binding row, medium where a figure or test is wrong, and low where
      - Medium
      - t_SA is no pin time; Q is taken 4.5 ns after SAE.
      - Row checkerboard (array_rw samples there).
+   * - P4
+     - The sense amplifier's p-taps ran to the column's sides with their psdm: 0 um of enclosure where
+       psd.5a and psd.5b ask 0.125 um.
+     - High
+     - The taps stop 0.18 um inside each side; psdm still runs side to side.
+     - ``tests/test_implants.py`` on the drawn column.

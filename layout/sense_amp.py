@@ -148,8 +148,10 @@ def draw_sense_amp(layout):
         box(cell, implant, 0, y0, WIDTH, y1)
 
     # lay rails and taps
-    rail(cell, VSS_RAILS[0], (0.13, 0.47), PSDM)
-    rail(cell, VSS_RAILS[1], (19.12, 19.46), PSDM)
+    # the ptaps stop 0.18 inside each side: psdm, side to side, encloses them by 0.125 or more (psd.5b),
+    # and abutting columns' taps stand 0.36 apart (difftap.3, 0.27)
+    rail(cell, VSS_RAILS[0], (0.13, 0.47), PSDM, inset=0.18)
+    rail(cell, VSS_RAILS[1], (19.12, 19.46), PSDM, inset=0.18)
     rail(cell, VDD_RAIL, (4.38, 4.72), NSDM, inset=0.18)   # the well must enclose the ntap
     box(cell, MET1, 0, SAE_RAIL[0], WIDTH, SAE_RAIL[1])
 

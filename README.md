@@ -173,20 +173,23 @@ each block's shortest bench and the whole macro's checkerboard on the extracted 
 entries (`doc/crossings.md`, from `make crossings` on 89603af); the read level's phase margin is least at
 ss, 1.98 V, -40 C, 45.35 degrees, which row read_level_phase_margin_ss_1v98 holds in CI.
 
-The drawn column (`signoff/column.toml`) is clean in KLayout's and Magic's DRC, matches its schematic in
-netgen (122 devices after flattening, CI 89603af) and covers 614.74 um2 (7.00 x 87.82 um). The planted
-faults are caught: a via left out of RBL in the layout script (lvs, `column.toml`), a lengthened
-sense-amplifier tail (row sense_time), the write device changed to the low-Vt PMOS in the cell and in the
-layout, which LVS cannot see (row retention_model_floor), and a sequencer that records a failure at K_PIN
-above only (row logic_bench).
+The drawn column (`signoff/column.toml`) is clean in KLayout's and Magic's DRC; its implants enclose every
+diffusion and tap by 0.125 um (psd.5a, psd.5b, nsd.5a, nsd.5b), a rule that the kit's KLayout deck does
+not hold, which `tests/test_implants.py` checks on the drawn column without the butted-junction exemption.
+It matches its schematic in netgen (122 devices after flattening, CI 89603af) and covers 614.74 um2 (7.00
+x 87.82 um). The planted faults are caught: a via left out of RBL in the layout script (lvs,
+`column.toml`), a lengthened sense-amplifier tail (row sense_time), the write device changed to the low-Vt
+PMOS in the cell and in the layout, which LVS cannot see (row retention_model_floor), and a sequencer that
+records a failure at K_PIN above only (row logic_bench).
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the machine: only a run whose last line
 is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. It also
 needs ngspice (with XSPICE's d_cosim and the Icarus bridge for the transistor run of the screen), Icarus
-Verilog, Yosys, OpenROAD with the stock flow at `$FLOW_HOME`, the kit under `$PDK_ROOT`, a Python with the
-klayout module for the layout (`$PYTHON_EXE`), and pytest and matplotlib (`requirements.txt`).
+Verilog, Yosys, OpenROAD with the stock flow at `$FLOW_HOME`, the kit under `$PDK_ROOT`, the klayout module
+(in `$PYTHON_EXE` for the layout, in `python3` for the implants' test), and pytest and matplotlib
+(`requirements.txt`).
 
 Run the main job, the whole macro writing the checkerboard and its inverse and reading them back at tt:
 
@@ -354,7 +357,7 @@ stored 1 fails at tap 2 and below on transistors and only at tap 0 in the model,
 | `model/` | the Python retention and margin model: equations, block-run decks, fit, retention, the screen's prediction, the failing-tap table and the parameter export for the logic bench |
 | `logic/` | the retention-screen sequencer, its bench, behavioural macro and reset test in `logic/tb/`, and its flow configuration and figures in `logic/flow/` |
 | `scripts/` | the bench time table, the crossings table and the datasheet's plots |
-| `tests/` | tests of the measurement scripts, the model, the flow figures, the screen's record and the plots, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement scripts, the model, the flow figures, the screen's record and the plots, the implants' enclosure in the drawn column, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its curves, the design review and its table, the design notes, the attempts on open rows, the crossings table, the model's failing-tap table and the transistor run of the screen |
 
 ## Open items

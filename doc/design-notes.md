@@ -643,7 +643,8 @@ Fix: give the supply `ac 1`. The mid tap's noise then matches sqrt(4kTR) of its 
 
 These notes cover `layout/column.py` and the sense amplifier it places from `layout/sense_amp.py`.
 Each fault below was found by `signoff run signoff/column.toml --only drc,lvs,pex` or by a scratch
-configuration of one cell, and the figures come from the extracted column.
+configuration of one cell, unless the note names another check, and the figures come from the extracted
+column.
 
 ### Magic wants more room at p-diffusion poly contacts
 
@@ -666,6 +667,17 @@ stops at the cell edge failed the 0.18 um well overlap.
 Fix: the foot's n-tap sits under row 15's and shares its implant, 0.40 um in from the edge; the sense
 amplifier's n-tap stops 0.18 um inside each edge while its well runs edge to edge, so abutting columns
 merge their wells.
+
+### P-taps flush with their implant at the column's sides
+
+Cause: the sense amplifier's two VSS p-tap rails ran from side to side of the column, and their psdm
+stopped at the same sides, so the implant enclosed each tap by 0 um at x = 0 and 7 um where 0.125 um is
+asked (psd.5a, psd.5b; a butted junction alone may have 0, psd.6). Neither the kit's KLayout deck nor
+Magic flags it: KLayout's DRC with a deck that holds the rule found four places.
+Fix: the taps stop 0.18 um inside each side, as the sense amplifier's n-tap does, with psdm still from
+side to side; abutting columns' taps stand 0.36 um apart. `tests/test_implants.py` checks the implants'
+enclosure of every diffusion and tap of the drawn column. Magic's extracted netlist of the column is the
+same before and after (`signoff extract signoff/column.toml`).
 
 ### Vias half off their tracks
 
