@@ -9,8 +9,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import column  # noqa: E402
+from column import DIFF, NSDM, PSDM, TAP  # noqa: E402
 
-DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
 ENCLOSURE = 125  # nm
 
 
