@@ -371,7 +371,8 @@ stored 1 fails at tap 2 and below on transistors and only at tap 0 in the model,
   4.9 mV at tt) on the extracted columns: with every other bit at 1 the unselected rows feed the
   falling bitlines a steady current, which drops across the rail, the driver and the wordline until the
   strobe (attempts in `doc/attempts/`);
-- CI's CPU time, 201.0 CPU-minutes in CI ee3017f (262.5 to 283.5 in CI 89603af to b91bdf5) against 150,
+- CI's CPU time, 201.0 CPU-minutes in CI ee3017f (262.5 to 283.5 in CI 89603af to b91bdf5, 362.0 in CI
+  8ba4ce0 on a slower spell of the same host) against 150,
   most of it the 150 locked margin runs (see below, and `doc/attempts/ci_cpu_time.md`);
 - the margin bench's offset resolution: each column's offset is bracketed to 32 to 52 mV, not the 2 mV
   first aimed at, and every margin printed is the bracket's worse end;
@@ -391,7 +392,9 @@ from "Total elapsed time" in each ngspice log, or from the wall time that the lo
 signoff ran eight at once, one ngspice thread each, and the flow on two threads. The faults' reruns
 (84 s) and the column's configuration (about 2 minutes) are not in the table. The same host has run
 slower: CI 89603af, on the same circuits, took 262.5 CPU-minutes and 40.9 minutes (blk_decoder4 26.4
-against 15.6 s a run), CI b91bdf5 283.5 CPU-minutes and 43.0 minutes.
+against 15.6 s a run), CI b91bdf5 283.5 CPU-minutes and 43.0 minutes. CI 8ba4ce0, on a clean clone of
+the same circuits and on the same eight cores, took 362.0 CPU-minutes and 55.5 minutes (margin 67.3 and
+blk_decoder4 49.9 s a run against 38.3 and 15.6 s), which would put a 2-core machine near 181 minutes.
 
 | bench | runs | seconds | seconds a run |
 |---|---|---|---|
